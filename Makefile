@@ -1,0 +1,29 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test unit signoff eye patterns clean
+
+all: test
+
+# Unit tests of the measurements, then every signoff configuration in full.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: patterns
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# The PRBS7 eye at typical, with its plot.
+eye: patterns
+	$(SIGNOFF) sim signoff/rxafe.toml eye --corner tt
+	$(PYTHON) -m rxmeas.plot_eye build/signoff/rxafe.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
+
+# The pattern includes are committed; this remakes them and fails if they differ.
+patterns:
+	$(PYTHON) bench/make_patterns.py >/dev/null
+	git diff --exit-code -- bench/prbs7_1g00.inc bench/prbs7_1g25.inc
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+rxafe chain noise: output noise to 3 GHz over the midband transimpedance
+.include $ROOT/spice/la.spice
+.include $ROOT/spice/rxafe.spice
+.include $ROOT/bench/pd_model.spice
+.include $ROOT/bench/cdr_load.spice
+
+* SUPPLIES AND REFERENCE
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Vddc vddc 0 {vdd}
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+Iref 0 iref 50u
+Rref iref 0 1meg
+
+* PHOTODIODE AT ITS MEAN CURRENT
+xpd pdp pdn inp inn 0 pd_model
+Ipd pdn pdp dc 10u ac 1
+
+xdut vdd 0 inp inn outp outn iref en rxafe
+xcdr outp outn vddc 0 cdr_load
+
+.control
+set num_threads=1
+op
+ac lin 1 10e6 10e6
+let zmid = mag(v(outp) - v(outn))
+let zmid_mid = zmid
+print zmid_mid > zmid.txt
+noise v(outp,outn) Ipd dec 40 1e4 3e9 1
+setplot noise2
+print all > noise2.txt
+.endc
+.end

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+and a second set of cases came later from a reading of the plan. Each finding below is kept with its
+failing case, its severity, the fix taken and the test or run that covers it. Runs are signoff runs
+of ``signoff/rxafe.toml`` unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The offset loop's error-amplifier noise reaches the TIA outputs through A_err·Gm_c unfiltered:
+       about 0.5 µA rms referred to the input, which with the TIA's 0.45 µA exceeds 0.6 µA.
+     - high
+     - A second pole of at most 1.5 MHz at the error amplifier's output, a degenerated Gm_c pair,
+       and an offset-loop share of at most 0.1 µA in the noise budget.
+     - ``noise`` bench at every corner; ``ocl_irn_ua`` prints the offset loop's share from the
+       noise contributions.
+   * - R2
+     - Offset: with 20 µm² input devices the error amplifier alone is 1.73 mV σ; the mean input
+       leaves 1.9 mV through a loop gain of 200; mean + 3σ lands at 9–9.6 mV against 10 mV.
+     - high
+     - Error-amplifier input devices of at least 40 µm², DC loop gain of at least 54 dB, Gm_c
+       offset over A_err at most 0.3 mV; budget mean + 3σ at most 6 mV.
+     - ``offset`` row (30 fixed-seed samples at tt); ``ocl_loop`` prints ``t0_db`` at every corner.
+   * - R3
+     - A reversed offset loop passes every row: the operating point sits on the balanced but
+       unstable point, the runaway is slower than the eye, "180° + phase" reads 250°, and a
+       one-sided probe in a differential loop never crosses 0 dB.
+     - high
+     - Differential-mode probe pair in anti-phase with double injection; ``t0_db`` signed; phase
+       unwrapped from DC; ``pm_deg`` is −180 when T(0) is not positive or \|T\| never falls
+       through 1; the offset is read after a kick and 25 µs of transient.
+     - ``tests/test_loop.py`` (T = ±500/(1+s/ω) and others), ``tests/test_loop_bench.py`` (the probe
+       pair on a known ngspice loop, both signs); fault ``tests/faults/ocl_polarity.patch`` must
+       fail ``offset_loop_stability``.
+   * - R4
+     - Jitter taken modulo the UI wraps: crossings at 0.96–1.04 UI read about 1 UI, and the chain
+       delay moves with the corner.
+     - high
+     - Crossing phases about their circular mean, wrapped to ±0.5 UI, then peak to peak.
+     - ``tests/test_eye.py::test_dj_straddling_the_boundary`` (known answer 0.08 UI) and the
+       circular-spread tests in both orders.
+   * - R5
+     - With EN low at ff_cold, Vx rises to VDD and M7 sinks VDD/R7, about 3.8 mA against a 5 µA
+       off budget.
+     - high
+     - EN is a TIA port and turns every branch off, M7 included.
+     - ``startup`` prints ``off_ua`` at every corner.
+   * - R6
+     - The bandwidth split summed 1/f²; the real product of poles with R_in = 80 Ω and the TIA's
+       output pole lands the chain 3–5 % above 700 MHz at ss_hot.
+     - medium
+     - Product of real poles; R_in at most 50 Ω at ss_hot; each LA stage at least 4 GHz into its real
+       load; buffer at least 4 GHz.
+     - ``ac`` at every corner; block AC runs (``bench/blocks``) recorded in the design notes.
+   * - R7
+     - The paper's Z2 is printed divided by Z_in; the exact half circuit has a first-order numerator,
+       so a bare ξ = 0.3 pair peaks 4.8 dB; the booster gain is set by DC drops.
+     - medium
+     - ξ from the corrected formulas as the start and from a fit to the TIA's own .ac; final damping
+       set by chain peaking of at most 1 dB and the eye and jitter rows; A set by overdrive.
+     - ``bench/blocks/tia_ac.sp`` prints both ξ figures and the TIA's peaking; ``ac`` prints
+       ``peak_db``.
+   * - R8
+     - After power-up the filter capacitors sit at 0 V and the triode resistors charge them at
+       about 20 nA: the offset loop is dead for milliseconds.
+     - medium
+     - While EN is low, a pfet across each filter resistor precharges the capacitors to VDD.
+     - ``startup`` prints ``ready_us`` at every corner (budget 20 µs).
+   * - C1
+     - No start-up figure observes the TIA, the only self-biased block: two equally dead TIA halves
+       would leave the mirrored legs and the differential offset looking right.
+     - high
+     - ``bias_us`` also follows M2, M4 and M7 of both TIA halves and requires every watched current
+       at the end of the enabled interval to lie within 2 % of the enabled operating point of the same
+       corner, else it prints a failing number.
+     - ``startup`` at every corner; ``tests/test_startup.py`` (a half that stays off, a half that
+       settles late, in both orders).

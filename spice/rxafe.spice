@@ -1,0 +1,36 @@
+* RXAFE TOP
+* The offset loop senses the buffer outputs; rxafe_core brings its sense inputs out apart so that a
+* loop-gain bench can open them, and rxafe joins them to the outputs.
+.subckt rxafe VDD VSS INP INN OUTP OUTN IREF EN
+xcore VDD VSS INP INN OUTP OUTN OUTP OUTN IREF EN rxafe_core
+.ends rxafe
+
+.subckt rxafe_core VDD VSS INP INN OUTP OUTN SENP SENN IREF EN
+* BIAS
+xbias IREF EN IB_TIA IB_LA1 IB_LA2 IB_LA3 IB_LA4 IB_BUF IB_OCL VDD VSS bias
+
+* SIGNAL PATH
+xtia INP INN TOP TON IB_TIA EN VDD VSS tia
+xla TOP TON LAP LAN IB_LA1 IB_LA2 IB_LA3 IB_LA4 VDD VSS la
+xbuf LAP LAN OUTP OUTN IB_BUF VDD VSS cmlbuf
+
+* OFFSET LOOP
+xocl SENP SENN TOP TON IB_OCL EN VDD VSS ocl
+
+* ROUTES
+* TIA to LA1 and the correction return from the offset loop, placed beside the buffer
+Cw_top TOP VSS 10f
+Cw_ton TON VSS 10f
+Cw_injp TOP VSS 15f
+Cw_injn TON VSS 15f
+Cw_lap LAP VSS 8f
+Cw_lan LAN VSS 8f
+Cw_ibtia IB_TIA VSS 20f
+Cw_ibla1 IB_LA1 VSS 20f
+Cw_ibla2 IB_LA2 VSS 20f
+Cw_ibla3 IB_LA3 VSS 20f
+Cw_ibla4 IB_LA4 VSS 20f
+Cw_ibbuf IB_BUF VSS 20f
+Cw_ibocl IB_OCL VSS 20f
+Cw_en EN VSS 30f
+.ends rxafe_core
