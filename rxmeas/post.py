@@ -65,7 +65,10 @@ def noise_figures(folder):
 EN_RISE = 2e-6          # as bench/startup.sp drives EN
 EN_FALL = 27e-6
 STOP = 30e-6
-CHECKED_ONLY = ("tia_m4p", "tia_m4n")   # per-half loads carry the offset loop's slow correction
+# Checked against the operating point at the end but not timed: the per-half TIA loads carry the
+# offset loop's slow correction, and the buffer's load drops follow its output balance (its pair
+# leaves saturation when fully switched); the buffer's own bias leg is timed.
+CHECKED_ONLY = ("tia_m4p", "tia_m4n", "buf")
 
 
 def startup_figures(folder):
