@@ -5,6 +5,9 @@ from dataclasses import dataclass
 import numpy as np
 
 
+TIE = 0.005          # relative spread of openings taken as equal when picking the phase
+
+
 class EyeError(ValueError):
     """The waveform cannot give an eye figure."""
 
@@ -86,11 +89,12 @@ def measure(time, value, bits, unit_interval, start, first, max_delay_ui=6, step
         delays.append(delay)
     if not openings:
         raise EyeError("the waveform does not cover the measured bits")
-    # fewest wrong bits first, then the centre of the first run of phases with the largest opening
+    # fewest wrong bits first, then the largest opening; phases within TIE of the largest opening count
+    # as equal and the centre of their first run is taken, so a limited eye is sampled at its middle
     openings = np.asarray(openings)
     wrong = np.asarray(wrong)
     top = openings[wrong == wrong.min()].max()
-    tied = (wrong == wrong.min()) & (openings >= top - 1e-6 * abs(top))
+    tied = (wrong == wrong.min()) & (openings >= top - TIE * abs(top))
     first_tied = int(np.argmax(tied))
     last_tied = first_tied
     while last_tied + 1 < tied.size and tied[last_tied + 1]:

@@ -33,7 +33,7 @@ def test_clean_eye_is_full():
     assert result.opening_pct == pytest.approx(100, abs=0.2)
     assert result.dj_ui == pytest.approx(0.0, abs=0.01)
     # the eye centre lies half a UI after the edge at 0.3 ns
-    assert result.delay == pytest.approx(0.8e-9, abs=0.2e-9)
+    assert result.delay == pytest.approx(0.8e-9, abs=0.05e-9)
 
 
 def test_isi_eye_known_answer():
