@@ -40,6 +40,22 @@ schematic simulations; each names the deck that made it.
   current ratio, i/(1 + i) with its own source orientation, was not traced further; the chain bench is
   the one the row uses.
 
+- **The Vy stage's noise reached the input through M2.** In the chain (`noise` at ff_cold) the TIA
+  referred 0.571 µA to the input, most of it from RS7, M7 and R7. M2's gate sits on Vx, so M2 turns
+  any noise on Vx, including the Vy stage's noise referred back to Vx, into input current at every
+  frequency, and RS7 made that noise larger. A 1.2 kΩ resistor from each input to VSS now carries
+  440 µA of the DC, so M2 sinks only about 290 µA and RS2 could rise to 700 Ω (gm2,eff from 2.3 to
+  1.1 mS); RS7 went away and M7 carries 550 µA into an 890 Ω R7; M8 went to W = 75 µm with R8 at
+  1.8 kΩ (gm8 9.2 mS at the same gm8·R8); M3 shrank to W = 0.5 µm, since its noise enters 1:1. The
+  TIA's share fell to 0.29–0.36 µA over the corners (`noise`, schematic).
+- **Moving RS7 or R7 moved the operating point.** With RS7 smaller, I4 fell to 150 µA and OUTP rose
+  to 1.52 V at tt; with I7 doubled, I4 fell to 76–118 µA. I7 is fixed by R7's drop and M7's size sets
+  Vx, so I2 and the remainder I4 follow M7. W7 is retuned (5.25 µm) with every change of R7.
+- **A longer or larger M8 raised the noise.** L = 0.25–0.35 µm gave 0.49–0.56 µA and a loop phase
+  margin of 36–42°, because Cgs8 loads Vi and Cgd8, Cdb8 load Vx. M8 stays at L = 0.15 µm.
+- **MS7 was not the 60 Ω switch its comment said.** Its on-resistance was about 350 Ω, which cut I7
+  and pushed OUTP to 1.54 V at ff_cold. It is W = 30 µm now (about 110 Ω), at 5 nA more with EN low.
+
 ## Offset loop and bias
 
 - **Loop gain 42 dB.** The error amplifier's input pair (W/L = 12) sat in moderate inversion at gm/Id
@@ -60,3 +76,43 @@ schematic simulations; each names the deck that made it.
   drain voltages differed. The NMOS mirror went to L = 4 µm and XMN1 is 1.6 % wider than the diode.
 - **Bias bench spikes.** Trapezoidal integration rang on the mirror gates, and the leg currents read
   1.4 % off their operating point; the block deck uses gear integration.
+- **The filter resistor's mid node added a pole at 0.4 MHz.** In the chain (`ocl_loop`, tt) the loop
+  had T(0) = 64.4 dB, a crossover at 204 kHz and 39.8° of phase margin: the chain's gain was higher
+  than the stand-in's, and the node between R_f's two series units (about 14 MΩ to 30 fF) added a
+  pole beside the designed one. R_f became one unit a side and the error amplifier's output pole
+  went to about 0.8 MHz: 69–87° over the corners.
+- **The correction transconductor's resistors set the offset loop's noise.** Its share was
+  0.152–0.168 µA over the corners against 0.1 µA, from 4kT/R of the 1.6 kΩ degeneration over the
+  chain's bandwidth. At 12 kΩ the error amplifier's input pair took over, since its noise reaches the
+  TIA times the loop gain up to the second pole; a 300 µA first stage brought the share to 0.085 µA.
+- **A third gain stage inverted the loop.** T(0) read 149 dB with the phase margin at −180°; the third
+  stage's inputs are crossed.
+- **The replica ratio was read backwards.** Fewer replica units mean more current a unit and a lower
+  R_f; the replica went from 2 to 40 units.
+- **Mismatch samples locked saturated.** In the `offset` run (30 samples, tt) 21 samples landed within
+  ±2.1 mV and the others stuck at −37 to +415 mV. The correction each needed spread from −28 to
+  +81 µA, beyond the ±35 µA that the error amplifier's swing allows through 12 kΩ, and once saturated
+  the weak-inversion R_f nearly cuts off on its lower side, so that filter node floats. The TIA's
+  output offset comes mostly from the head resistance of its narrow poly resistors.
+- **The weak-inversion R_f settles slowly.** After EN the output offset fell from 396 mV to 16 mV in
+  20 µs (`startup`, tt), against a budget of 10 mV in 20 µs: R_f carries only nA once |Vds| passes
+  about 0.1 V, so the filter slews, and its one-sided conduction makes it follow the peaks of limited
+  data rather than their mean.
+- **A precharge that copies each output leaves part of the offset.** With each filter node tied to its
+  own output and the two then shorted, a third of the output offset stayed on the filter; both nodes
+  now precharge to the output average.
+
+## Benches
+
+- **The buffer's tail read as a slow start-up.** `startup` first timed the buffer's tail from the drops
+  across its loads, which moved by more than 2 % for as long as the output was fully switched (its
+  input pair leaves saturation), so `bias_us` read 3.7 µs at tt while every bias leg had settled in
+  0.14 µs. Each bias leg now reaches its block through a 1.3 kΩ poly resistor, and the bench times
+  the legs from those drops; the buffer's load drops are still held to the operating point at the end.
+- **Noise contributions come under two spellings.** ngspice names resistor contributions
+  `onoise_total_<device>` and BSIM4 ones `onoise_total.<device>`, with partial sources after `_` or
+  `.`; the first split counted only the first kind and its sum fell short of the total by 30 %. The
+  split now reads both, and fails when the blocks do not add up to the total within 2 %.
+- **Hand reruns need signoff's `.spiceinit`.** A mismatch sample that locked saturated under signoff
+  settled normally when its deck was rerun without that file, which sets `ngbehavior=hsa`; with the
+  file beside the deck the run reproduces.
