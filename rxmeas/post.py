@@ -66,9 +66,9 @@ EN_RISE = 2e-6          # as bench/startup.sp drives EN
 EN_FALL = 27e-6
 STOP = 30e-6
 # Checked against the operating point at the end but not timed: the per-half TIA loads carry the
-# offset loop's slow correction, and the buffer's load drops follow its output balance (its pair
-# leaves saturation when fully switched); the buffer's own bias leg is timed.
-CHECKED_ONLY = ("tia_m4p", "tia_m4n", "buf")
+# offset loop's slow correction, and the LA and buffer load drops follow their output balance (a
+# fully switched pair leaves saturation and moves its tail); the legs that feed those tails are timed.
+CHECKED_ONLY = ("tia_m4p", "tia_m4n", "la1", "la2", "la3", "la4", "buf")
 
 
 def startup_figures(folder):

@@ -108,7 +108,9 @@ schematic simulations; each names the deck that made it.
   across its loads, which moved by more than 2 % for as long as the output was fully switched (its
   input pair leaves saturation), so `bias_us` read 3.7 µs at tt while every bias leg had settled in
   0.14 µs. Each bias leg now reaches its block through a 1.3 kΩ poly resistor, and the bench times
-  the legs from those drops; the buffer's load drops are still held to the operating point at the end.
+  the legs from those drops. The full run then showed the same effect in LA4 at ss_hot (1.25 µs), so
+  the LA and buffer load drops are held to the operating point at the end of the enabled interval but
+  not timed; the legs that feed their tails are.
 - **Noise contributions come under two spellings.** ngspice names resistor contributions
   `onoise_total_<device>` and BSIM4 ones `onoise_total.<device>`, with partial sources after `_` or
   `.`; the first split counted only the first kind and its sum fell short of the total by 30 %. The
