@@ -3,118 +3,69 @@
 XMENP DISABLE EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter pull-up, logic only
 XMENN DISABLE EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter pull-down, logic only
 XMOFF IB DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the bias line at VSS while disabled
-XMDLP PRECHARGE DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; weak pull-up, with XMDLC sets the precharge delay
-XMDLN PRECHARGE DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge on at once when disabled
-XMDLC VSS PRECHARGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; precharge delay capacitor, releases C_f once bias and chain have settled after EN
+XMDLP PRECHARGE DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; weak pull-up, with XMDLC sets the fast-acquisition time
+XMDLN PRECHARGE DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast loop on at once when disabled
+XMDLC VSS PRECHARGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; delay capacitor, hands over from the fast loop to R_f after EN
 * LOCAL BIAS
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 50 uA diode, 10 uA per 2 um of width in every tail
-* SENSE COMMON MODE
-XRCMP SENP SCM VSS sky130_fd_pr__res_high_po w=1 l=30 ; half of the output average, reference of R_f gate and precharge level
-XRCMN SENN SCM VSS sky130_fd_pr__res_high_po w=1 l=30 ; matched to XRCMP
-XMSCM SCM EN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the output average at VDD while disabled, so C_f is charged before EN
-* R_F GATE BIAS
-XMRR1 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR2 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR3 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR4 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR5 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR6 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR7 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR8 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR9 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR10 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR11 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR12 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR13 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR14 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR15 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR16 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR17 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR18 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR19 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR20 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR21 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR22 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR23 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR24 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR25 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR26 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR27 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR28 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR29 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR30 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR31 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR32 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR33 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR34 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR35 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR36 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR37 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR38 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR39 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRR40 RFGATE RFGATE SCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica unit, same shape as R_f, source on the output average so both R_f stay on whatever the output
-XMRS1 RFGATE IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long mirror device, replica current from IB, a single device with no stack nodes so RFGATE settles fast
-* LOW-PASS P
-XMRFP SENP RFGATE LPP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f, one unit so no mid node, 4x the replica L sets about 0.25 of the replica unit current, channel pole above 2 MHz
-XMPCP SCM PRECHARGE LPP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; ties C_f to the output average while precharging, so the loop starts from a balanced filter
-XMCFP1 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP2 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP3 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP4 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP5 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP6 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP7 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP8 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP9 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP10 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP11 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP12 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP13 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFP14 VSS LPP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-* LOW-PASS N
-XMRFN SENN RFGATE LPN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f, one unit so no mid node, 4x the replica L sets about 0.25 of the replica unit current, channel pole above 2 MHz
-XMPCN SCM PRECHARGE LPN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; ties C_f to the output average while precharging, so the loop starts from a balanced filter
-XMCFN1 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN2 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN3 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN4 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN5 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN6 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN7 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN8 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN9 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN10 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN11 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN12 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN13 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-XMCFN14 VSS LPN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_f unit, 3.4 pF, fourteen give about 48 pF
-* ERROR AMPLIFIER FIRST STAGE
-XM1 FIRSTN LPP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 ; WL 320 um2 for offset sigma 0.43 mV, wide for gm at 150 uA
-XM2 FIRSTP LPN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 ; matched to XM1
-XMT1 TAIL1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; first stage tail, 300 uA, gm of the pair sets the loop noise above crossover
-XR1P VDD FIRSTN VSS sky130_fd_pr__res_high_po w=1 l=7 ; first stage load, 2.3 kohm, 0.35 V drop keeps XM1 saturated with the inputs at the output level
-XR1N VDD FIRSTP VSS sky130_fd_pr__res_high_po w=1 l=7 ; matched to XR1P
-* ERROR AMPLIFIER SECOND STAGE
-XM3 SECP FIRSTN TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; second stage, gm/Id about 20
-XM4 SECN FIRSTP TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XM3
-XMT2 TAIL2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; second stage tail, 20 uA
-XR2P VDD SECP VSS sky130_fd_pr__res_high_po w=1 l=140 ; second stage load, 46 kohm, 0.46 V drop, gain about 10
-XR2N VDD SECN VSS sky130_fd_pr__res_high_po w=1 l=140 ; matched to XR2P
-* ERROR AMPLIFIER THIRD STAGE
-XM7 EAP SECN TAIL4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; third stage, restores the level for Gm_c and the loop sign
-XM8 EAN SECP TAIL4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to XM7
-XMT4 TAIL4 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; third stage tail, 10 uA
-XR3P VDD EAP VSS sky130_fd_pr__res_high_po w=1 l=154 ; third stage load, 47 kohm, 0.23 V drop keeps EAP high for the Gm_c headroom
-XR3N VDD EAN VSS sky130_fd_pr__res_high_po w=1 l=154 ; matched to XR3P
-XMC2P1 VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; second pole capacitor, with XR3 about 0.8 MHz, filters the error amplifier noise
-XMC2N1 VSS EAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; second pole capacitor, with XR3 about 0.8 MHz, filters the error amplifier noise
-XMEQ EAP PRECHARGE EAN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the correction balanced while C_f settles
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 50 uA diode at a low overdrive for the correction tail's headroom, 10 uA per 4 um of width in every tail
+XMTR VREF IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA into XRREF
+XRREF VDD VREF VSS sky130_fd_pr__res_high_po w=1 l=123 ; 40 kohm, integrator output level 0.4 V below VDD, 0.25 V of upward swing over the load overdrive
+* R_F
+XMRFP1 SENP VSS RFP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f input unit, short so its channel capacitance barely loads the buffer output
+XMRFP2 RFP1 VSS RFP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, strong-inversion triode, gate at VSS keeps it linear over the limited swing
+XMRFP3 RFP2 VSS RFP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, the five in series give about 3 Mohm with a channel pole far above crossover
+XMRFP4 RFP3 VSS RFP4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit
+XMRFP5 RFP4 VSS VGP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit
+XMRFN1 SENN VSS RFN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP1
+XMRFN2 RFN1 VSS RFN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP2
+XMRFN3 RFN2 VSS RFN3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP3
+XMRFN4 RFN3 VSS RFN4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP4
+XMRFN5 RFN4 VSS VGN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP5
+XMFP SENP PRECHARGE VGP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about R_f/30 until PRECHARGE rises after EN, a fast loop that takes the mean input within the first microsecond
+XMFN SENN PRECHARGE VGN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMFP
+* INTEGRATOR
+XM1 OAN VGP TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 240 um2 for offset sigma 0.5 mV, long L for an integrator gain near 80, inputs at the output level
+XM2 OAP VGN TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; matched to XM1
+XMTA TAILA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA integrator tail
+XMPL1 OAN PB VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=4 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; current-source load, 12.5 uA at 0.15 V overdrive, WL 288 um2 so its offset stays under the pair's
+XMPL2 OAP PB VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=4 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; matched to XMPL1
+XCFP VGP CZP sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4 ; C_f, 10 pF, MIM because the Miller position holds it near 0 V where a gate capacitor is depleted
+XCFN VGN CZN sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4 ; matched to XCFP
+XRZP CZP OAN VSS sky130_fd_pr__res_high_po w=1 l=61 ; 20 kohm, zero near 0.8 MHz for phase at crossover, and over 1/gm1 so the Miller zero stays in the left half plane
+XRZN CZN OAP VSS sky130_fd_pr__res_high_po w=1 l=61 ; matched to XRZP
+XMRSP VGP EN OAN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties C_f while EN is low, so the loop starts balanced
+XMRSN VGN EN OAP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMRSP
+* INTEGRATOR COMMON MODE
+XMCSP OAN VSS CMS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output average, about 1.4 Mohm, light against the integrator load
+XMCSN OAP VSS CMS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XMCSP
+XMC1 VDD VREF CMC1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; common-mode pair, reference side
+XMC2P OAN CMS CMC2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; common-mode pair, sense side split over both outputs, takes the 2.5 uA per side the loads give over the tail, WL 16 um2 as its mismatch reaches the input through gm1
+XMC2N OAP CMS CMC2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XMC2P
+XRC1 CMC1 TAILC VSS sky130_fd_pr__res_high_po w=1 l=31 ; 10 kohm degeneration, lowers the common-mode loop gain for phase margin
+XRC2 CMC2 TAILC VSS sky130_fd_pr__res_high_po w=1 l=31 ; matched to XRC1
+XMTC TAILC IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA common-mode tail
+XMTP PB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA into the load diode
+XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=52 L=4 ad=15.08 as=15.08 pd=104.58 ps=104.58 ; load diode at 9 uA, each load gives 1.4 times that
+XMCOP VSS OAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; common-mode pole capacitor, 0.85 pF
+XMCON VSS OAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as XMCOP
+* DRIVER
+XM3 EAP OAN DRP VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; degenerated pair, gain about 2.5, linear over the range of Gm_c
+XM4 EAN OAP DRN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to XM3
+XRDP DRP TAILB VSS sky130_fd_pr__res_high_po w=1 l=40 ; 13 kohm degeneration
+XRDN DRN TAILB VSS sky130_fd_pr__res_high_po w=1 l=40 ; matched to XRDP
+XMTB TAILB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA driver tail
+XR3P VDD EAP VSS sky130_fd_pr__res_high_po w=1 l=138 ; 45 kohm load, 0.45 V drop, 0.9 V of swing for the full correction range
+XR3N VDD EAN VSS sky130_fd_pr__res_high_po w=1 l=138 ; matched to XR3P
+XMLPP VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=15 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; second pole capacitor, 3.2 pF, with XR3P about 1.1 MHz, filters the amplifier noise
+XMLPN VSS EAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=15 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; as XMLPP
 * CORRECTION TRANSCONDUCTOR
-XM5 INJP EAP DGP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks from INJP when SENP is high, small W keeps the TIA output load low
-XM6 INJN EAN DGN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XM5
-XRSP DGP TAIL3 VSS sky130_fd_pr__res_high_po w=1 l=37 ; degeneration, 12 kohm, 4kT/R noise at the TIA output, 0.5 V drop at balance
-XRSN DGN TAIL3 VSS sky130_fd_pr__res_high_po w=1 l=37 ; matched to XRSP
-XMT3 TAIL3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 80 uA correction tail, 40 uA per side
-Cw_LPP LPP VSS 10f ; R_f to C_f route
-Cw_LPN LPN VSS 10f ; R_f to C_f route
+XM5 INJP EAP DGP VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sinks from INJP when SENP is high, short L for a small gate swing with little drain capacitance on the TIA output
+XM6 INJN EAN DGN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to XM5
+XRSP DGP TAIL3 VSS sky130_fd_pr__res_high_po w=1 l=17 ; degeneration, 5.5 kohm, sets the range and the 4kT/R noise at the TIA output
+XRSN DGN TAIL3 VSS sky130_fd_pr__res_high_po w=1 l=17 ; matched to XRSP
+XMT3 TAIL3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 80 uA correction tail, 40 uA per side
+Cw_VGP VGP VSS 10f ; R_f to integrator route
+Cw_VGN VGN VSS 10f ; R_f to integrator route
+Cw_CZP CZP VSS 100f ; C_f bottom plate
+Cw_CZN CZN VSS 100f ; C_f bottom plate
 .ends ocl
