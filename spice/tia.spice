@@ -1,30 +1,30 @@
 .subckt tia INP INN OUTP OUTN IB EN VDD VSS
 * HALF P (INP, OUTP)
 XM4 OUTP VYP INP VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; main CG, 225 uA at gm/Id 15, min L for Cgs on VYP
-XR4 VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=3.14 ; 1.4 k load, sets Z_T and puts OUTP at 1.41 V with 225 + 40 uA
-XM3 VDD VYP INP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; second CG at minimum width: its noise enters 1:1 and its share of R_in is small
+XR4 VDD OUTP VSS sky130_fd_pr__res_high_po w=3 l=11.67 ; 1.4 k load, sets Z_T and puts OUTP at 1.41 V with 225 + 40 uA; w=3 cuts the head mismatch to 0.4 % for 2 fF at OUTP
+XM3 VDD VYP INP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; second CG, 4.5 uA: its noise enters 1:1 and its share of R_in is small; L=0.3 halves the Vt spread it passes to I4
 XM8 VXP VB8 INP VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.15 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; booster input, 495 uA at gm/Id 19: gm8 9 mS for low e_n against the PD capacitance
-XR8 VDD VXP VSS sky130_fd_pr__res_high_po w=1 l=4.37 ; 1.8 k, 0.89 V drop keeps gm8 R8 near 16 at the larger I8 and sets the M2, M7 gate level
-XM7 VYP VXP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=0.15 ad=1.52 as=1.52 pd=11.08 ps=11.08 ; booster CS without degeneration, 550 uA: gm7 2.5 mS keeps its noise at Vx, which M2 turns into input current, low; I2 follows I7 through the shared Vx
-XR7 R7TP VYP VSS sky130_fd_pr__res_high_po w=1 l=1.57 ; 890 ohm, the 0.49 V drop that VB8 sets fixes I7; gm7 R7 near 2.2 keeps the loop gain margin near 20 dB
+XR8 VDD VXP VSS sky130_fd_pr__res_high_po w=4 l=20.89 ; 1.8 k, 0.89 V drop keeps gm8 R8 near 16 at the larger I8 and sets the M2, M7 gate level; w=4 for 0.26 % mismatch, as I8 subtracts from I4
+XM7 VYP VXP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; booster CS without degeneration, 550 uA, gm7 2.5 mS; WL 2.7 um2 for 3.3 mV Vt spread, which moves Vx and so I2 and I8; longer L adds channel noise
+XR7 R7TP VYP VSS sky130_fd_pr__res_high_po w=4 l=9.69 ; 890 ohm, the 0.49 V drop that VB8 sets fixes I7; gm7 R7 near 2.2 keeps the loop gain margin near 20 dB; w=4 for 0.4 % mismatch
 XMS7 R7TP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; EN switch, cuts M7 when Vx rises to VDD; 110 ohm on, 60 mV at I7, so its drop and noise stay small beside R7
-XM2 INP VXP S2P VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; input sink under loop control, 290 uA at gm/Id 17
-XRS2 S2P VSS VSS sky130_fd_pr__res_high_po w=1 l=0.99 ; 700 ohm, 0.2 V: gm2 eff near 1.1 mS passes little Vx noise to Vi and cuts M2 noise, M2 saturated at ss_cold
-XRK2 INP VSS VSS sky130_fd_pr__res_high_po w=1 l=2.52 ; 1.2 k fixed sink, 440 uA of the M4 and M8 DC at 4kT/R, leaves M2 only the regulating share
+XM2 INP VXP S2P VSS sky130_fd_pr__nfet_01v8_lvt W=11 L=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; input sink under loop control, 100 uA: the small regulating share keeps gm2 eff near 0.4 mS, so Vx noise and offset reach Vi weakly
+XRS2 S2P VSS VSS sky130_fd_pr__res_high_po w=4 l=23.78 ; 2 k, 0.2 V: gm2 eff near 0.4 mS cuts M2 noise, M2 saturated at ss_cold; w=4 for 0.25 % mismatch
+XRK2 INP VSS VSS sky130_fd_pr__res_high_po w=8 l=19.29 ; 840 ohm fixed sink, 635 uA of the M4 and M8 DC at 4kT/R, quieter per uA than degenerated M2; w=8 for 0.2 % mismatch on the largest current
 Cw_inp INP VSS 10f ; route from the PD pad
 Cw_outp OUTP VSS 20f ; route to the first la_stage
 * HALF N (INN, OUTN)
 XM9 OUTN VYN INN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; main CG, as M4
-XR9 VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=3.14 ; load, as R4
-XM10 VDD VYN INN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; second CG, as M3
+XR9 VDD OUTN VSS sky130_fd_pr__res_high_po w=3 l=11.67 ; load, as R4
+XM10 VDD VYN INN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; second CG, as M3
 XM5 VXN VB8 INN VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.15 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; booster input, as M8
-XR5 VDD VXN VSS sky130_fd_pr__res_high_po w=1 l=4.37 ; booster load, as R8
-XM6 VYN VXN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=0.15 ad=1.52 as=1.52 pd=11.08 ps=11.08 ; booster CS, as M7
-XR6 R7TN VYN VSS sky130_fd_pr__res_high_po w=1 l=1.57 ; booster CS load, as R7
+XR5 VDD VXN VSS sky130_fd_pr__res_high_po w=4 l=20.89 ; booster load, as R8
+XM6 VYN VXN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; booster CS, as M7
+XR6 R7TN VYN VSS sky130_fd_pr__res_high_po w=4 l=9.69 ; booster CS load, as R7
 XMS6 R7TN ENB VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; EN switch, as MS7
-XM1 INN VXN S2N VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; input sink, as M2
-XRS1 S2N VSS VSS sky130_fd_pr__res_high_po w=1 l=0.99 ; degeneration, as RS2
-XRK1 INN VSS VSS sky130_fd_pr__res_high_po w=1 l=2.52 ; fixed sink, as RK2
+XM1 INN VXN S2N VSS sky130_fd_pr__nfet_01v8_lvt W=11 L=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; input sink, as M2
+XRS1 S2N VSS VSS sky130_fd_pr__res_high_po w=4 l=23.78 ; degeneration, as RS2
+XRK1 INN VSS VSS sky130_fd_pr__res_high_po w=8 l=19.29 ; fixed sink, as RK2
 Cw_inn INN VSS 10f ; route from the PD pad
 Cw_outn OUTN VSS 20f ; route to the first la_stage
 * BIAS

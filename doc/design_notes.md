@@ -102,6 +102,28 @@ schematic simulations; each names the deck that made it.
   own output and the two then shorted, a third of the output offset stayed on the filter; both nodes
   now precharge to the output average.
 
+- **The weak-inversion low-pass was replaced by an active integrator.** A 25 MΩ strong-inversion
+  triode pfet puts its own channel RC below the loop's crossover, and the pseudo-resistor that stood
+  in for it rectified limited data, cut off on one side and slewed at nA. The loop now takes the
+  buffer outputs through a 3 MΩ strong-inversion triode pfet R_f (gate at VSS, linear over the whole
+  swing) into a fully differential Miller integrator with 10 pF in its feedback, then a degenerated
+  driver with the second pole at about 1.1 MHz and a 5.5 kΩ-degenerated correction pair whose range
+  is about ±75 µA. C_f is a MIM capacitor: in the Miller position it sits at about 0.2 V, where an
+  NMOS gate capacitor is depleted; this departs from the specification's NMOS capacitor and stands in
+  the pending list.
+- **The integrator's common-mode loop railed.** Its pair drove a PMOS diode about 0.65 V above VSS,
+  so the reference-side device sat in triode; the control current now goes straight into the
+  integrator outputs against a fixed PMOS load bias, with a load ratio of 1.4 and 10 kΩ degeneration.
+- **Large corrections collapsed the integrator's gain.** Offset samples of 7.5 and 8.9 mV came from
+  the integrator output running into its PMOS loads' knee; its level moved to 0.4 V below VDD and
+  the worst sample fell to 4.7 mV.
+- **The correction pair loaded the TIA outputs.** At W/L = 16/0.5 µm it cut the chain's bandwidth at
+  ss_hot from 887 to 832 MHz; it is 6/0.25 µm now, and its tail's bias diode runs at half the current
+  density so the tail keeps its headroom at ss_hot.
+- **A balanced start still slewed.** With C_f emptied at EN, R_f alone took over 2 µs to carry the
+  mean photocurrent's correction at ss_cold; a pfet across each R_f, about R_f/30, holds a fast loop
+  for the first microsecond after EN and then hands over.
+
 ## Benches
 
 - **The buffer's tail read as a slow start-up.** `startup` first timed the buffer's tail from the drops
