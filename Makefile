@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff eye patterns clean
+.PHONY: all test unit signoff eye tia-ac patterns clean
 
 all: test
 
@@ -19,6 +19,13 @@ signoff: patterns
 eye: patterns
 	$(SIGNOFF) sim signoff/rxafe.toml eye --corner tt
 	$(PYTHON) -m rxmeas.plot_eye build/signoff/rxafe.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
+
+# The TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping and a fitted one.
+tia-ac:
+	mkdir -p build/blocks
+	cd build/blocks && ngspice -b ../../bench/blocks/tia_ac.sp > tia_ac.log
+	grep -E '^[a-z_0-9]+ = ' build/blocks/tia_ac.log
+	$(PYTHON) -m rxmeas.damping build/blocks/tia_ac.dat
 
 # The pattern includes are committed; this remakes them and fails if they differ.
 patterns:

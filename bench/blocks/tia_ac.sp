@@ -18,6 +18,8 @@ Clp OUTP 0 25f
 Cln OUTN 0 25f
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 if (abs(v(outp)) < 0.1)
   echo op_failed = 1
@@ -37,13 +39,16 @@ let cgs3 = abs(@m.xt.xm3.msky130_fd_pr__nfet_01v8_lvt[cgs])
 let cgs7 = abs(@m.xt.xm7.msky130_fd_pr__nfet_01v8_lvt[cgs])
 let cgs2 = abs(@m.xt.xm2.msky130_fd_pr__nfet_01v8_lvt[cgs])
 let rs2 = v(xt.s2p)/i2
-let rs7 = v(xt.s7p)/i7
-* degenerated M2 and M7 enter with their effective transconductance
+* degenerated M2 enters with its effective transconductance
 let gm2 = gm2d/(1 + gm2d*rs2)
-let gm7 = gm7d/(1 + gm7d*rs7)
-let g7 = i7/(v(xt.r7tp) - v(xt.vyp)) + @m.xt.xm7.msky130_fd_pr__nfet_01v8_lvt[gds]/(1 + gm7d*rs7)
+let gm7 = gm7d
+let g7 = i7/(v(xt.r7tp) - v(xt.vyp)) + @m.xt.xm7.msky130_fd_pr__nfet_01v8_lvt[gds]
 let g8 = i8/(1.8 - v(xt.vxp)) + @m.xt.xm8.msky130_fd_pr__nfet_01v8_lvt[gds]
-let d2 = (gm3 + gm4)*(1 + gm7*gm8/(g7*g8)) + gm8 + gm2*gm8/g8
+* the resistor sink RK2 at Vi is not in the paper's circuit; its conductance adds to D2
+let i4 = @m.xt.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
+let i3 = @m.xt.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+let gk = (i4 + i3 + i8 - i2 + 10e-6)/v(inp)
+let d2 = (gm3 + gm4)*(1 + gm7*gm8/(g7*g8)) + gm8 + gm2*gm8/g8 + gk
 let ca = cgs4 + cgs3
 let cb = cgs7 + cgs2
 let z1 = ca*cb

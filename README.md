@@ -24,7 +24,31 @@ photocurrent.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/rxafe.toml` of this tree, on the schematic of every
+block (nothing is drawn yet), at the four locked corners: tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C,
+R and C high), ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R and C low). The
+verdict of that run is SIGNOFF OPEN: every transistor row is met, and the model rows wait for the
+model (see `signoff/pending`).
+
+| figure | limit | tt | worst, at |
+|---|---|---|---|
+| PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 983 MHz | 846 MHz, ss_hot |
+| midband transimpedance | ≥ 80 dBΩ | 105.0 dBΩ | 98.9 dBΩ, ff_cold |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.367 µA | 0.387 µA, ff_cold |
+| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 99.99 %, ss_cold |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0005 UI | 0.0007 UI, ff_cold |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.24 mV (tt only) | |
+| power, running PRBS7 | ≤ 50 mW | 15.1 mW (tt only) | |
+| offset-loop phase margin | ≥ 60° | 84.5° | 81.7°, ss_cold |
+| TIA loop gain margin, broken at Vx | ≥ 6 dB | 21.4 dB | 18.8 dB, ff_cold |
+| bias start-up after EN | ≤ 1 µs | 0.53 µs | 0.77 µs, ss_cold |
+| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 99.999 %, ss_cold |
+
+The same run prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its
+crossover 99–192 kHz; the output is within 10 mV of balance 1.7–5.9 µs after EN (budget 20 µs);
+the supply current with EN low is 0.011–0.063 µA (budget 5 µA); the offset loop refers
+0.039–0.049 µA of the noise to the input and the TIA 0.287–0.361 µA.
 
 ## Commands
 
@@ -32,6 +56,7 @@ RESULTS_TABLE
 |---|---|
 | `make eye` | the PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png` (needs matplotlib) |
 | `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
 `signoff/rxafe.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;

@@ -56,6 +56,20 @@ schematic simulations; each names the deck that made it.
 - **MS7 was not the 60 Ω switch its comment said.** Its on-resistance was about 350 Ω, which cut I7
   and pushed OUTP to 1.54 V at ff_cold. It is W = 30 µm now (about 110 Ω), at 5 nA more with EN low.
 
+- **The TIA's output offset outran the offset loop.** Over the 30 `offset` samples the correction the
+  loop needed spread over about 24 µA σ, and samples beyond its range locked saturated. I4 is a
+  difference of larger currents (I4 = I2 + I_RK − I8 − I3 − I_pd), so every mismatch of M2, RS2, RK2,
+  R8 and the M7 and M2 pair lands on it, and with w = 1 µm poly resistors the head resistance
+  (about 6 % σ over 300 Ω) dominated. A sensitivity run (each device moved by its kit σ at tt, outputs
+  held) gave 21 µA differential; M7 alone gave 10.8 µA, because Vx follows M7's threshold and moves
+  I2 and I8. The resistors went to w = 3–8 µm at the same values, M7 to 9/0.3 µm (same W/L, 3.4× the
+  area), and M2 to 100 µA with RS2 at 2.04 kΩ while RK2 carries 635 µA, which also weakens the path
+  from Vx to the input. The estimate fell to 6.0 µA and a 60-seed TIA run to 4.8 µA.
+- **A longer M7 added noise.** At L = 0.45 µm the TIA's share reached 0.407 µA at ss_hot: M7's channel
+  noise reaches the input by the same Vx path as its offset. M7 stops at L = 0.3 µm.
+- **A wider M7 at L = 0.15 µm moved the operating point.** At W = 16 µm I4 collapsed to about 7 µA
+  and OUTP went to 1.73 V, since any change in M7's Vgs moves Vx and with it I2 and I8; the area is
+  taken in L at the same W/L.
 ## Offset loop and bias
 
 - **Loop gain 42 dB.** The error amplifier's input pair (W/L = 12) sat in moderate inversion at gm/Id
@@ -140,3 +154,15 @@ schematic simulations; each names the deck that made it.
 - **Hand reruns need signoff's `.spiceinit`.** A mismatch sample that locked saturated under signoff
   settled normally when its deck was rerun without that file, which sets `ngbehavior=hsa`; with the
   file beside the deck the run reproduces.
+
+## Damping of the TIA
+
+`make tia-ac` (schematic, tt, the TIA alone with the photodiode model at its mean current, 40 µA
+sinks and 25 fF on each output) gives Z_T = 67.4 dBΩ, f−3dB = 1.77 GHz, R_in = 15.3 Ω and 0.0001 dB
+of peaking. The paper's equation (2), with Z2 divided by D2 and the resistor sink's conductance added
+to D2, gives ξ_poles = 0.20 and ξ_zeros = 0.25 at the operating point. A fit of
+(n0 + n1·s)/(1 + a1·s + a2·s²) to the TIA's own response up to 3 GHz gives ξ = 0.93 at 2.35 GHz
+with 0.04 dB rms misfit. The two disagree because the photodiode's input pole and the first-order
+numerator of the exact half circuit are outside the paper's Miller-split form. The damping was set by
+the chain instead: its peaking is 0.01–0.03 dB over the corners and the eye and jitter rows hold with
+wide margins, so the pole pair was left well damped.
