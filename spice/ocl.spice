@@ -13,14 +13,16 @@ XRREF VDD VREF VSS sky130_fd_pr__res_high_po w=1 l=123 ; 40 kohm, integrator out
 * R_F
 XMRFP1 SENP VSS RFP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f input unit, short so its channel capacitance barely loads the buffer output
 XMRFP2 RFP1 VSS RFP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, strong-inversion triode, gate at VSS keeps it linear over the limited swing
-XMRFP3 RFP2 VSS RFP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, the five in series give about 3 Mohm with a channel pole far above crossover
+XMRFP3 RFP2 VSS RFP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, the six in series give about 3.7 Mohm with a channel pole far above crossover
 XMRFP4 RFP3 VSS RFP4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit
-XMRFP5 RFP4 VSS VGP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit
+XMRFP5 RFP4 VSS RFP5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit
+XMRFP6 RFP5 VSS VGP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, the sixth holds the high-pass corner at or below 150 kHz at ss_cold
 XMRFN1 SENN VSS RFN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP1
 XMRFN2 RFN1 VSS RFN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP2
 XMRFN3 RFN2 VSS RFN3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP3
 XMRFN4 RFN3 VSS RFN4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP4
-XMRFN5 RFN4 VSS VGN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP5
+XMRFN5 RFN4 VSS RFN5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP5
+XMRFN6 RFN5 VSS VGN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP6
 XMFP SENP PRECHARGE VGP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about R_f/30 until PRECHARGE rises after EN, a fast loop that takes the mean input within the first microsecond
 XMFN SENN PRECHARGE VGN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMFP
 * INTEGRATOR
@@ -49,15 +51,18 @@ XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=52 L=4 ad=15.08 as=15.08 pd=104.58 
 XMCOP VSS OAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; common-mode pole capacitor, 0.85 pF
 XMCON VSS OAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as XMCOP
 * DRIVER
-XM3 EAP OAN DRP VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; degenerated pair, gain about 2.5, linear over the range of Gm_c
-XM4 EAN OAP DRN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to XM3
+XM3 EDP OAN DRP VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; degenerated pair, gain about 2.5, linear over the range of Gm_c
+XM4 EDN OAP DRN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to XM3
 XRDP DRP TAILB VSS sky130_fd_pr__res_high_po w=1 l=40 ; 13 kohm degeneration
 XRDN DRN TAILB VSS sky130_fd_pr__res_high_po w=1 l=40 ; matched to XRDP
 XMTB TAILB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA driver tail
-XR3P VDD EAP VSS sky130_fd_pr__res_high_po w=1 l=138 ; 45 kohm load, 0.45 V drop, 0.9 V of swing for the full correction range
-XR3N VDD EAN VSS sky130_fd_pr__res_high_po w=1 l=138 ; matched to XR3P
-XMLPP VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=15 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; second pole capacitor, 3.2 pF, with XR3P about 1.1 MHz, filters the amplifier noise
-XMLPN VSS EAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=15 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; as XMLPP
+XR3P VDD EDP VSS sky130_fd_pr__res_high_po w=1 l=138 ; 45 kohm load, 0.45 V drop, 0.9 V of swing for the full correction range
+XR3N VDD EDN VSS sky130_fd_pr__res_high_po w=1 l=138 ; matched to XR3P
+* LOW-PASS
+XMLRP EDP VSS EAP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; triode resistor, gate at VSS, about 47 kohm, with XR3P into XMLPP sets the second pole
+XMLPP VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=8 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; NMOS capacitor, 1.7 pF inverted at 1.35 V, pole near 1 MHz so it stays under 1.5 MHz at ff_cold and filters the amplifier noise
+XMLRN EDN VSS EAN VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XMLRP
+XMLPN VSS EAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=8 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; as XMLPP
 * CORRECTION TRANSCONDUCTOR
 XM5 INJP EAP DGP VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sinks from INJP when SENP is high, short L for a small gate swing with little drain capacitance on the TIA output
 XM6 INJN EAN DGN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to XM5
