@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan,
-and a second set of cases came later from a reading of the plan. Each finding below is kept with its
+The plan was reviewed before design work by reviewers who had only the specification and the plan
+(R1–R8), and a second set of cases came later from a reading of the plan (C1). The offset loop's
+change from a passive low-pass to an active integrator was reviewed the same way, by a reviewer who
+had only the specification, the plan and the change (O1–O4). Each finding below is kept with its
 failing case, its severity, the fix taken and the test or run that covers it. Runs are signoff runs
 of ``signoff/rxafe.toml`` unless named otherwise.
 
@@ -84,3 +86,32 @@ of ``signoff/rxafe.toml`` unless named otherwise.
        corner, else it prints a failing number.
      - ``startup`` at every corner; ``tests/test_startup.py`` (a half that stays off, a half that
        settles late, in both orders).
+   * - O1
+     - The revised offset loop has no low-pass of a triode-PMOS resistor and an NMOS capacitor, which
+       the specification names: its filter capacitor is MIM in the integrator's feedback, where an
+       NMOS gate capacitor would sit at 0.17–0.26 V, below the 0.4 V threshold, and be depleted.
+     - medium
+     - The driver's outputs reach the correction pair through a triode pfet (gate at VSS, about
+       47 kΩ) into an inverted NMOS gate capacitor at about 1.35 V; this low-pass is the loop's
+       second pole, centred near 1 MHz so that it stays under 1.5 MHz at ff_cold.
+     - ``ocl_loop`` (phase margin) and ``noise`` (``ocl_irn_ua``) at every corner.
+   * - O2
+     - With 82–86° of phase margin the high-pass corner equals the crossover, 180 kHz at one
+       corner: 3.4 % droop over PRBS31's 31-bit run against the planned 3 %.
+     - low
+     - A sixth R_f unit (+24 %).
+     - ``ocl_loop`` prints ``fc_khz`` at every corner.
+   * - O3
+     - The planned model fault (the triode resistor with W and L exchanged) moves R_f by 3–24 % when
+       it hits one of R_f's units, and no row fails.
+     - low
+     - The fault exchanges W and L on every R_f unit; it comes with the model.
+     - Pending: ``model_fault`` in ``signoff/pending``.
+   * - O4
+     - Two feedback loops that the change adds have no stability figure: the fast-acquisition mode
+       after EN (crossover 2.6–4.9 MHz, 39–78° by hand depending on the integrator's load) and the
+       integrator's common-mode loop, whose sense runs through distributed triode pfets.
+     - low
+     - Both loops get their own bench and row.
+     - ``ocl_fast`` and ``ocl_cm`` (``rxmeas/loopbench.py``) with rows
+       ``offset_loop_fast_stability`` and ``offset_loop_cm_stability`` (at least 45°) at every corner.

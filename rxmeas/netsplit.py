@@ -75,3 +75,25 @@ def insert_lines(text, subckt, lines):
     if not done:
         raise SplitError(f"no subcircuit {subckt} to add lines to")
     return "\n".join(out) + "\n"
+
+
+def set_gate(text, subckt, device, gate_net):
+    """Return the netlist with the gate of MOS `device` inside `subckt` tied to `gate_net`."""
+    out, inside, done = [], False, False
+    for line in _logical_lines(text):
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == subckt.lower():
+            inside = True
+        elif head.startswith(".ends") and inside:
+            inside = False
+        elif inside and fields and fields[0].lower() == device.lower():
+            if not _is_mos(fields) or len(fields) < 5:
+                raise SplitError(f"{device} in {subckt} is not a MOS")
+            fields[2] = gate_net
+            line = " ".join(fields)
+            done = True
+        out.append(line)
+    if not done:
+        raise SplitError(f"no device {device} in {subckt}")
+    return "\n".join(out) + "\n"

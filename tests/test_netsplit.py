@@ -40,3 +40,13 @@ def test_probe_lines_go_inside():
     assert lines.index("Vz VXP_G VXP 0") == lines.index(".ends half") - 1
     with pytest.raises(netsplit.SplitError):
         netsplit.insert_lines(TEXT, "nosuch", ["Vz a b 0"])
+
+
+def test_set_gate_ties_one_device():
+    out = netsplit.set_gate(TEXT, "half", "XM8", "VSS")
+    assert "XM8 VXP VSS INP VSS" in out
+    assert "XM2 INP VXP S2P VSS" in out
+    with pytest.raises(netsplit.SplitError):
+        netsplit.set_gate(TEXT, "half", "XM99", "VSS")
+    with pytest.raises(netsplit.SplitError):
+        netsplit.set_gate(TEXT, "half", "XR8", "VSS")

@@ -123,8 +123,9 @@ schematic simulations; each names the deck that made it.
   swing) into a fully differential Miller integrator with 10 pF in its feedback, then a degenerated
   driver with the second pole at about 1.1 MHz and a 5.5 kΩ-degenerated correction pair whose range
   is about ±75 µA. C_f is a MIM capacitor: in the Miller position it sits at about 0.2 V, where an
-  NMOS gate capacitor is depleted; this departs from the specification's NMOS capacitor and stands in
-  the pending list.
+  NMOS gate capacitor is depleted. The specification's low-pass of a triode pfet and an NMOS
+  capacitor is the loop's second pole: the driver's outputs reach the correction pair through a
+  triode pfet (about 47 kΩ) into an NMOS gate capacitor inverted at about 1.35 V (review finding O1).
 - **The integrator's common-mode loop railed.** Its pair drove a PMOS diode about 0.65 V above VSS,
   so the reference-side device sat in triode; the control current now goes straight into the
   integrator outputs against a fixed PMOS load bias, with a load ratio of 1.4 and 10 kΩ degeneration.
