@@ -159,12 +159,10 @@ def main(argv=None):
         print(f"{args.kind}: ngspice failed, see {args.kind}.log", file=sys.stderr)
         return 1
     try:
-        figures = post.loop_figures(folder)
+        post.emit(post.loop_figures(folder))
     except (wavefile.WaveError, loop.LoopError) as error:
         print(f"{args.kind}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

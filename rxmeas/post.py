@@ -10,6 +10,12 @@ import numpy as np
 from rxmeas import eye, loop, noiseshare, pattern, startup, wavefile
 
 
+def emit(figures):
+    """Print figures as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -113,8 +119,7 @@ def main(argv=None):
             startup.StartupError) as error:
         print(f"{args.kind}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    emit(figures)
     return 0
 
 
