@@ -33,22 +33,25 @@ model (see `signoff/pending`).
 | figure | limit | tt | worst, at |
 |---|---|---|---|
 | PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 983 MHz | 846 MHz, ss_hot |
-| midband transimpedance | ≥ 80 dBΩ | 105.0 dBΩ | 98.9 dBΩ, ff_cold |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.367 µA | 0.387 µA, ff_cold |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 975 MHz | 847 MHz, ss_hot |
+| midband transimpedance | ≥ 80 dBΩ | 105.1 dBΩ | 98.9 dBΩ, ff_cold |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.366 µA | 0.387 µA, ss_hot |
 | vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 99.99 %, ss_cold |
-| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0005 UI | 0.0007 UI, ff_cold |
-| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.24 mV (tt only) | |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0004 UI | 0.0005 UI, ff_cold |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.49 mV (tt only) | |
 | power, running PRBS7 | ≤ 50 mW | 15.1 mW (tt only) | |
-| offset-loop phase margin | ≥ 60° | 84.5° | 81.7°, ss_cold |
+| offset-loop phase margin | ≥ 60° | 81.6° | 68.7°, ss_cold |
 | TIA loop gain margin, broken at Vx | ≥ 6 dB | 21.4 dB | 18.8 dB, ff_cold |
-| bias start-up after EN | ≤ 1 µs | 0.53 µs | 0.77 µs, ss_cold |
+| bias start-up after EN | ≤ 1 µs | 0.53 µs | 0.80 µs, ss_cold |
 | eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 99.999 %, ss_cold |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 68.7° | 67.1°, ss_cold |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 73.5° | 60.4°, ss_cold |
 
 The same run prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its
-crossover 99–192 kHz; the output is within 10 mV of balance 1.7–5.9 µs after EN (budget 20 µs);
-the supply current with EN low is 0.011–0.063 µA (budget 5 µA); the offset loop refers
-0.039–0.049 µA of the noise to the input and the TIA 0.287–0.361 µA.
+high-pass corner 79–144 kHz; the output is within 10 mV of balance 3.5–6.6 µs after EN (budget
+20 µs); the supply current with EN low is 0.011–0.063 µA (budget 5 µA); the chain peaks by at most
+0.016 dB; of the input-referred noise, the TIA gives 0.287–0.361 µA and the offset loop
+0.039–0.049 µA.
 
 ## Commands
 
