@@ -7,9 +7,9 @@ cap_mim_m3_1), runs from one 1.8 V supply (1.71–1.89 V) over 0–85 °C, and i
 ngspice.
 
 ```
-           +------------- offset loop: R_f C_f low-pass -> error amp -> Gm_c --------------+
-           |  senses OUTP/OUTN                                 sinks at the TIA outputs    |
-           v                                                                               |
+           +-- offset loop: R_f -> integrator (C_f) -> driver -> pfet/NMOS-cap low-pass -> Gm_c --+
+           |  senses OUTP/OUTN                                       sinks at the TIA outputs  |
+           v                                                                                   |
  PD --> [ TIA, DNFFCG ] --> [LA1]->[LA2]->[LA3]->[LA4] --> [CML buffer] --> OUTP/OUTN --> CDR
  IREF, EN --> [ bias: PMOS mirror tree, one 50 uA leg per block ]
 ```
@@ -21,6 +21,14 @@ the input node, so the input resistance is low without a large input pair. Four 
 CML stages limit the signal, a CML buffer drives the CDR load, and a slow loop senses the buffer
 outputs and sinks a correction current at the TIA outputs to cancel the offset and the mean
 photocurrent.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V ±5 % |
+| INP, INN | in | photodiode anodes; the photocurrent flows into INP and out of INN, with 10 µA mean and 20 µA pp |
+| OUTP, OUTN | out | limited CML data to the CDR input, about 400 mV pp per side, common mode about VDD − 0.2 V |
+| IREF | in | 50 µA pushed into the pin from the chip's reference, pin at about 0.6 V |
+| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD and the supply current falls below 0.1 µA |
 
 ## Results
 
@@ -73,7 +81,7 @@ ngspice, GNU make, Python 3 with NumPy and pytest, and the SKY130 kit under `$PD
 |---|---|
 | `spice/` | one subcircuit a file: `tia`, `la_stage`, `la`, `cmlbuf`, `ocl`, `bias`, and the top `rxafe` |
 | `bench/` | the signoff benches (plain ngspice decks), the photodiode and CDR-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing |
-| `rxmeas/` | measurements: eye, jitter, loop gain, start-up, noise split, and the TIA loop-break bench |
+| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, and the command benches that open loops inside a block (`loopbench.py`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `doc/` | the design review table and the design notes |
