@@ -14,9 +14,10 @@ Iref 0 iref 50u
 Rref iref 0 1meg
 
 * PHOTODIODE AT ITS MEAN CURRENT, KICKED
-* 0.32 uA for 200 ns moves the balanced output by about 10 mV; a loop of the wrong sign runs away
+* 0.06 uA for 200 ns moves the balanced output by about 10 mV at tt (105 dBohm); a loop of the
+* wrong sign runs away from it
 xpd pdp pdn inp inn 0 pd_model
-Ipd pdn pdp dc 10u pwl(0 10u 100n 10u 110n 10.32u 300n 10.32u 310n 10u)
+Ipd pdn pdp dc 10u pwl(0 10u 100n 10u 110n 10.06u 300n 10.06u 310n 10u)
 
 xdut vdd 0 inp inn outp outn iref en rxafe
 xcdr outp outn vddc 0 cdr_load
