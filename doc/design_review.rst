@@ -93,7 +93,8 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - medium
      - The driver's outputs reach the correction pair through a triode pfet (gate at VSS, about
        47 kΩ) into an inverted NMOS gate capacitor at about 1.35 V; this low-pass is the loop's
-       second pole, centred near 1 MHz so that it stays under 1.5 MHz at ff_cold.
+       second pole, centred near 1 MHz by hand calculation so that it stays under 1.5 MHz at
+       ff_cold; the pole is not simulated on its own.
      - ``ocl_loop`` (phase margin) and ``noise`` (``ocl_irn_ua``) at every corner.
    * - O2
      - With 82–86° of phase margin the high-pass corner equals the crossover, 180 kHz at one

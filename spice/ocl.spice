@@ -60,7 +60,7 @@ XR3P VDD EDP VSS sky130_fd_pr__res_high_po w=1 l=138 ; 45 kohm load, 0.45 V drop
 XR3N VDD EDN VSS sky130_fd_pr__res_high_po w=1 l=138 ; matched to XR3P
 * LOW-PASS
 XMLRP EDP VSS EAP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; triode resistor, gate at VSS, about 47 kohm, with XR3P into XMLPP sets the second pole
-XMLPP VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=8 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; NMOS capacitor, 1.7 pF inverted at 1.35 V, pole near 1 MHz so it stays under 1.5 MHz at ff_cold and filters the amplifier noise
+XMLPP VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=8 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; NMOS capacitor, 1.7 pF inverted at 1.35 V, pole near 1 MHz by hand at tt, under 1.5 MHz at ff_cold and filters the amplifier noise
 XMLRN EDN VSS EAN VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XMLRP
 XMLPN VSS EAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=8 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; as XMLPP
 * CORRECTION TRANSCONDUCTOR

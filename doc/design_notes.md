@@ -1,12 +1,14 @@
 # Design notes
 
 Each design failure met while building the front end, with its cause and the fix. Figures are from
-schematic simulations; each names the deck that made it.
+schematic simulations; each names the deck that made it. Block decks run at other corners, the
+offset loop's linear stand-in bench and the TIA's Monte Carlo and sensitivity decks were scratch
+decks built while sizing and are not kept in the project; their figures are marked so.
 
 ## Limiting amplifier and buffer
 
 - **LA stage gain at ff_cold.** The first cut (pair W = 20 µm, load l = 2.4 µm, 0.9 mA tail) gave
-  7.8 dB at ff_cold against 8 dB (`bench/blocks/la_ac.sp` with the ff_cold models). The stage gain is
+  7.8 dB at ff_cold against 8 dB (scratch copy of `bench/blocks/la_ac.sp` with the ff_cold models). The stage gain is
   swing times gm/Id, and at ff both the load (−15 %) and gm/Id are low. The load went to l = 2.8 µm
   and the pair to W = 18 µm.
 - **Wider pairs cost bandwidth.** Pairs of 22 and 24 µm were tried for gain, and the stage bandwidth
@@ -22,7 +24,7 @@ schematic simulations; each names the deck that made it.
 ## TIA
 
 - **Bias from IB through a resistor and a replica diode.** I4 swung from 48 µA (ss_hot) to 343 µA
-  (ff_cold), and M2 went into triode at ff_cold (block deck `bench/blocks/tia_ac.sp` with the corner
+  (ff_cold), and M2 went into triode at ff_cold (scratch copies of the TIA block deck with the corner
   models). I4 is the small difference I2 − I8 − I3, and the reference for Vi moved with the resistor
   corner and Vt. M7 became a scaled, source-degenerated copy of M2, so I2 follows (VDD − VB8)/R7,
   and VB8 comes from a ratio of VDD.
@@ -60,11 +62,12 @@ schematic simulations; each names the deck that made it.
   loop needed spread over about 24 µA σ, and samples beyond its range locked saturated. I4 is a
   difference of larger currents (I4 = I2 + I_RK − I8 − I3 − I_pd), so every mismatch of M2, RS2, RK2,
   R8 and the M7 and M2 pair lands on it, and with w = 1 µm poly resistors the head resistance
-  (about 6 % σ over 300 Ω) dominated. A sensitivity run (each device moved by its kit σ at tt, outputs
+  (about 6 % σ over 300 Ω) dominated. A scratch sensitivity deck (each device moved by its kit σ at tt, outputs
   held) gave 21 µA differential; M7 alone gave 10.8 µA, because Vx follows M7's threshold and moves
   I2 and I8. The resistors went to w = 3–8 µm at the same values, M7 to 9/0.3 µm (same W/L, 3.4× the
   area), and M2 to 100 µA with RS2 at 2.04 kΩ while RK2 carries 635 µA, which also weakens the path
-  from Vx to the input. The estimate fell to 6.0 µA and a 60-seed TIA run to 4.8 µA.
+  from Vx to the input. The estimate fell to 6.0 µA and a 60-seed scratch Monte Carlo of the TIA alone to 4.8 µA;
+  the chain's `offset` row (30 samples) is the kept run.
 - **A longer M7 added noise.** At L = 0.45 µm the TIA's share reached 0.407 µA at ss_hot: M7's channel
   noise reaches the input by the same Vx path as its offset. M7 stops at L = 0.3 µm.
 - **A wider M7 at L = 0.15 µm moved the operating point.** At W = 16 µm I4 collapsed to about 7 µA
@@ -82,7 +85,7 @@ schematic simulations; each names the deck that made it.
   of the R_f unit, and the spread is 1.6×.
 - **ngspice stopped at ss on a pfet_01v8 of W = 0.42, L = 20 µm.** The model's parameter check fails
   (a negative Pclm in that size bin). Long pfets use W ≥ 0.55 µm.
-- **The loop was dead for about 20 µs after EN** on the linear stand-in bench: the capacitors were
+- **The loop was dead for about 20 µs after EN** on the linear stand-in bench (scratch): the capacitors were
   precharged to VDD, the sense inputs then fell to VDD − 0.2 V and the weak-inversion R_f saturated.
   A delayed precharge release, with EAP and EAN shorted during precharge, brought the stand-in's
   output within 10 mV in under 1 µs.
