@@ -73,6 +73,17 @@ decks built while sizing and are not kept in the project; their figures are mark
 - **A wider M7 at L = 0.15 µm moved the operating point.** At W = 16 µm I4 collapsed to about 7 µA
   and OUTP went to 1.73 V, since any change in M7's Vgs moves Vx and with it I2 and I8; the area is
   taken in L at the same W/L.
+- **Resistor widths the layout cannot draw.** The kit's poly-resistor generator draws res_high_po
+  at 0.35, 0.69, 1.41, 2.85 and 5.73 µm only, and the TIA used 1, 3, 4 and 8 µm. Every TIA resistor
+  now names the kit's fixed-width subcircuit at the same value: R4 and R9 as two 2.85 µm units in
+  series; R8, R7 and RS2 and their partners as two 5.73 µm units in series; RK2 and RK1 as two
+  5.73 µm units in parallel; RB as one 1.41 µm unit and RG as four. Two units a resistor let the
+  layout cross-couple each pair, and the series units are in the schematic so that the extracted
+  head resistances are simulated there too. Body and head mismatch (kit coefficients) fall for
+  every resistor but R4 (0.43 to 0.54 %, worth about 1 µA of correction). At tt on the schematic
+  (`signoff sim signoff/rxafe.toml BENCH --corner tt`) the bandwidth went from 975 to 982 MHz, the
+  noise from 0.366 to 0.371 µA and the offset (30 samples, mean + 3σ) from 3.49 to 2.94 mV.
+
 ## Offset loop and bias
 
 - **Loop gain 42 dB.** The error amplifier's input pair (W/L = 12) sat in moderate inversion at gm/Id
