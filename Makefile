@@ -1,34 +1,46 @@
 SIGNOFF ?= signoff
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff eye tia-ac patterns clean
+# The benches' post scripts call python3, so the environment's interpreter comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test unit signoff eye tia-ac patterns venv clean
 
 all: test
 
 # Unit tests of the measurements, then every signoff configuration in full.
 test: unit signoff
 
-unit:
+# Python environment for the measurements, tests and plots
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: patterns
+signoff: patterns venv
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # The PRBS7 eye at typical, with its plot.
-eye: patterns
+eye: patterns venv
 	$(SIGNOFF) sim signoff/rxafe.toml eye --corner tt
 	$(PYTHON) -m rxmeas.plot_eye build/signoff/rxafe.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
 
 # The TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping and a fitted one.
-tia-ac:
+tia-ac: venv
 	mkdir -p build/blocks
 	cd build/blocks && ngspice -b ../../bench/blocks/tia_ac.sp > tia_ac.log
 	grep -E '^[a-z_0-9]+ = ' build/blocks/tia_ac.log
 	$(PYTHON) -m rxmeas.damping build/blocks/tia_ac.dat
 
 # The pattern includes are committed; this remakes them and fails if they differ.
-patterns:
+patterns: venv
 	$(PYTHON) bench/make_patterns.py >/dev/null
 	git diff --exit-code -- bench/prbs7_1g00.inc bench/prbs7_1g25.inc
 

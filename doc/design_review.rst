@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan
 (R1–R8), and a second set of cases came later from a reading of the plan (C1). The offset loop's
 change from a passive low-pass to an active integrator was reviewed the same way, by a reviewer who
-had only the specification, the plan and the change (O1–O4). Each finding below is kept with its
+had only the specification, the plan and the change (O1–O4). The plan for the corners, the drawn
+TIA and the model was reviewed in a second round by a reviewer who had the specification, the plan,
+the locked limits and the netlists as built (S1–S5). Each finding below is kept with its
 failing case, its severity, the fix taken and the test or run that covers it. Runs are signoff runs
 of ``signoff/rxafe.toml`` unless named otherwise.
 
@@ -116,3 +118,45 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - Both loops get their own bench and row.
      - ``ocl_fast`` and ``ocl_cm`` (``rxmeas/loopbench.py``) with rows
        ``offset_loop_fast_stability`` and ``offset_loop_cm_stability`` (at least 45°) at every corner.
+   * - S1
+     - Sensitivity from the model reads 4–8 times too good: Gaussian noise of σ = irn on each of
+       32 samples a UI is white to 16 GHz while the chain passes about 1.1 GHz, so the model's
+       output noise is 0.26 of the transistors'; Q taken after a tanh limiter reads 2.2 times high.
+     - medium
+     - Noise per sample σ = irn·√((f_s/2)/ENBW) of the model's own linear path; the model prints
+       its output rms beside the ``noise`` bench's; Q on the linear signal before the first limiter.
+     - Pending with the model (``model`` in ``signoff/pending``): the ``model`` bench's noise
+       agreement row and ``sens_uapp`` beside 2 · 7.03 · irn.
+   * - S2
+     - The model adds the input pole of R_s + R_in on 0.95 pF to a TIA fit taken with the
+       photodiode model attached, so the pole counts twice and the model's bandwidth at tt falls
+       from 975 MHz to 845–925 MHz.
+     - medium
+     - One fitted transfer function from photodiode current to TIA output, taken with the
+       photodiode model and one LA stage attached; no separate input pole.
+     - Pending with the model (``model`` in ``signoff/pending``): the linear-region agreement rows
+       (opening in mV and DJ).
+   * - S3
+     - The linear comparison at a few µA pp is already in compression: limiting starts near
+       4.4 µA pp at tt, and at 2–3 µA pp one tanh stage compresses by 6–13 %.
+     - low
+     - Compare at an amplitude that keeps the output under a quarter of its limited swing (about
+       1 µA pp at tt).
+     - Pending with the model (``model`` in ``signoff/pending``): the same rows.
+   * - S4
+     - The offset budget's mean-current line used the 90 dBΩ floor; with the chain's 180 kΩ at tt,
+       10 µA leaves 3.6 mV at a loop gain of 54 dB and the budget sums to 8.7 mV against its own
+       6 mV.
+     - low
+     - The line at its true value. The loop gain as built is 60.9–75.3 dB (``ocl_loop``, schematic)
+       and the offset is judged under mismatch at every locked corner, not only at tt.
+     - ``offset`` (locked, 30 samples at tt) and the own row ``offset_corners`` (10 samples at each
+       locked corner); ``ocl_loop`` prints ``t0_db``.
+   * - S5
+     - A one-row ABBA pair is symmetric about its own centre and maps each half onto itself, so it
+       cannot also mirror the P half onto the N half: INP and INN would get unequal routes.
+     - low
+     - Two-dimensional common centroid (A B over B A) for every MOS pair, resistor pairs
+       cross-coupled over two rows with dummies, the halves mirrored about one axis.
+     - LVS of ``signoff/tia.toml``; ``tia_ac`` prints the extracted capacitance of INP and of INN,
+       with the own row ``tia_input_match`` (equal within 2 %).
