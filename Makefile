@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff eye tia-ac patterns clean
+.PHONY: all test unit signoff layout layout-png eye tia-ac patterns clean
 
 all: test
 
@@ -12,8 +12,16 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: patterns
+signoff: patterns layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# The TIA layout from the kit's device generators: build/layout/tia.gds.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/layout/magic.log 2>&1 </dev/null
+	test -s build/layout/tia.gds
 
 # The PRBS7 eye at typical, with its plot.
 eye: patterns

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxmeas import eye, loop, noiseshare, pattern, startup, wavefile
+from rxmeas import eye, loop, netcap, noiseshare, pattern, startup, wavefile
 
 
 def emit(figures):
@@ -102,9 +102,16 @@ def startup_figures(folder):
     }
 
 
+def netcap_figures():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise netcap.NetCapError("SIGNOFF_NETLIST is not set")
+    return netcap.input_figures(netlist)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "loop", "noise", "startup"])
+    parser.add_argument("kind", choices=["eye", "loop", "netcap", "noise", "startup"])
     parser.add_argument("--rate", choices=sorted(pattern.RATES), default="1g00")
     args = parser.parse_args(argv)
     try:
@@ -114,9 +121,10 @@ def main(argv=None):
             "loop": lambda: loop_figures(folder),
             "noise": lambda: noise_figures(folder),
             "startup": lambda: startup_figures(folder),
+            "netcap": netcap_figures,
         }[args.kind]()
     except (wavefile.WaveError, eye.EyeError, loop.LoopError, noiseshare.NoiseError,
-            startup.StartupError) as error:
+            startup.StartupError, netcap.NetCapError) as error:
         print(f"{args.kind}: {error}", file=sys.stderr)
         return 1
     emit(figures)
