@@ -140,6 +140,7 @@ array set trackk {VB8 0 VYP 1 VXP 2 INP 3 OUTP 4 S2P 5 R4MP 6 R8MP 6 R7MP 6 RS2M
     IB 1 ENB 2 EN 3}
 foreach {p n} [array get mirror] {
     if {$p ne $n && [info exists trackk($p)]} { set trackk($n) [expr {-$trackk($p)}] }
+    set mirror($n) $p
 }
 proc side {net slot} {
     # slot A holds the half's own side, slot B the other
