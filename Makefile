@@ -23,6 +23,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/layout/magic.log 2>&1 </dev/null
 	test -s build/layout/tia.gds
 
+# The committed picture of the TIA layout, with KLayout's Python module.
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/tia.gds doc/tia_layout.png
+
 # The PRBS7 eye at typical, with its plot.
 eye: patterns
 	$(SIGNOFF) sim signoff/rxafe.toml eye --corner tt
