@@ -181,3 +181,26 @@ with 0.04 dB rms misfit. The two disagree because the photodiode's input pole an
 numerator of the exact half circuit are outside the paper's Miller-split form. The damping was set by
 the chain instead: its peaking is 0–0.016 dB over the corners (`ac`, schematic) and the eye and jitter rows hold with
 wide margins, so the pole pair was left well damped.
+
+## TIA layout
+
+Met while drawing `layout/tia.tcl`, each found by `signoff extract signoff/tia.toml tia` or
+`signoff run signoff/tia.toml --only drc`, and closed before the full run.
+
+- **Pfet gates left open (LVS).** The first extraction found 11 pfets against 4 and floating gates in
+  MS7, MS6 and MBS. With L = 0.15 µm the generator contacts the fingers alternately at the two ends,
+  and a finger contacted at the far end stops 0.13 µm past the diffusion; the pfet's channel-side
+  poly bar started 0.155 µm out, so it missed those fingers. The bar now starts 0.11 µm out, as the
+  nfets' did.
+- **Metal1 islands under the minimum area (m1.6, met1.6).** KLayout found 78 and Magic 234: the
+  generator's gate pads on the far end of each device (0.29 × 0.23 µm) were left unwired, since the
+  gates are joined by poly and wired on the channel side only. A metal1 bar now joins the far-end
+  pads too.
+- **VB8's via stack too close to the MIM plate (capm.2b_a, capm.11, m3.6).** The metal3 landing of
+  the via2–via3 stack that takes VB8 to the top plate was 0.8 µm from the bottom plate (1.2 and
+  1.34 µm needed) and 0.16 µm² (0.24 needed). It is 0.6 × 0.6 µm and 2.2 µm from the plate now.
+- **The schematic's wire loads fail LVS.** `Cw_inp`, `Cw_inn`, `Cw_outp` and `Cw_outn` are ideal
+  capacitors, which signoff's LVS refuses in a drawn cell's schematic. They stay while the chain
+  still simulates the schematic; `signoff run signoff/tia.toml` on a copy of `spice/tia.spice`
+  without them gives SIGNOFF PASS (extracted layout: −3 dB at 1577–1668 MHz over the four corners,
+  INP and INN wiring 57.9 and 58.3 fF, 0.67 % apart).
