@@ -203,4 +203,4 @@ Met while drawing `layout/tia.tcl`, each found by `signoff extract signoff/tia.t
   capacitors, which signoff's LVS refuses in a drawn cell's schematic. They stay while the chain
   still simulates the schematic; `signoff run signoff/tia.toml` on a copy of `spice/tia.spice`
   without them gives SIGNOFF PASS (extracted layout: −3 dB at 1577–1668 MHz over the four corners,
-  INP and INN wiring 57.9 and 58.3 fF, 0.67 % apart).
+  INP and INN wiring 58.0 and 58.3 fF, 0.67 % apart).
