@@ -1,12 +1,14 @@
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The benches' post scripts call python3, so the environment's interpreter comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff eye tia-ac patterns venv clean
+.PHONY: all test unit signoff layout layout-png eye tia-ac patterns venv clean
 
 all: test
 
@@ -24,8 +26,19 @@ $(VENV)/.installed: requirements.txt
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: patterns venv
+signoff: patterns layout venv
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# The TIA layout from the kit's device generators: build/layout/tia.gds.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/layout/magic.log 2>&1 </dev/null
+	test -s build/layout/tia.gds
+
+# The committed picture of the TIA layout, with KLayout's Python module.
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/tia.gds doc/tia_layout.png
 
 # The PRBS7 eye at typical, with its plot.
 eye: patterns venv
