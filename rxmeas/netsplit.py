@@ -36,19 +36,21 @@ def split_gates(text, subckt, net, gate_net):
         head = fields[0].lower() if fields else ""
         if head == ".subckt" and len(fields) > 1 and fields[1].lower() == subckt.lower():
             inside, found = True, True
-            ports = [f for f in fields[2:] if "=" not in f]
-            if gate_net in ports:
+            ports = [f.lower() for f in fields[2:] if "=" not in f]
+            if gate_net.lower() in ports:
                 raise SplitError(f"{gate_net} is already a port of {subckt}")
         elif head.startswith(".ends") and inside:
             inside = False
         elif inside and fields and not head.startswith(("*", ".", ";")):
-            if gate_net in fields[1:]:
+            nets = [f.lower() for f in fields[1:]]
+            if gate_net.lower() in nets:
                 raise SplitError(f"{gate_net} is already a net of {subckt}")
-            if _is_mos(fields) and len(fields) > 4 and fields[2] == net:
+            # SPICE names ignore case, and Magic writes inner nets in lower case
+            if _is_mos(fields) and len(fields) > 4 and nets[1] == net.lower():
                 fields[2] = gate_net
                 line = " ".join(fields)
                 moved += 1
-            elif net in fields[1:5]:
+            elif net.lower() in nets[:4]:
                 others += 1
         out.append(line)
     if not found:

@@ -27,6 +27,9 @@ xbuf LAP LAN OUTP OUTN IB_BUF VDD VSS cmlbuf
 xocl SENP SENN TOP TON IB_OCL EN VDD VSS ocl
 
 * ROUTES
+* photodiode pads to the TIA inputs; the TIA's own wiring comes from its extraction
+Cw_inp INP VSS 10f
+Cw_inn INN VSS 10f
 * TIA to LA1 and the correction return from the offset loop, placed beside the buffer
 Cw_top TOP VSS 10f
 Cw_ton TON VSS 10f

@@ -16,8 +16,6 @@ XRS2A S2P RS2MP VSS sky130_fd_pr__res_high_po_5p73 l=16.66 ; 2 k in two units, 0
 XRS2B RS2MP VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.66 ; second unit of RS2
 XRK2A INP VSS VSS sky130_fd_pr__res_high_po_5p73 l=28.2 ; 840 ohm fixed sink as two 1.67 k units in parallel, 635 uA of the M4 and M8 DC at 4kT/R, quieter per uA than degenerated M2; the pair is as wide as 11.5 um for 0.13 % mismatch on the largest current
 XRK2B INP VSS VSS sky130_fd_pr__res_high_po_5p73 l=28.2 ; second unit of RK2
-Cw_inp INP VSS 10f ; route from the PD pad
-Cw_outp OUTP VSS 20f ; route to the first la_stage
 * HALF N (INN, OUTN)
 XM9 OUTN VYN INN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; main CG, as M4
 XR9A VDD R4MN VSS sky130_fd_pr__res_high_po_2p85 l=4.89 ; load, as R4
@@ -35,8 +33,6 @@ XRS1A S2N RS2MN VSS sky130_fd_pr__res_high_po_5p73 l=16.66 ; degeneration, as RS
 XRS1B RS2MN VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.66 ; as RS2
 XRK1A INN VSS VSS sky130_fd_pr__res_high_po_5p73 l=28.2 ; fixed sink, as RK2
 XRK1B INN VSS VSS sky130_fd_pr__res_high_po_5p73 l=28.2 ; as RK2
-Cw_inn INN VSS 10f ; route from the PD pad
-Cw_outn OUTN VSS 20f ; route to the first la_stage
 * BIAS
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; IB diode, 0.6 V at 50 uA, long L for mirror accuracy
 XMB1 VB8 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 12.5 uA from IB, a 60 mV part of the VB8 drop

@@ -50,3 +50,19 @@ def test_set_gate_ties_one_device():
         netsplit.set_gate(TEXT, "half", "XM99", "VSS")
     with pytest.raises(netsplit.SplitError):
         netsplit.set_gate(TEXT, "half", "XR8", "VSS")
+
+
+def test_extracted_netlist_splits_by_net():
+    text = (CASES / "booster_extracted.spice").read_text()
+    out, moved = netsplit.split_gates(text, "half", "VXP", "VXP_G")
+    assert moved == 3
+    assert "X2 vyp VXP_G VSS VSS" in out
+    assert "X3 VSS VXP_G vyp VSS" in out
+    assert "X4 INP VXP_G s2p VSS" in out
+    # the driver's fingers, the load and the wiring stay on the old net
+    assert "X0 vxp VB8 INP VSS" in out
+    assert "X1 INP VB8 vxp VSS" in out
+    assert "X5 VDD vxp VSS" in out
+    assert "C0 vxp VSS 3.1f" in out
+    with pytest.raises(netsplit.SplitError, match="already a net"):
+        netsplit.split_gates(text, "half", "VXP", "S2P")
