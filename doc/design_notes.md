@@ -84,6 +84,17 @@ decks built while sizing and are not kept in the project; their figures are mark
   (`signoff sim signoff/rxafe.toml BENCH --corner tt`) the bandwidth went from 975 to 982 MHz, the
   noise from 0.366 to 0.371 µA and the offset (30 samples, mean + 3σ) from 3.49 to 2.94 mV.
 
+- **The extracted TIA was faster and noisier.** With the drawn TIA in the chain the bandwidth rose
+  from 982 to 1196 MHz at tt and the input-referred noise from 0.371 to 0.450 µA, and the noise
+  stretch row was missed at three corners (0.4526 µA at ff_cold; `signoff run signoff/rxafe.toml`,
+  extracted TIA). The schematic's drain areas assumed one finger a device, while the drawn devices
+  share diffusions between fingers, so the TIA's inner nodes carry less junction capacitance; the
+  chain then integrated more of the TIA's noise up to 3 GHz, and the input wiring (58 fF against
+  the 10 fF estimate) raised the e_n·ωC share. A 40 fF MIM capacitor across the first LA stage's
+  outputs puts a pole near 1.8 GHz there: `ac` gives 864–1199 MHz and `noise` 0.311–0.409 µA over
+  the locked corners (`signoff sim`, one corner each, extracted TIA), and the eye at ss_cold stays
+  at 99.99 % with 0.0006 UI of DJ.
+
 ## Offset loop and bias
 
 - **Loop gain 42 dB.** The error amplifier's input pair (W/L = 12) sat in moderate inversion at gm/Id
