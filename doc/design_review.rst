@@ -159,4 +159,4 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - Two-dimensional common centroid (A B over B A) for every MOS pair, resistor pairs
        cross-coupled over two rows with dummies, the halves mirrored about one axis.
      - LVS of ``signoff/tia.toml``; ``tia_ac`` prints the extracted capacitance of INP and of INN,
-       with the own row ``tia_input_match`` (equal within 2 %).
+       with the own row ``tia_cin_match`` (equal within 2 %).
