@@ -183,12 +183,12 @@ decks built while sizing and are not kept in the project; their figures are mark
 
 ## Damping of the TIA
 
-`make tia-ac` (schematic, tt, the TIA alone with the photodiode model at its mean current, 40 µA
-sinks and 25 fF on each output) gives Z_T = 67.4 dBΩ, f−3dB = 1.77 GHz, R_in = 15.3 Ω and 0.0001 dB
-of peaking. The paper's equation (2), with Z2 divided by D2 and the resistor sink's conductance added
+`make tia-ac` (schematic without wire loads, which the drawn TIA replaced, tt, the TIA alone with the
+photodiode model at its mean current, 40 µA sinks and 25 fF on each output) gives Z_T = 67.5 dBΩ,
+f−3dB = 2.45 GHz, R_in = 15.3 Ω and 0.0001 dB of peaking. The paper's equation (2), with Z2 divided by D2 and the resistor sink's conductance added
 to D2, gives ξ_poles = 0.20 and ξ_zeros = 0.25 at the operating point. A fit of
-(n0 + n1·s)/(1 + a1·s + a2·s²) to the TIA's own response up to 3 GHz gives ξ = 0.93 at 2.35 GHz
-with 0.04 dB rms misfit. The two disagree because the photodiode's input pole and the first-order
+(n0 + n1·s)/(1 + a1·s + a2·s²) to the TIA's own response up to 3 GHz gives ξ = 0.83 at 2.64 GHz
+with 0.05 dB rms misfit. The two disagree because the photodiode's input pole and the first-order
 numerator of the exact half circuit are outside the paper's Miller-split form. The damping was set by
 the chain instead: its peaking is 0–0.016 dB over the corners (`ac`, schematic) and the eye and jitter rows hold with
 wide margins, so the pole pair was left well damped.
