@@ -211,7 +211,6 @@ Met while drawing `layout/tia.tcl`, each found by `signoff extract signoff/tia.t
   the via2–via3 stack that takes VB8 to the top plate was 0.8 µm from the bottom plate (1.2 and
   1.34 µm needed) and 0.16 µm² (0.24 needed). It is 0.6 × 0.6 µm and 2.2 µm from the plate now.
 - **The schematic's wire loads fail LVS.** `Cw_inp`, `Cw_inn`, `Cw_outp` and `Cw_outn` are ideal
-  capacitors, which signoff's LVS refuses in a drawn cell's schematic. They stay while the chain
-  still simulates the schematic; `signoff run signoff/tia.toml` on a copy of `spice/tia.spice`
-  without them gives SIGNOFF PASS (extracted layout: −3 dB at 1577–1668 MHz over the four corners,
-  INP and INN wiring 58.0 and 58.3 fF, 0.67 % apart).
+  capacitors, which signoff's LVS refuses in a drawn cell's schematic. They left `spice/tia.spice`
+  when the chain took the extracted TIA; the routes from the photodiode pads, which lie outside the
+  drawn cell, stay as `Cw_inp` and `Cw_inn` in `spice/rxafe.spice`.
