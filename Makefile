@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff eye tia-ac patterns clean
+.PHONY: all test unit signoff crossed eye tia-ac patterns clean
 
 all: test
 
@@ -14,6 +15,11 @@ unit:
 
 signoff: patterns
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# Crossed corners, run once outside CI: each block's short bench and the PRBS7 eye, results in
+# build/signoff/crossed/ (table in doc/corners.md).
+crossed: patterns
+	$(SIGNOFF) run -j $(JOBS) corners/crossed.toml
 
 # The PRBS7 eye at typical, with its plot.
 eye: patterns
