@@ -11,20 +11,22 @@ XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps
 XMTR VREF IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA into XRREF
 XRREF VDD VREF VSS sky130_fd_pr__res_high_po w=1 l=123 ; 40 kohm, integrator output level 0.4 V below VDD, 0.25 V of upward swing over the load overdrive
 * R_F
-XMRFP1 SENP VSS RFP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f input unit, short so its channel capacitance barely loads the buffer output
-XMRFP2 RFP1 VSS RFP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, strong-inversion triode, gate at VSS keeps it linear over the limited swing
-XMRFP3 RFP2 VSS RFP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, the six in series give about 3.7 Mohm with a channel pole far above crossover
-XMRFP4 RFP3 VSS RFP4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit
-XMRFP5 RFP4 VSS RFP5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit
-XMRFP6 RFP5 VSS VGP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; R_f unit, the sixth holds the high-pass corner at or below 150 kHz at ss_cold
-XMRFN1 SENN VSS RFN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP1
-XMRFN2 RFN1 VSS RFN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP2
-XMRFN3 RFN2 VSS RFN3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP3
-XMRFN4 RFN3 VSS RFN4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP4
-XMRFN5 RFN4 VSS RFN5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP5
-XMRFN6 RFN5 VSS VGN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=14.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMRFP6
-XMFP SENP PRECHARGE VGP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about R_f/30 until PRECHARGE rises after EN, a fast loop that takes the mean input within the first microsecond
-XMFN SENN PRECHARGE VGN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMFP
+XRFP1 SENP RFP1 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; R_f unit, 0.77 Mohm, poly so that R_f follows the chain's load resistors and not VDD or a threshold
+XRFP2 RFP1 RFP2 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; R_f unit, minimum width for the least capacitance per ohm
+XRFP3 RFP2 RFP3 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; R_f unit
+XRFP4 RFP3 RFP4 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; R_f unit
+XRFP5 RFP4 RFP5 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; R_f unit
+XRFP6 RFP5 VGP VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; R_f unit, the six give 4.6 Mohm, a high-pass corner of 55-140 kHz over the locked and crossed corners
+XRFN1 SENN RFN1 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP1
+XRFN2 RFN1 RFN2 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP2
+XRFN3 RFN2 RFN3 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP3
+XRFN4 RFN3 RFN4 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP4
+XRFN5 RFN4 RFN5 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP5
+XRFN6 RFN5 VGN VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP6
+XMFP SENP PRECHARGE FSP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast-acquisition switch, a few kohm on, opens as PRECHARGE rises after EN
+XRFSP FSP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=135.5 ; 136 kohm, R_f/34: a fast loop that takes the mean input within the first microsecond, poly like R_f so its crossover spreads no more than the main loop's
+XMFN SENN PRECHARGE FSN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMFP
+XRFSN FSN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=135.5 ; as XRFSP
 * INTEGRATOR
 XM1 OAN VGP TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 240 um2 for offset sigma 0.5 mV, long L for an integrator gain near 80, inputs at the output level
 XM2 OAP VGN TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; matched to XM1
