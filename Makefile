@@ -17,7 +17,7 @@ signoff: patterns
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Crossed corners, run once outside CI: each block's short bench and the PRBS7 eye, results in
-# build/signoff/crossed/ (table in doc/corners.md).
+# build/signoff/corners/ (recorded in Corners).
 crossed: patterns
 	$(SIGNOFF) run -j $(JOBS) corners/crossed.toml
 

@@ -41,25 +41,33 @@ model (see `signoff/pending`).
 | figure | limit | tt | worst, at |
 |---|---|---|---|
 | PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 975 MHz | 847 MHz, ss_hot |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 986 MHz | 859 MHz, ss_hot |
 | midband transimpedance | ≥ 80 dBΩ | 105.1 dBΩ | 98.9 dBΩ, ff_cold |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.366 µA | 0.387 µA, ss_hot |
-| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 99.99 %, ss_cold |
-| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0004 UI | 0.0005 UI, ff_cold |
-| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.49 mV (tt only) | |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.371 µA | 0.393 µA, ss_hot |
+| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0004 UI, ff_cold |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.17 mV (tt only) | |
 | power, running PRBS7 | ≤ 50 mW | 15.1 mW (tt only) | |
-| offset-loop phase margin | ≥ 60° | 81.6° | 68.7°, ss_cold |
-| TIA loop gain margin, broken at Vx | ≥ 6 dB | 21.4 dB | 18.8 dB, ff_cold |
-| bias start-up after EN | ≤ 1 µs | 0.53 µs | 0.80 µs, ss_cold |
-| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 99.999 %, ss_cold |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 68.7° | 67.1°, ss_cold |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 73.5° | 60.4°, ss_cold |
+| offset-loop phase margin | ≥ 60° | 85.3° | 73.4°, ss_cold |
+| TIA loop gain margin, broken at Vx | ≥ 6 dB | 22.2 dB | 19.6 dB, ff_cold |
+| bias start-up after EN | ≤ 1 µs | 0.47 µs | 0.74 µs, ss_cold |
+| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 100 %, every corner |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 74.3° | 70.1°, ss_cold |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.7°, ss_cold |
+| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | 3.42 mV | 3.54 mV, ff_cold |
+| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 |
 
 The same run prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its
-high-pass corner 79–144 kHz; the output is within 10 mV of balance 3.5–6.6 µs after EN (budget
+high-pass corner 63–138 kHz; the output is within 10 mV of balance 4.6–7.6 µs after EN (budget
 20 µs); the supply current with EN low is 0.011–0.063 µA (budget 5 µA); the chain peaks by at most
-0.016 dB; of the input-referred noise, the TIA gives 0.287–0.361 µA and the offset loop
-0.039–0.049 µA.
+0.007 dB; of the input-referred noise, the TIA gives 0.292–0.368 µA and the offset loop
+0.039–0.049 µA. Under mismatch the offset loop uses at most 38 % of its correction range (31.9 of
+84.1 µA, ff_cold), printed by the `offset` bench as `icorr_ua`, `icorr_range_ua` and `icorr_pct`.
+
+The crossed corners (fast and hot at 1.71 V with high passives, slow and cold at 1.71 V with low
+passives, fast and cold at 1.89 V with high passives, typical at 1.71 V and at 1.89 V) are run once
+by `make crossed`, outside CI, and recorded in Corners (in `doc/`). The one crossed corner at which the
+offset loop failed before its mend is kept in CI by `signoff/crossed.toml`.
 
 ## Commands
 
@@ -67,6 +75,7 @@ high-pass corner 79–144 kHz; the output is within 10 mV of balance 3.5–6.6 �
 |---|---|
 | `make eye` | the PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png` (needs matplotlib) |
 | `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
@@ -80,8 +89,9 @@ ngspice, GNU make, Python 3 with NumPy and pytest, and the SKY130 kit under `$PD
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file: `tia`, `la_stage`, `la`, `cmlbuf`, `ocl`, `bias`, and the top `rxafe` |
-| `bench/` | the signoff benches (plain ngspice decks), the photodiode and CDR-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing |
+| `bench/` | the signoff benches (plain ngspice decks), the photodiode and CDR-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing and the short block benches of the crossed corners |
 | `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, and the command benches that open loops inside a block (`loopbench.py`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations that CI runs, the locked limits and the pending list |
+| `corners/` | the configuration of the crossed corners, run by `make crossed` |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and Corners |

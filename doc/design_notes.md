@@ -153,6 +153,42 @@ decks built while sizing and are not kept in the project; their figures are mark
   mean photocurrent's correction at ss_cold; a pfet across each R_f, about R_f/30, holds a fast loop
   for the first microsecond after EN and then hands over.
 
+- **The high-pass corner left its window at a crossed corner.** At ff_cold_rchigh (ff, 1.89 V, 0 °C,
+  R and C high) `ocl_loop` read a crossover of 218 kHz against the 50–150 kHz budget (`make
+  crossed`, schematic), and 60–218 kHz over the locked and crossed corners together. The crossover
+  is the chain's gain from the correction current to the buffer output over R_f·C_f. That gain
+  follows the poly loads of the TIA, the LA and the buffer and rises at cold: crossover times R_f
+  grew 2.7× from ss_cold_rclow (R low) to ss_cold (R high). The triode-pfet R_f, gate at VSS, fell
+  at the same corner: its overdrive is the output level less a large threshold, so it moved 1.3×
+  from 1.71 to 1.89 V alone and spanned 2.6–5.2 MΩ over the corners (an operating-point probe of the
+  `ocl_loop` deck, scratch). R_f is now six res_high_po units of 0.35 µm, 4.6 MΩ a side, which moves
+  with the loads' R corner and against the chain's gain. The crossover now spans 55–138 kHz over the
+  nine corners with 73–88° of phase margin (`make crossed` and `signoff run signoff/rxafe.toml`,
+  schematic). The model holds about 160 fF along each R_f against about 260 fF of pfet channel
+  before.
+- **The fast-acquisition mode nearly oscillated at the same corner.** `ocl_fast` read 17.6° of
+  phase margin, 1.5 dB of gain margin and an 11 MHz crossover at ff_cold_rchigh (a scratch
+  configuration with all nine corners, before `ocl_fast` was in `make crossed`). The bypass pfet
+  had the same cause as R_f. It is now a switch pfet (W = 1 µm, a few kΩ on) in series with a
+  136 kΩ poly resistor, R_f/34, and reads 67.7–78.8° over the nine corners. The case is kept in CI
+  with the crossover in `signoff/crossed.toml`.
+
+## Corners and mismatch
+
+- **Where the correction range is tightest.** The `offset` bench prints the correction the loop
+  sinks at the end of its run against what it can deliver in the same sample (`icorr_ua`,
+  `icorr_range_ua`, `icorr_pct`; Corners, section Mismatch at the locked corners, says how). The range is the correction tail, a
+  mirror of IREF, at 74–85 µA over the locked corners: when the loop saturates, the pair is
+  steered fully. What moves between corners is the correction a mismatch needs: the spread of the
+  TIA's output offset is largest at ff_cold (σ 9.6 µA over 10 samples against 6.6–7.8 µA at the
+  other corners), so ff_cold uses the largest share, 38 % in its worst sample (`signoff run
+  signoff/rxafe.toml`, schematic). The row of PRBS7 errors under mismatch runs there, with the
+  offset row's ten seeds, so that it includes that sample.
+- **Mismatch draws follow the netlist.** After the offset loop's R_f became poly, the 30-sample
+  offset at tt moved from 2.94 to 3.17 mV (mean + 3σ) with the same seeds: the new resistors draw
+  their own mismatch and the samples are not the same draws as before. Every sample stays within
+  the loop's range in both runs, at most 38 % of it.
+
 ## Benches
 
 - **The buffer's tail read as a slow start-up.** `startup` first timed the buffer's tail from the drops
