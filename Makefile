@@ -3,12 +3,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The benches' post scripts call python3, so the environment's interpreter comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff layout layout-png eye tia-ac patterns venv clean
+.PHONY: all test unit signoff layout layout-png crossed eye tia-ac patterns venv clean
 
 all: test
 
@@ -39,6 +40,11 @@ layout:
 # The committed picture of the TIA layout, with KLayout's Python module.
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/tia.gds doc/tia_layout.png
+
+# Crossed corners, run once outside CI: each block's short bench and the PRBS7 eye, results in
+# build/signoff/corners/ (recorded in doc/corners.md).
+crossed: patterns layout venv
+	$(SIGNOFF) run -j $(JOBS) corners/crossed.toml
 
 # The PRBS7 eye at typical, with its plot.
 eye: patterns venv
