@@ -108,7 +108,8 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - The planned model fault (the triode resistor with W and L exchanged) moves R_f by 3–24 % when
        it hits one of R_f's units, and no row fails.
      - low
-     - The fault exchanges W and L on every R_f unit; it comes with the model.
+     - The fault exchanges W and L on every R_f unit; it comes with the model. R_f has since become
+       six poly units a side (design notes, crossed corners), and the exchange applies to them alike.
      - Pending: ``model_fault`` in ``signoff/pending``.
    * - O4
      - Two feedback loops that the change adds have no stability figure: the fast-acquisition mode

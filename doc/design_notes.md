@@ -21,6 +21,13 @@ decks built while sizing and are not kept in the project; their figures are mark
   judge as a figure, and each analysis replaces the current plot. The block deck reads its figures
   with bounded loops over the vectors and echoes each right after its own analysis.
 
+- **The LA's share of the bandwidth split.** With the noise-bandwidth capacitor across LA1's
+  outputs the four stages read 1460–1870 MHz into the buffer at the crossed corners, against the
+  plan's 1.7 GHz (`make crossed`, first run with the capacitor). The capacitor sits there by design
+  and the drawn TIA has bandwidth to spare (1322–1903 MHz into LA1 at the crossed corners, 1.3 GHz
+  planned), so the split is now TIA 1.3 GHz, LA 1.4 GHz and buffer 4 GHz, whose product of real
+  poles gives the chain about 840 MHz. The crossed corners judge the LA against 1.4 GHz.
+
 ## TIA
 
 - **Bias from IB through a resistor and a replica diode.** I4 swung from 48 µA (ss_hot) to 343 µA
@@ -91,9 +98,11 @@ decks built while sizing and are not kept in the project; their figures are mark
   share diffusions between fingers, so the TIA's inner nodes carry less junction capacitance; the
   chain then integrated more of the TIA's noise up to 3 GHz, and the input wiring (58 fF against
   the 10 fF estimate) raised the e_n·ωC share. A 40 fF MIM capacitor across the first LA stage's
-  outputs puts a pole near 1.8 GHz there: `ac` gives 864–1199 MHz and `noise` 0.311–0.409 µA over
-  the locked corners (`signoff sim`, one corner each, extracted TIA), and the eye at ss_cold stays
-  at 99.99 % with 0.0006 UI of DJ.
+  outputs puts a pole near 1.8 GHz there: `ac` gives 866–1202 MHz and `noise` 0.310–0.409 µA over
+  the locked corners, and the eye opens 100 % with at most 0.0006 UI of DJ (`signoff run
+  signoff/rxafe.toml`, extracted TIA). A 2.5 µm MIM capacitor across the TIA outputs instead, sized
+  for about the same bandwidth, gave 0.391 µA at 941 MHz at tt against 0.385 µA at 1005 MHz
+  (`signoff sim`, scratch edit), because the LA's own noise then passes unfiltered.
 
 ## Offset loop and bias
 
@@ -188,17 +197,18 @@ decks built while sizing and are not kept in the project; their figures are mark
 
 - **Where the correction range is tightest.** The `offset` bench prints the correction the loop
   sinks at the end of its run against what it can deliver in the same sample (`icorr_ua`,
-  `icorr_range_ua`, `icorr_pct`; Corners, section Mismatch at the locked corners, says how). The range is the correction tail, a
-  mirror of IREF, at 74–85 µA over the locked corners: when the loop saturates, the pair is
-  steered fully. What moves between corners is the correction a mismatch needs: the spread of the
-  TIA's output offset is largest at ff_cold (σ 9.6 µA over 10 samples against 6.6–7.8 µA at the
-  other corners), so ff_cold uses the largest share, 38 % in its worst sample (`signoff run
-  signoff/rxafe.toml`, schematic). The row of PRBS7 errors under mismatch runs there, with the
-  offset row's ten seeds, so that it includes that sample.
+  `icorr_range_ua`, `icorr_pct`; Corners, section Mismatch at the locked corners, says how). The
+  range is the correction tail, a mirror of IREF, at 74–85 µA over the locked corners: when the
+  loop saturates, the pair is steered fully. What moves between corners is the correction a
+  mismatch needs: the spread of the TIA's output offset is largest at ff_cold (σ 8.1 µA over 10
+  samples against 4.6–6.1 µA at the other corners), so ff_cold uses the largest share of the ten
+  samples a corner, 41 % in its worst (`signoff run signoff/rxafe.toml`, extracted TIA; 38 % with
+  the schematic TIA before). The row of PRBS7 errors under mismatch runs there, with the offset
+  row's ten seeds, so that it includes that sample. One of the 30 samples at tt reaches 43 %.
 - **Mismatch draws follow the netlist.** After the offset loop's R_f became poly, the 30-sample
   offset at tt moved from 2.94 to 3.17 mV (mean + 3σ) with the same seeds: the new resistors draw
   their own mismatch and the samples are not the same draws as before. Every sample stays within
-  the loop's range in both runs, at most 38 % of it.
+  the loop's range in both runs, at most 38 % of it on the schematic TIA.
 
 ## Benches
 
