@@ -32,57 +32,87 @@ photocurrent.
 
 ## Results
 
-All figures come from one `signoff run signoff/rxafe.toml` of this tree, on the schematic of every
-block (nothing is drawn yet), at the four locked corners: tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C,
-R and C high), ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R and C low). The
-verdict of that run is SIGNOFF OPEN: every transistor row is met, and the model rows wait for the
-model (see `signoff/pending`).
+Every figure below comes from one `signoff run signoff/rxafe.toml` of this tree, with the TIA
+extracted from its layout (capacitance only) and the other blocks as schematics with estimated
+wire loads, at the four locked corners: tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, R and C high),
+ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R and C low). The run's netlists
+hold Magic's extraction of the TIA in every bench, although signoff's own table and `values.csv`
+for a configuration of kind models label each row "on the schematic". The verdict of that run is
+SIGNOFF OPEN: every transistor row is met, and the model rows wait for the model (see
+`signoff/pending`). The last column gives the worst figure of the same run on commit 31fce62, with
+the schematic TIA, before it was drawn.
 
-| figure | limit | tt | worst, at |
+| figure | limit | tt | worst, at | schematic TIA, worst |
+|---|---|---|---|---|
+| PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner | 0 |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 1005 MHz | 866 MHz, ss_cold | 847 MHz |
+| midband transimpedance | ≥ 80 dBΩ | 104.9 dBΩ | 98.8 dBΩ, ff_cold | 98.9 dBΩ |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.385 µA | 0.409 µA, ff_cold | 0.387 µA |
+| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner | 99.99 % |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0006 UI, ss_cold | 0.0005 UI |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.56 mV (tt only) | | 3.49 mV |
+| power, running PRBS7 | ≤ 50 mW | 15.0 mW (tt only) | | 15.1 mW |
+| offset-loop phase margin | ≥ 60° | 85.3° | 73.5°, ss_cold | 68.7° |
+| TIA loop gain margin, broken at Vx | ≥ 6 dB | 41.6 dB | 38.3 dB, ff_cold | 18.8 dB |
+| bias start-up after EN | ≤ 1 µs | 0.47 µs | 0.73 µs, ss_cold | 0.80 µs |
+| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 100 %, every corner | 99.999 % |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 74.3° | 69.9°, ss_cold | 67.1° |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.6°, ss_cold | 60.4° |
+| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | 3.45 mV | 3.56 mV, ff_cold | |
+| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | |
+
+That earlier run also had the offset loop's triode-pfet R_f and no noise-bandwidth capacitor across
+LA1 (design notes); the own mismatch rows are new. The same run prints
+figures that no row holds: the offset loop's DC gain and high-pass corner (`t0_db`, `fc_khz` of
+`ocl_loop`), the time to an output within 10 mV of balance after EN (`ready_us`, budget 20 µs), the
+supply current with EN low (`off_ua`, budget 5 µA), the chain's peaking, and the noise split
+(`tia_irn_ua`, `ocl_irn_ua`). Under mismatch the offset loop uses at most 43 % of its correction
+range (34.6 of 81.2 µA, tt, one of 30 samples), printed by the `offset` bench as `icorr_ua`,
+`icorr_range_ua` and `icorr_pct`; Corners (in `doc/`) has the table per corner.
+
+### The drawn TIA
+
+![TIA layout](doc/tia_layout.png)
+
+The TIA is drawn by `layout/tia.tcl` from the kit's device generators in Magic: 334 × 106.5 µm,
+35,577 µm². Each P/N transistor pair is a cross-quad with dummies, each resistor pair is two units
+a side cross-coupled over the two rows with dummies, and the halves mirror about the horizontal
+axis, so INP and INN see the same routes. `signoff run signoff/tia.toml` gives SIGNOFF PASS: zero
+DRC errors in the KLayout deck and in Magic, an LVS match, and the planted layout fault (the drains
+of one M4 and one M9 unit crossed) fails LVS.
+
+| figure (extracted TIA alone, photodiode model, into one LA stage) | limit | tt | worst, at |
 |---|---|---|---|
-| PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 986 MHz | 859 MHz, ss_hot |
-| midband transimpedance | ≥ 80 dBΩ | 105.1 dBΩ | 98.9 dBΩ, ff_cold |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.371 µA | 0.393 µA, ss_hot |
-| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner |
-| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0004 UI, ff_cold |
-| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.17 mV (tt only) | |
-| power, running PRBS7 | ≤ 50 mW | 15.1 mW (tt only) | |
-| offset-loop phase margin | ≥ 60° | 85.3° | 73.4°, ss_cold |
-| TIA loop gain margin, broken at Vx | ≥ 6 dB | 22.2 dB | 19.6 dB, ff_cold |
-| bias start-up after EN | ≤ 1 µs | 0.47 µs | 0.74 µs, ss_cold |
-| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 100 %, every corner |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 74.3° | 70.1°, ss_cold |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.7°, ss_cold |
-| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | 3.42 mV | 3.54 mV, ff_cold |
-| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 |
+| −3 dB bandwidth (`tia_bandwidth`) | ≥ 700 MHz | 1661 MHz | 1577 MHz, ss_hot |
+| transimpedance, differential | | 67.3 dBΩ | 65.9 dBΩ, ff_cold |
+| wiring capacitance on INP and INN (own row `tia_cin_match`) | equal within 2 % | 57.95 and 58.34 fF, 0.67 % | |
 
-The same run prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its
-high-pass corner 63–138 kHz; the output is within 10 mV of balance 4.6–7.6 µs after EN (budget
-20 µs); the supply current with EN low is 0.011–0.063 µA (budget 5 µA); the chain peaks by at most
-0.007 dB; of the input-referred noise, the TIA gives 0.292–0.368 µA and the offset loop
-0.039–0.049 µA. Under mismatch the offset loop uses at most 38 % of its correction range (31.9 of
-84.1 µA, ff_cold), printed by the `offset` bench as `icorr_ua`, `icorr_range_ua` and `icorr_pct`.
+### Corners and mismatch outside the locked set
 
 The crossed corners (fast and hot at 1.71 V with high passives, slow and cold at 1.71 V with low
-passives, fast and cold at 1.89 V with high passives, typical at 1.71 V and at 1.89 V) are run once
-by `make crossed`, outside CI, and recorded in Corners (in `doc/`). The one crossed corner at which the
-offset loop failed before its mend is kept in CI by `signoff/crossed.toml`.
+passives, fast and cold at 1.89 V with high passives, typical at 1.71 V and at 1.89 V) are run
+once by `make crossed`, outside CI, with the extracted TIA, and recorded in Corners (in `doc/`):
+every block budget and the eye hold there. The one crossed corner at which the offset loop failed
+before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which gives SIGNOFF PASS.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make eye` | the PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png` (needs matplotlib) |
-| `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the measurement tests, then the TIA layout, then `signoff run` on every configuration in `signoff/` |
+| `make eye` | the PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png` |
+| `make layout` | the TIA layout from `layout/tia.tcl`: `build/layout/tia.gds` |
+| `make layout-png` | the picture of the TIA layout, `doc/tia_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
-`signoff/rxafe.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`. It also needs
-ngspice, GNU make, Python 3 with NumPy and pytest, and the SKY130 kit under `$PDK_ROOT`.
-`.ci/run` installs the Python packages and runs `make test`.
+`signoff/rxafe.limits.toml` and `signoff/tia.limits.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list in
+`signoff/pending`. It also needs ngspice, Magic, netgen, KLayout, GNU make, Python 3 with its venv
+module, and the SKY130 kit under `$PDK_ROOT`. Every make target runs Python from `build/venv`,
+which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
+`.ci/run` installs make and the venv module where they are missing, then runs `make test`.
 
 ## Layout of the project
 
@@ -90,8 +120,9 @@ ngspice, GNU make, Python 3 with NumPy and pytest, and the SKY130 kit under `$PD
 |---|---|
 | `spice/` | one subcircuit a file: `tia`, `la_stage`, `la`, `cmlbuf`, `ocl`, `bias`, and the top `rxafe` |
 | `bench/` | the signoff benches (plain ngspice decks), the photodiode and CDR-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing and the short block benches of the crossed corners |
-| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, and the command benches that open loops inside a block (`loopbench.py`) |
-| `signoff/` | the configurations that CI runs, the locked limits and the pending list |
+| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, wiring capacitance of a net, and the command benches that open loops inside a block by net (`loopbench.py`) |
+| `layout/` | the TIA's Magic Tcl script and the script that draws its picture |
+| `signoff/` | the configurations that CI runs (`rxafe`, the drawn `tia`, the crossed corner `crossed`), the locked limits and the pending list |
 | `corners/` | the configuration of the crossed corners, run by `make crossed` |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `doc/` | the design review table, the design notes and Corners |
