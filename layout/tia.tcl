@@ -1,7 +1,3 @@
-# TIA layout (spice/tia.spice) from the kit's device generators, wired by explicit paths.
-# Run by `make layout`: magic -dnull -noconsole -rcfile .../sky130A.magicrc layout/tia.tcl
-# Writes build/layout/*.mag and build/layout/tia.gds.
-#
 # FLOORPLAN
 # Two device rows mirrored about y = 0, with the routing channel between them. Every matched
 # pair is a cross-quad over the two rows (top D A B D, bottom D B A D); the mirror maps each
