@@ -62,13 +62,16 @@ the schematic TIA, before it was drawn.
 | PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | |
 
 That earlier run also had the offset loop's triode-pfet R_f and no noise-bandwidth capacitor across
-LA1 (design notes); the own mismatch rows are new. The same run prints
-figures that no row holds: the offset loop's DC gain and high-pass corner (`t0_db`, `fc_khz` of
-`ocl_loop`), the time to an output within 10 mV of balance after EN (`ready_us`, budget 20 µs), the
-supply current with EN low (`off_ua`, budget 5 µA), the chain's peaking, and the noise split
-(`tia_irn_ua`, `ocl_irn_ua`). Under mismatch the offset loop uses at most 43 % of its correction
-range (34.6 of 81.2 µA, tt, one of 30 samples), printed by the `offset` bench as `icorr_ua`,
-`icorr_range_ua` and `icorr_pct`; Corners (in `doc/`) has the table per corner.
+LA1 (design notes); the own mismatch rows are new.
+
+The run with the extracted TIA also prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its high-pass corner
+63–139 kHz; the TIA's local loop has 52–61° of phase margin beside its gain margin; the output is
+within 10 mV of balance 4.6–7.5 µs after EN (budget 20 µs); the supply current with EN low is
+0.011–0.040 µA (budget 5 µA); the chain peaks by at most 0.007 dB; of the input-referred noise, the
+TIA gives 0.291–0.375 µA and the offset loop 0.037–0.048 µA. Under mismatch the offset loop uses
+at most 43 % of its correction range (34.6 of 81.2 µA, tt, one of 30 samples), printed by the
+`offset` bench as `icorr_ua`, `icorr_range_ua` and `icorr_pct`; Corners (in `doc/`) has the table
+per corner.
 
 ### The drawn TIA
 
