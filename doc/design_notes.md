@@ -236,7 +236,7 @@ to D2, gives ξ_poles = 0.20 and ξ_zeros = 0.25 at the operating point. A fit o
 (n0 + n1·s)/(1 + a1·s + a2·s²) to the TIA's own response up to 3 GHz gives ξ = 0.83 at 2.64 GHz
 with 0.05 dB rms misfit. The two disagree because the photodiode's input pole and the first-order
 numerator of the exact half circuit are outside the paper's Miller-split form. The damping was set by
-the chain instead: its peaking is 0–0.016 dB over the corners (`ac`, schematic) and the eye and jitter rows hold with
+the chain instead: its peaking is 0.002–0.007 dB over the corners (`ac`, extracted TIA) and the eye and jitter rows hold with
 wide margins, so the pole pair was left well damped.
 
 ## TIA layout
