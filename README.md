@@ -116,7 +116,7 @@ The project needs the `signoff` command, which judges the benches against the lo
 module, and the SKY130 kit under `$PDK_ROOT`. Every make target runs Python from `build/venv`,
 which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
 `.ci/run` installs make and the venv module where they are missing, then runs `make test`.
-On a clean clone with an empty HOME and only the system's paths, `.ci/run` took 8 min 21 s on 8
+On a clean clone with an empty HOME and only the system's paths, `.ci/run` took 8 min 21 s and 9 min 31 s in two runs on 8
 cores (87 tests passed; `rxafe` SIGNOFF OPEN on the model rows, `tia` and `crossed` SIGNOFF PASS).
 
 ## Layout of the project
