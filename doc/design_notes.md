@@ -260,3 +260,41 @@ Met while drawing `layout/tia.tcl`, each found by `signoff extract signoff/tia.t
   capacitors, which signoff's LVS refuses in a drawn cell's schematic. They left `spice/tia.spice`
   when the chain took the extracted TIA; the routes from the photodiode pads, which lie outside the
   drawn cell, stay as `Cw_inp` and `Cw_inn` in `spice/rxafe.spice`.
+
+## Model
+
+The real-number model (`model/rxafe.sv`) takes every parameter from ngspice runs made by the
+`model` command bench at the corner it runs, in the same run:
+
+- **Block transfers in place.** One `.ac` of the whole chain, the circuit of the `ac` bench,
+  gives each block's transfer between its own nodes: photodiode current to TIA output, LA1 to
+  LA4 node to node, buffer input to output. Each block thus sees its real load and its bias from
+  the bias block, and the front end's fit has the photodiode model and the first LA stage
+  attached, so the input pole is in the fit and is not added again (S2). The front end is fitted
+  as K·(1 + s/ω_z)/(1 + s/(Q·ω_p) + s²/ω_p²) and each LA stage and the buffer as A/(1 + s/ω_p),
+  all from 10 MHz up, above the offset loop's corner.
+- **Limits from the operating point.** A CML stage that switches fully swings its tail current
+  through one load: ±I·R differential, twice the drop across a load at balance. The same `.op`
+  gives each stage's drop, and the model's stages are L·tanh(A·x/L) into their pole.
+- **Offset loop.** The `ocl_loop` deck's unity-gain frequency is the closed loop's high-pass
+  corner (f_HP = (1 + T)·f_LPF ≈ f_c for T ≫ 1), a first-order high-pass at the TIA output.
+- **Noise.** The `noise` deck's input-referred current is injected at the input as white
+  Gaussian noise of σ = irn·√((f_s/2)/ENBW) a sample, with ENBW the noise bandwidth of the
+  model's own linear path, so that the model's output rms equals the deck's (S1).
+
+Limits of the own rows of the `model` bench, chosen before the bench was first run:
+
+- **`model_noise`: output noise rms within 10 % of the `noise` deck's.** By construction the two
+  agree; what is left is the rms estimate over the run (under 0.5 % for more than 10⁵
+  independent samples), the compression of the noise by the buffer's tanh (about 3 % at
+  σ/L = 0.17, tt), and the part of the deck's spectrum above its 3 GHz end, which the model's
+  white input keeps (a few per cent with the chain's five poles beyond 1 GHz). A wrong ENBW or
+  a σ applied once a UI instead of once a sample is off by √2 or more, 41 %, and fails.
+- **`model_linear`: vertical opening at 1 µA pp within 10 % of the transistors', in mV.** At
+  1 µA pp the transistor output stays near a fifth of its limited swing, so the opening is set
+  by gain and poles alone (S3). The specification asks 10 % of the limited eye; the linear eye
+  is held to the same figure, since it is where the fitted poles show.
+- **`model_linear_dj`: DJ at 1 µA pp within 0.05 UI of the transistors'.** A quarter of the
+  specification's 0.2 UI jitter limit: a model that errs by less still tells a chip simulation
+  whether its CDR's jitter budget holds, and a pole misplaced by a factor of 2 moves the linear
+  eye's DJ by more.
