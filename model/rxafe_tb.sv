@@ -51,19 +51,21 @@ module rxafe_tb;
     // Photocurrent at time t (s): the current of the bit under way, or within edge_s/2 of a
     // bit boundary the linear edge from the previous bit's current to the next one's.
     function real current(input real t);
-        integer j;
+        integer j, k;
         real u, d;
         begin
             u = (t - start_s) / UI_S;                   // bits since bit 0 began
             if (u <= -0.5) begin
                 current = lv[0];
             end else begin
-                j = $rtoi(u + 0.5);                     // nearest boundary, before bit j
+                j = u;                                  // nearest boundary, before bit j
                 d = (u - j) * UI_S;                     // time from that boundary
-                if (d > -edge_s / 2.0 && d < edge_s / 2.0)
+                if (d > -edge_s / 2.0 && d < edge_s / 2.0) begin
                     current = lv[j] + (d / edge_s + 0.5) * (lv[j + 1] - lv[j]);
-                else
-                    current = lv[$rtoi(u + 1.0)];       // floor(u) + 1, u > -1
+                end else begin
+                    k = (d < 0.0) ? j - 1 : j;          // floor(u), the bit under way
+                    current = lv[k + 1];
+                end
             end
         end
     endfunction

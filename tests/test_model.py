@@ -345,11 +345,15 @@ def test_missing_output_fails_run(tmp_path, monkeypatch):
         svmodel.run(executable, [0, 1], 0.0, 1e-6, tmp_path, "case")
 
 
-def test_run_reads_the_expected_count(tmp_path):
-    run = model_run(tmp_path, params(), [0, 1, 1], 0.0, 1e-6, tail_ui=2, start=1e-9)
-    assert run.time.size == round((1e-9 + 5 * UI) / TS) + 1
+def test_run_with_a_late_start_and_short_tail(tmp_path):
+    run = model_run(tmp_path, params(), [0, 1, 1], 0.0, 1e-6, tail_ui=2, start=3e-9)
+    assert run.time.size == round((3e-9 + 5 * UI) / TS) + 1
     assert run.time[1] - run.time[0] == pytest.approx(TS, rel=1e-9)
     assert run.seconds > 0
+    # the mean current until bit 0's edge, a one at the end
+    assert np.all(run.outd[run.time <= 3e-9 - EDGE / 2] == 0.0)
+    assert run.outd[run.time > 3e-9][0] < 0
+    assert run.outd[-1] == pytest.approx(2000.0 * 0.5e-6, rel=1e-3)
 
 
 def test_write_params_refuses_bad_values(tmp_path):
