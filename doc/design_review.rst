@@ -110,7 +110,10 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - low
      - The fault exchanges W and L on every R_f unit; it comes with the model. R_f has since become
        six poly units a side (design notes, crossed corners), and the exchange applies to them alike.
-     - Pending: ``model_fault`` in ``signoff/pending``.
+     - The ``[[fault]]`` ``tests/faults/ocl_rf_wl.patch`` must fail ``eye_long_model``: with every
+       unit at about 0.7 Ω the offset loop crosses over at 25.6 MHz (``ocl_loop``, tt) and the
+       model's long eye reads −71.7 % (``signoff sim signoff/rxafe.toml model --corner tt`` on a
+       patched copy).
    * - O4
      - Two feedback loops that the change adds have no stability figure: the fast-acquisition mode
        after EN (crossover 2.6–4.9 MHz, 39–78° by hand depending on the integrator's load) and the
@@ -126,8 +129,9 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - medium
      - Noise per sample σ = irn·√((f_s/2)/ENBW) of the model's own linear path; the model prints
        its output rms beside the ``noise`` bench's; Q on the linear signal before the first limiter.
-     - Pending with the model (``model`` in ``signoff/pending``): the ``model`` bench's noise
-       agreement row and ``sens_uapp`` beside 2 · 7.03 · irn.
+     - The ``model`` bench (tt): own row ``model_noise`` (model output rms within 10 % of the
+       ``noise`` deck's), ``sens_uapp`` taken on ``fe_out`` beside ``sens_tr_uapp`` = 2 · 7.03 · irn;
+       the model's noise arithmetic in ``tests/test_model.py``.
    * - S2
      - The model adds the input pole of R_s + R_in on 0.95 pF to a TIA fit taken with the
        photodiode model attached, so the pole counts twice and the model's bandwidth at tt falls
@@ -135,15 +139,18 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - medium
      - One fitted transfer function from photodiode current to TIA output, taken with the
        photodiode model and one LA stage attached; no separate input pole.
-     - Pending with the model (``model`` in ``signoff/pending``): the linear-region agreement rows
-       (opening in mV and DJ).
+     - The ``model`` bench (tt): the front end is fitted in place (``bench/model/chain.sp``, the
+       offset loop open above DC), and the own rows ``model_linear`` (opening in mV within 10 %) and
+       ``model_linear_dj`` (DJ within 0.05 UI); the fit in ``tests/test_fit.py`` and
+       ``tests/test_modelbench.py``.
    * - S3
      - The linear comparison at a few µA pp is already in compression: limiting starts near
        4.4 µA pp at tt, and at 2–3 µA pp one tanh stage compresses by 6–13 %.
      - low
      - Compare at an amplitude that keeps the output under a quarter of its limited swing (about
        1 µA pp at tt).
-     - Pending with the model (``model`` in ``signoff/pending``): the same rows.
+     - The same rows, at 1 µA pp; the bench prints ``lin_swing_ratio``, the transistor output's
+       swing there over its limited swing.
    * - S4
      - The offset budget's mean-current line used the 90 dBΩ floor; with the chain's 180 kΩ at tt,
        10 µA leaves 3.6 mV at a loop gain of 54 dB and the budget sums to 8.7 mV against its own

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // rxafe: real-number model of the receiver chain, photodiode current in, CML volts out.
 //
-//   i --> front end (Z_T, zero, pole pair) --> offset-loop high-pass --> fe_out
+//   i --> front end (Z_T, zero, pole pair, real pole) --> offset-loop high-pass --> fe_out
 //     --> LA1 --> LA2 --> LA3 --> LA4 --> buffer --> OUTP/OUTN
 //
 // The model samples its pins 32 times a unit interval (every UI_S/32, rounded to the 1 fs
@@ -12,11 +12,12 @@
 module rxafe #(
     parameter real UI_S = 1e-9,      // unit interval, s
     // front end, photodiode current to TIA output (differential volts):
-    //   H(s) = FE_ZT_OHM * (1 + s/wz) / (1 + s/(FE_Q*wp) + s^2/wp^2)
+    //   H(s) = FE_ZT_OHM * (1 + s/wz) / ((1 + s/(FE_Q*wp) + s^2/wp^2) * (1 + s/wr))
     parameter real FE_ZT_OHM = 0,    // transimpedance at DC, ohm
     parameter real FE_FZ_HZ = 0,     // zero, Hz; its sign is its side (negative: right half plane)
     parameter real FE_FP_HZ = 0,     // natural frequency of the pole pair, Hz
     parameter real FE_Q = 0,         // quality factor of the pole pair
+    parameter real FE_FR_HZ = 0,     // real pole wr/(2 pi), Hz
     parameter real HP_F_HZ = 0,      // offset loop: high-pass corner at the TIA output, Hz
     // limiting stages and buffer: u = L*tanh(A*x/L) into a single pole
     parameter real LA1_GAIN = 0, parameter real LA1_FP_HZ = 0, parameter real LA1_LIM_V = 0,
@@ -48,6 +49,8 @@ module rxafe #(
     // feature at 1 GHz lands at 0.9968 GHz, a frequency error of -0.32 %. The DC gain is exact.
     real b0, b1, b2, a1, a2;         // H(z) = (b0 + b1/z + b2/z^2)/(1 + a1/z + a2/z^2)
     real s1, s2;                     // its states, direct form II transposed
+    real v_pair;                     // output of the zero and the pole pair, differential volts
+    real al_fr;                      // the real pole's alpha = 1 - exp(-2 pi FE_FR_HZ ts)
     real v_fe;                       // TIA output, differential volts
 
     // Offset loop: a first-order high-pass at the TIA output, lp the low-pass it subtracts.
@@ -78,9 +81,11 @@ module rxafe #(
     task advance(input real i);
         begin
             // front end: v_fe = H(z) i, direct form II transposed
-            v_fe = b0 * i + s1;
-            s1 = b1 * i - a1 * v_fe + s2;
-            s2 = b2 * i - a2 * v_fe;
+            v_pair = b0 * i + s1;
+            s1 = b1 * i - a1 * v_pair + s2;
+            s2 = b2 * i - a2 * v_pair;
+            // and its real pole, step-invariant like the stages: v_fe += alpha (v_pair - v_fe)
+            v_fe = v_fe + al_fr * (v_pair - v_fe);
             // offset loop: lp += alpha (v_fe - lp); fe_out = v_fe - lp
             lp = lp + hp_alpha * (v_fe - lp);
             fe_out = v_fe - lp;
@@ -102,9 +107,10 @@ module rxafe #(
     // model has no start-up transient of its own.
     task settle(input real i);
         begin
-            v_fe = FE_ZT_OHM * i;
-            s2 = b2 * i - a2 * v_fe;
-            s1 = b1 * i - a1 * v_fe + s2;
+            v_pair = FE_ZT_OHM * i;
+            v_fe = v_pair;
+            s2 = b2 * i - a2 * v_pair;
+            s1 = b1 * i - a1 * v_pair + s2;
             lp = v_fe;
             fe_out = 0.0;
             y_la1 = 0.0; y_la2 = 0.0; y_la3 = 0.0; y_la4 = 0.0; y_buf = 0.0;
@@ -133,6 +139,7 @@ module rxafe #(
             $fatal(1, "rxafe model: parameter FE_FZ_HZ = %g must be set and nonzero", FE_FZ_HZ);
         need_positive("FE_FP_HZ", FE_FP_HZ);
         need_positive("FE_Q", FE_Q);
+        need_positive("FE_FR_HZ", FE_FR_HZ);
         need_positive("HP_F_HZ", HP_F_HZ);
         need_positive("LA1_GAIN", LA1_GAIN);
         need_positive("LA1_FP_HZ", LA1_FP_HZ);
@@ -167,6 +174,7 @@ module rxafe #(
         b2 = FE_ZT_OHM * (1.0 - kz) / d0;
         a1 = (2.0 - 2.0 * kp * kp) / d0;
         a2 = (1.0 - kp / FE_Q + kp * kp) / d0;
+        al_fr = 1.0 - $exp(-2.0 * PI * FE_FR_HZ * ts);
 
         // Stages: gain, and the single pole's alpha = 1 - exp(-2 pi f ts).
         a_la1 = LA1_GAIN; al_la1 = 1.0 - $exp(-2.0 * PI * LA1_FP_HZ * ts);

@@ -31,7 +31,7 @@ module rxafe_tb;
 
     rxafe #(
         .UI_S(UI_S),
-        .FE_ZT_OHM(FE_ZT_OHM), .FE_FZ_HZ(FE_FZ_HZ), .FE_FP_HZ(FE_FP_HZ), .FE_Q(FE_Q),
+        .FE_ZT_OHM(FE_ZT_OHM), .FE_FZ_HZ(FE_FZ_HZ), .FE_FP_HZ(FE_FP_HZ), .FE_Q(FE_Q), .FE_FR_HZ(FE_FR_HZ),
         .HP_F_HZ(HP_F_HZ),
         .LA1_GAIN(LA1_GAIN), .LA1_FP_HZ(LA1_FP_HZ), .LA1_LIM_V(LA1_LIM_V),
         .LA2_GAIN(LA2_GAIN), .LA2_FP_HZ(LA2_FP_HZ), .LA2_LIM_V(LA2_LIM_V),

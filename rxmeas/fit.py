@@ -182,3 +182,36 @@ def bandwidth_hz(frequency, response, reference_hz=10e6):
     k = start + below[0]
     x = (level[k - 1] - target) / (level[k - 1] - level[k])
     return float(10 ** (np.log10(frequency[k - 1]) + x * np.log10(frequency[k] / frequency[k - 1])))
+
+
+def tanh_limit(swing, drive):
+    """Limit L of a stage u = L tanh(A x / L) that reaches `swing` when A x = `drive`.
+
+    A CML pair switches fully at an input of about sqrt(2) Vov, where a tanh of the same slope is
+    still 6 % short of its limit; a stage driven by the full swing of the one before is set to
+    reach its own full swing there. A stage whose drive cannot reach its swing (drive <= swing)
+    keeps the swing as its limit.
+    """
+    if not (swing > 0 and drive > 0 and np.isfinite(swing) and np.isfinite(drive)):
+        raise FitError(f"swing {swing} and drive {drive} must be positive and finite")
+    if drive <= swing:
+        return float(swing)
+    low, high = swing, swing
+    while high * np.tanh(drive / high) < swing:
+        high *= 2
+    for _ in range(100):                 # bisection to well below a part in 1e12
+        middle = (low + high) / 2
+        if middle * np.tanh(drive / middle) < swing:
+            low = middle
+        else:
+            high = middle
+    return float((low + high) / 2)
+
+
+def noise_bandwidth_hz(model, fmax, points=200_000):
+    """Integral of |H(f)/H(0)|^2 from 0 to fmax, trapezoidal on a uniform grid."""
+    if not fmax > 0:
+        raise FitError(f"upper frequency {fmax} is not positive")
+    frequency = np.linspace(0.0, fmax, points)
+    power = np.abs(model.response(frequency) / model.response(np.zeros(1))[0]) ** 2
+    return float(np.sum((power[1:] + power[:-1]) / 2) * (frequency[1] - frequency[0]))

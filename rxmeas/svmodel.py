@@ -17,7 +17,7 @@ MODEL = Path(__file__).resolve().parents[1] / "model"
 # Every real parameter of the model, in the model's order; "SEED" is its integer one.
 PARAMETERS = (
     "UI_S",
-    "FE_ZT_OHM", "FE_FZ_HZ", "FE_FP_HZ", "FE_Q",
+    "FE_ZT_OHM", "FE_FZ_HZ", "FE_FP_HZ", "FE_Q", "FE_FR_HZ",
     "HP_F_HZ",
     "LA1_GAIN", "LA1_FP_HZ", "LA1_LIM_V",
     "LA2_GAIN", "LA2_FP_HZ", "LA2_LIM_V",

@@ -90,3 +90,37 @@ def test_too_few_points_in_the_band_fail():
 def test_a_response_that_never_falls_has_no_bandwidth():
     with pytest.raises(fit.FitError):
         fit.bandwidth_hz(F, np.full(F.size, 2.0 + 0j))
+
+
+@pytest.mark.parametrize("swing, drive", [(0.398, 0.723), (0.6, 1.67), (0.4, 0.41)])
+def test_tanh_limit_reaches_the_swing_at_the_drive(swing, drive):
+    limit = fit.tanh_limit(swing, drive)
+    assert limit * np.tanh(drive / limit) == pytest.approx(swing, rel=1e-9)
+    assert limit > swing
+
+
+def test_tanh_limit_of_the_buffer_is_about_7_percent_above_its_swing():
+    # A = 1.2 driven by 0.6 V: tanh reaches only 0.946 of a limit equal to the swing
+    assert fit.tanh_limit(0.398, 1.2 * 0.6) == pytest.approx(0.427, rel=0.01)
+
+
+def test_tanh_limit_of_a_stage_that_cannot_switch_is_its_swing():
+    assert fit.tanh_limit(0.5, 0.4) == 0.5
+
+
+@pytest.mark.parametrize("swing, drive", [(0.0, 1.0), (0.4, -1.0), (float("nan"), 1.0)])
+def test_tanh_limit_of_a_garbled_input_fails(swing, drive):
+    with pytest.raises(fit.FitError):
+        fit.tanh_limit(swing, drive)
+
+
+def test_noise_bandwidth_of_a_single_pole():
+    # integral of 1/(1 + (f/fp)^2) to fmax is fp atan(fmax/fp); pi/2 fp to infinity
+    got = fit.noise_bandwidth_hz(fit.Pole(3.0, 1e9), 16e9)
+    assert got == pytest.approx(1e9 * np.arctan(16.0), rel=1e-4)
+    assert got != pytest.approx(2e9 * np.arctan(8.0), rel=0.05)
+
+
+def test_noise_bandwidth_needs_a_band():
+    with pytest.raises(fit.FitError):
+        fit.noise_bandwidth_hz(fit.Pole(3.0, 1e9), 0.0)

@@ -26,9 +26,11 @@ def one_pole_front_end(f1, f2):
 
 
 def params(**changes):
-    """A linear chain: front end of 2 kohm with one pole at 500 MHz, every stage of gain 1 with
-    its pole far above the sample rate and its limit far above the signal, no noise."""
-    values = {"UI_S": UI, "FE_ZT_OHM": 2000.0, "HP_F_HZ": 1.0, "BUF_VCM_V": 1.0, "IRN_A": 0.0}
+    """A linear chain: front end of 2 kohm with one pole at 500 MHz (its real pole far above the
+    sample rate), every stage of gain 1 with its pole far above the sample rate and its limit far
+    above the signal, no noise."""
+    values = {"UI_S": UI, "FE_ZT_OHM": 2000.0, "FE_FR_HZ": 1e15, "HP_F_HZ": 1.0, "BUF_VCM_V": 1.0,
+              "IRN_A": 0.0}
     values.update(one_pole_front_end(500e6, 4e9))
     for stage in STAGES:
         values.update({f"{stage}_GAIN": 1.0, f"{stage}_FP_HZ": 1e15, f"{stage}_LIM_V": 1e3})
@@ -82,6 +84,21 @@ def test_front_end_single_pole_step_both_ways(tmp_path):
     assert run.outd[zeros] == pytest.approx(-step / 2, rel=1e-3)
     # the operating point at time 0: nothing moves before the first edge
     assert np.all(run.outd[run.time < START - EDGE / 2] == 0.0)
+
+
+def test_front_end_real_pole_leads_by_half_a_sample(tmp_path):
+    """The front end's real pole at 1 GHz behind its 5 GHz pair-and-zero: the analog response of
+    the two poles, read half a sample later (the real pole takes this sample's input)."""
+    bits = [1] * 8 + [0] * 8
+    values = params(**one_pole_front_end(5e9, 10e9), FE_FR_HZ=1e9)
+    run = model_run(tmp_path, values, bits, 0.0, 20e-6)
+    taus = [1 / (2 * math.pi * 5e9), 1 / (2 * math.pi * 1e9)]
+    expected = 2000.0 * pattern_response(run.time + TS / 2, bits, 0.0, 20e-6, taus)
+    assert np.max(np.abs(run.lin - expected)) < 0.01 * 2000.0 * 20e-6
+    assert np.max(np.abs(run.outd - expected)) < 0.01 * 2000.0 * 20e-6
+    # a real pole at half the frequency would be twice as slow, and far off
+    slower = 2000.0 * pattern_response(run.time + TS / 2, bits, 0.0, 20e-6, [taus[0], taus[1] * 2])
+    assert np.max(np.abs(run.lin - slower)) > 0.05 * 2000.0 * 20e-6
 
 
 @pytest.mark.parametrize("stage", STAGES)
@@ -247,7 +264,7 @@ def test_all_set_bench_runs(tmp_path):
     assert "rxafe model: enbw_hz = " in result.stdout
 
 
-@pytest.mark.parametrize("name, value", [("LA3_LIM_V", 0.0), ("FE_FZ_HZ", 0.0),
+@pytest.mark.parametrize("name, value", [("LA3_LIM_V", 0.0), ("FE_FZ_HZ", 0.0), ("FE_FR_HZ", 0.0),
                                          ("BUF_GAIN", -2.0), ("IRN_A", -1e-9)])
 def test_parameter_out_of_range_fails_the_run(tmp_path, name, value):
     with pytest.raises(svmodel.ModelError, match=name):
