@@ -298,3 +298,35 @@ Limits of the own rows of the `model` bench, chosen before the bench was first r
   specification's 0.2 UI jitter limit: a model that errs by less still tells a chip simulation
   whether its CDR's jitter budget holds, and a pole misplaced by a factor of 2 moves the linear
   eye's DJ by more.
+
+Met while building the model, each found by `signoff sim signoff/rxafe.toml model --corner tt
+--samples 0` and closed before the rows went into CI:
+
+- **A pole pair and a zero did not describe the front end.** The first fit, K(1 + s/ω_z) over a
+  pole pair, left 1.36 dB of misfit up to 3 GHz and gave the fitted chain 1242 MHz against the
+  transistors' 1005 MHz: in place, the TIA with the photodiode and LA1's input falls by about
+  22 dB an octave above 2.5 GHz and turns 70° at 1 GHz, more than a pair can. A third, real pole
+  (`FE_FR_HZ`) brings the misfit to 0.25 dB and the fitted chain to 1010 MHz; the stages' single
+  poles fit within 0.16 dB.
+- **The buffer's tanh was too soft.** With each limit set at the full switched swing (twice the
+  load drop), the model's limited eye opened 745.8 mV against the transistors' 811.7 mV
+  (`eye_error_pct` 8.1 %): the buffer has a gain of 1.2, so LA4's full swing drives it to
+  A·x/L = 1.8, where a tanh gives 94.6 % of its limit, while a CML pair switches fully at √2·V_ov
+  (A·x/L = 1.41). The limit of every stage after LA1 is now the one at which the tanh reaches the
+  full swing when driven by the previous stage's full swing (`fit.tanh_limit`): the buffer's is
+  0.427 V for a 0.398 V swing. The opening is then within 2.8 %; the rest is the switched swing
+  itself, 2 % above twice the balanced drop.
+- **The planted R_f fault voided the bench instead of failing its row.** With W and L exchanged
+  on R_f the offset loop crosses over at 25.6 MHz with −17° of margin; the chain's .ac, taken with
+  the loop closed, then held the loop's response above 10 MHz, and the front-end fit found a pole
+  in the right half-plane, so no figure came out. The chain deck now opens the loop above DC
+  (an inductor and a capacitor of the bench, as a loop-gain bench does), so the block fits no
+  longer see the loop at all; the model takes its high-pass only from `ocl_loop`. A measurement
+  that cannot read a broken waveform now leaves only its own figures out, and says why. With the
+  fault the bench prints `eye_long_pct` = −71.7 % and `hp_khz` = 25,626.
+- **Sensitivity is taken where the noise bandwidth is wider.** Q is taken on `fe_out`, before the
+  first limiter (S1), where the front end alone passes noise over 1701 MHz against the chain's
+  1198 MHz. The model's `sens_uapp` is therefore √(1701/1198) = 1.19 times the transistors'
+  2·7.03·irn, which divides by the whole chain's transimpedance: 6.48 µA against 5.42 µA at tt,
+  the rest ISI. The chain's decision circuit sees the narrower band; the row is a stretch row
+  and the figure is kept as taken.
