@@ -62,7 +62,7 @@ tia-ac: venv
 # The pattern includes are committed; this remakes them and fails if they differ.
 patterns: venv
 	$(PYTHON) bench/make_patterns.py >/dev/null
-	git diff --exit-code -- bench/prbs7_1g00.inc bench/prbs7_1g25.inc
+	git diff --exit-code -- bench/prbs7_1g00.inc bench/prbs7_1g25.inc bench/prbs7_1g00_levels.inc
 
 clean:
 	rm -rf build

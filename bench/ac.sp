@@ -22,9 +22,17 @@ xcdr outp outn vddc 0 cdr_load
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(outp) v(outn)
 op
 ac dec 50 1e3 2e10
+
+* TRANSIMPEDANCE CURVE
+* Ipd carries 1 A of ac, so the differential output is the transimpedance in ohms
+let zt = v(outp) - v(outn)
+wrdata ac.dat zt
+
 let zdb = db(v(outp) - v(outn))
 meas ac zmid find zdb at=10e6
 let level = zmid - 3

@@ -6,9 +6,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rxmeas import pattern  # noqa: E402
+from rxmeas import levels, pattern  # noqa: E402
 
+here = Path(__file__).resolve().parent
 for name, rate in pattern.RATES.items():
-    path = Path(__file__).resolve().parent / f"prbs7_{name}.inc"
+    path = here / f"prbs7_{name}.inc"
     path.write_text(pattern.include_text(name, rate))
     print(path.name)
+
+path = here / "prbs7_1g00_levels.inc"
+path.write_text(levels.include_text("1g00", pattern.RATES["1g00"]))
+print(path.name)

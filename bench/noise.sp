@@ -30,5 +30,16 @@ print zmid_mid > zmid.txt
 noise v(outp,outn) Ipd dec 40 1e4 3e9 1
 setplot noise2
 print all > noise2.txt
+
+* SPECTRA
+* the output noise density and the transimpedance on the same frequencies, for the
+* input-referred density onoise/|Z_T|; ngspice's own inoise beside it as a check
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata onoise.dat onoise_spectrum inoise_spectrum
+ac dec 40 1e4 3e9
+let zt = v(outp) - v(outn)
+wrdata zt.dat zt
 .endc
 .end
