@@ -105,7 +105,7 @@ plot-levels: patterns layout venv
 
 # The largest PRBS7 amplitude at 1 Gb/s that the chain takes at tt, outside CI; the table in
 # doc/input_range.md records every amplitude, failures too, so a failing point does not stop it.
-OVERLOAD_AMPLITUDES ?= 20u,50u,100u,140u,160u,180u,200u,300u,500u,1000u
+OVERLOAD_AMPLITUDES ?= 20u,50u,80u,90u,100u,110u,120u,140u,160u,180u,200u,220u,240u,250u,260u,270u,280u,290u,300u,500u,1000u
 RUN_OVERLOAD = $(LEVELS) --at ilow=0 --at ihigh=$(OVERLOAD_AMPLITUDES) --out build/overload -j $(PLOT_JOBS)
 
 overload: patterns layout venv

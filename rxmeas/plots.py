@@ -240,7 +240,7 @@ def draw_eye(axes, time, value, result, title, rate_name="1g00"):
 
 def eye_title(label, result):
     return (f"{label}: {opening_mv(result):.0f} mV ({result.opening_pct:.1f} %), "
-            f"DJ {result.dj_ui:.3f} UI, {result.errors} errors")
+            f"DJ {result.dj_ui:.4f} UI, {result.errors} errors")
 
 
 def plot_eye(run, png, command):
@@ -255,12 +255,14 @@ def plot_eye(run, png, command):
     print(f"worst corner by opening in mV: {worst}")
     fig, axes = figure(8.0, 3.5)
     fig.delaxes(axes)
+    top = 1e3 * max(np.max(np.abs(eyes[corner][1])) for corner in ("tt", worst)) * 1.1
     for index, corner in enumerate(("tt", worst)):
         axis = fig.add_subplot(1, 2, index + 1)
         time, value, result = eyes[corner]
-        label = corner if corner == "tt" else f"{corner} (smallest opening)"
-        draw_eye(axis, time, value, result, eye_title(label, result))
-    fig.suptitle("PRBS7 at 1 Gb/s, 20 uA pp", fontsize=9)
+        draw_eye(axis, time, value, result, eye_title(corner, result))
+        axis.set_ylim(-top, top)
+    fig.suptitle(f"PRBS7 at 1 Gb/s, 20 uA pp: tt and {worst}, the corner of the smallest opening in mV",
+                 fontsize=9)
     save(fig, png, command, caption(fig, command, f"corners tt and {worst}"))
 
 
@@ -296,7 +298,7 @@ def plot_ac(run, png, command):
     axes.axvline(700e6, color="black", linewidth=0.6, linestyle=":")
     axes.text(1.5e3, 81, "80 dBohm", fontsize=7)
     axes.text(720e6, 62, "700 MHz", fontsize=7)
-    axes.set_ylim(60, 112)
+    axes.set_ylim(60, 118)
     axes.set_xlabel("frequency (Hz)", fontsize=8)
     axes.set_ylabel("|Z_T| (dBohm)", fontsize=8)
     axes.set_title("Chain transimpedance with the photodiode model, 10 uA mean", fontsize=9)
@@ -364,8 +366,9 @@ def plot_offset(run, png, command, count=30):
     axes.set_ylim(-12, 12)
     axes.set_xlabel("mismatch sample", fontsize=8)
     axes.set_ylabel("residual offset (mV)", fontsize=8)
-    axes.set_title(f"Residual offset at the buffer output, {values.size} samples: mean {mean:.2f} mV, "
-                   f"sigma {sigma:.2f} mV, |mean +- 3 sigma| {bound:.2f} mV", fontsize=8)
+    axes.set_title(f"Residual offset at the buffer output, {values.size} mismatch samples\n"
+                   f"mean {mean:.2f} mV, sigma {sigma:.2f} mV, mean - 3 sigma {mean - 3 * sigma:.2f} mV, "
+                   f"mean + 3 sigma {mean + 3 * sigma:.2f} mV (dashed)", fontsize=8)
     axes.tick_params(which="both", labelsize=7)
     axes.grid(True, linewidth=0.3)
     save(fig, png, command, caption(fig, command, "corner tt, mismatch samples"))

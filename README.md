@@ -108,6 +108,8 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | `make layout-png` | the picture of the TIA layout, `doc/tia_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
+| `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (extracted TIA), about 15 min on 3 cores; `make plot-eye`, `plot-ac`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
+| `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
 `signoff/rxafe.limits.toml` and `signoff/tia.limits.toml`. Its last line is the verdict, and only
