@@ -61,7 +61,7 @@ in Corners (in `doc/`).
 |---|---|---|---|
 | R1 | `signoff run signoff/rxafe.toml -j 3` | b497263 | SIGNOFF OPEN: 16 of 18 rows met, the two model rows open (pending) |
 | R2 | `signoff run signoff/tia.toml -j 3` | b497263 | SIGNOFF PASS |
-| P1–P6 | the `make plots` runs named under each curve | 7d3687a and later, same circuits | |
+| P1–P6 | `make plots`, the runs named under each curve (12 min 50 s on 3 cores) | 03d162f | every curve drawn, figures as R1 |
 | O1 | `make overload`: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 0 --at ilow=0 --at ihigh=20u,...,1000u -j 3`, table in Input range: overload sweep (in `doc/`) | 7d3687a, same circuits | 270 µA pp passes, 280 µA pp fails |
 
 R1 and R2 ran on 3 cores; R1 took 28 min, of which 21.5 min were its rows' simulations.
