@@ -43,5 +43,10 @@ let bw_mhz = bw / 1e6
 echo "bw_mhz = $&bw_mhz"
 let peak_db = top - zmid
 echo "peak_db = $&peak_db"
+* over the whole sweep, so that a rise where the offset loop's high-pass meets its second pole
+* counts too
+meas ac topall max zdb from=1e3 to=2e10
+let peak_all_db = topall - zmid
+echo "peak_all_db = $&peak_all_db"
 .endc
 .end

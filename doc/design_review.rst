@@ -95,9 +95,11 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - medium
      - The driver's outputs reach the correction pair through a triode pfet (gate at VSS, about
        47 kΩ) into an inverted NMOS gate capacitor at about 1.35 V; this low-pass is the loop's
-       second pole, centred near 1 MHz by hand calculation so that it stays under 1.5 MHz at
-       ff_cold; the pole is not simulated on its own.
-     - ``ocl_loop`` (phase margin) and ``noise`` (``ocl_irn_ua``) at every corner.
+       second pole, first centred near 1 MHz by hand calculation and since moved to about 2 MHz
+       (0.8 pF) so that the chain does not peak where the high-pass meets it (design notes,
+       offset loop); the pole is not simulated on its own.
+     - ``ocl_loop`` (phase margin) and ``noise`` (``ocl_irn_ua``) at every corner; the own row
+       ``chain_peaking`` (``ac.peak_all_db`` ≤ 1 dB) at every corner.
    * - O2
      - With 82–86° of phase margin the high-pass corner equals the crossover, 180 kHz at one
        corner: 3.4 % droop over PRBS31's 31-bit run against the planned 3 %.

@@ -24,9 +24,9 @@ XRFN4 RFN3 RFN4 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP4
 XRFN5 RFN4 RFN5 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP5
 XRFN6 RFN5 VGN VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP6
 XMFP SENP PRECHARGE FSP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast-acquisition switch, a few kohm on, opens as PRECHARGE rises after EN
-XRFSP FSP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=135.5 ; 136 kohm, R_f/34: a fast loop that takes the mean input within the first microsecond, poly like R_f so its crossover spreads no more than the main loop's
+XRFSP FSP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=271 ; 272 kohm, R_f/17: a fast loop that takes the mean input within the first microsecond and crosses over at 1.4-3.2 MHz, under the second pole, poly like R_f so its crossover spreads no more than the main loop's
 XMFN SENN PRECHARGE FSN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMFP
-XRFSN FSN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=135.5 ; as XRFSP
+XRFSN FSN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=271 ; as XRFSP
 * INTEGRATOR
 XM1 OAN VGP TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 240 um2 for offset sigma 0.5 mV, long L for an integrator gain near 80, inputs at the output level
 XM2 OAP VGN TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; matched to XM1
@@ -62,9 +62,9 @@ XR3P VDD EDP VSS sky130_fd_pr__res_high_po w=1 l=138 ; 45 kohm load, 0.45 V drop
 XR3N VDD EDN VSS sky130_fd_pr__res_high_po w=1 l=138 ; matched to XR3P
 * LOW-PASS
 XMLRP EDP VSS EAP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; triode resistor, gate at VSS, about 47 kohm, with XR3P into XMLPP sets the second pole
-XMLPP VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=8 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; NMOS capacitor, 1.7 pF inverted at 1.35 V, pole near 1 MHz by hand at tt, under 1.5 MHz at ff_cold and filters the amplifier noise
+XMLPP VSS EAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; NMOS capacitor, 0.8 pF inverted at 1.35 V, pole near 2 MHz at tt: 10 times the main loop's crossover or more, so the chain's response rises by under 1 dB where the high-pass meets it, and still filters the amplifier noise
 XMLRN EDN VSS EAN VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XMLRP
-XMLPN VSS EAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=8 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; as XMLPP
+XMLPN VSS EAN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as XMLPP
 * CORRECTION TRANSCONDUCTOR
 XM5 INJP EAP DGP VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sinks from INJP when SENP is high, short L for a small gate swing with little drain capacitance on the TIA output
 XM6 INJN EAN DGN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to XM5

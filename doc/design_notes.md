@@ -192,6 +192,19 @@ decks built while sizing and are not kept in the project; their figures are mark
   had the same cause as R_f. It is now a switch pfet (W = 1 µm, a few kΩ on) in series with a
   136 kΩ poly resistor, R_f/34, and reads 67.7–78.8° over the nine corners. The case is kept in CI
   with the crossover in `signoff/crossed.toml`.
+- **The chain peaked by 1.3 dB below its band.** The datasheet's Z_T curve (`make plot-ac`, extracted
+  TIA) rose above its 10 MHz value by 0.3–1.3 dB at 0.38–0.76 MHz, 1.3 dB at ss_cold, against the
+  architecture's 1 dB peaking budget; the `ac` bench took `peak_db` from 10 MHz up and missed it.
+  Above the crossover the loop gain turns towards −180° at the driver's second pole (about 1 MHz),
+  so |1 + T| < 1 there and the closed chain rises: with a ratio of 3 between that pole and the
+  crossover an integrator loop peaks by 1.5 dB (73° of margin), with 7 by 0.8 dB. The NMOS filter
+  capacitor is halved (W = 12 µm, about 0.8 pF), which puts the pole near 2 MHz; on its own that
+  moved the fast-acquisition loop's crossover to 7.4 MHz at ss_cold with 50° and 4.1 dB of margin
+  (scratch run), so its bypass resistor is doubled to 272 kΩ, R_f/17. Scratch runs of `ac`,
+  `ocl_loop` and `ocl_fast` at the four locked corners: peaking over the whole sweep 0.24–0.91 dB,
+  main loop 81.7–89.2° at 63–146 kHz, fast loop 80.6–100° with 9.6–16.2 dB of gain margin; at
+  ff_cold_rchigh 87.7° and 78.9° (6.9 dB). The `ac` bench now prints `peak_all_db` over its whole
+  sweep, held to 1 dB by the own row `chain_peaking`.
 
 ## Corners and mismatch
 
