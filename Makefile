@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's interpreter comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff layout layout-png crossed eye tia-ac patterns venv clean \
+.PHONY: all test unit signoff layout layout-png crossed eye tia-ac model patterns venv clean \
 	plots plot-eye plot-ac plot-noise plot-offset plot-startup plot-levels overload
 
 all: test
@@ -111,6 +111,14 @@ RUN_OVERLOAD = $(LEVELS) --at ilow=0 --at ihigh=$(OVERLOAD_AMPLITUDES) --out bui
 overload: patterns layout venv
 	$(RUN_OVERLOAD) || echo "overload: some amplitudes failed, see doc/input_range.md"
 	$(DRAW) overload doc/input_range.md --run build/overload --command "$(RUN_OVERLOAD)"
+
+# The real-number model's parameters at one corner, from the model bench of signoff/rxafe.toml:
+# build/model/rxafe_params_$(CORNER).svh, to include beside model/rxafe.sv in a chip simulation.
+CORNER ?= tt
+model: patterns layout venv
+	$(SIGNOFF) sim signoff/rxafe.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/rxafe_params.svh build/model/rxafe_params_$(CORNER).svh
+	@echo "model: build/model/rxafe_params_$(CORNER).svh"
 
 # The pattern includes are committed; this remakes them and fails if they differ.
 patterns: venv

@@ -113,9 +113,9 @@ of ``signoff/rxafe.toml`` unless named otherwise.
      - The fault exchanges W and L on every R_f unit; it comes with the model. R_f has since become
        six poly units a side (design notes, crossed corners), and the exchange applies to them alike.
      - The ``[[fault]]`` ``tests/faults/ocl_rf_wl.patch`` must fail ``eye_long_model``: with every
-       unit at about 0.7 Ω the offset loop crosses over at 25.6 MHz (``ocl_loop``, tt) and the
-       model's long eye reads −71.7 % (``signoff sim signoff/rxafe.toml model --corner tt`` on a
-       patched copy).
+       unit at about 0.7 Ω the offset loop crosses over at 39.3 MHz (``ocl_loop`` within the
+       ``model`` bench, tt) and the model's long eye reads −168.9 % (the fault run of
+       ``signoff run signoff/rxafe.toml`` on commit 1958101).
    * - O4
      - Two feedback loops that the change adds have no stability figure: the fast-acquisition mode
        after EN (crossover 2.6–4.9 MHz, 39–78° by hand depending on the integrator's load) and the

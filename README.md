@@ -32,46 +32,54 @@ photocurrent.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/rxafe.toml` of this tree, with the TIA
-extracted from its layout (capacitance only) and the other blocks as schematics with estimated
-wire loads, at the four locked corners: tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, R and C high),
-ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R and C low). The run's netlists
-hold Magic's extraction of the TIA in every bench, although signoff's own table and `values.csv`
-for a configuration of kind models label each row "on the schematic". The verdict of that run is
-SIGNOFF OPEN: every transistor row is met, and the model rows wait for the model (see
-`signoff/pending`). The last column gives the worst figure of the same run on commit 31fce62, with
-the schematic TIA, before it was drawn.
+The datasheet (`doc/datasheet.md`) has every figure with its minimum, typical and maximum over
+the corners, the curves, the input range and the model. The table below is its summary. Every
+figure comes from one `signoff run signoff/rxafe.toml -j 5` on commit 1958101 (the datasheet's
+run R1), with the TIA extracted from its layout (capacitance only) and the other blocks as
+schematics with estimated wire loads, at the four locked corners: tt (1.8 V, 27 °C), ss_hot
+(1.71 V, 85 °C, R and C high), ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R
+and C low). The run's netlists hold Magic's extraction of the TIA in every bench, although
+signoff's own table and `values.csv` for a configuration of kind models label each row "on the
+schematic". The verdict of that run is SIGNOFF PASS: 22 of 22 rows met and both planted circuit
+faults caught. Rows marked model come from the real-number model in Icarus Verilog, with
+parameters from ngspice runs of the same chain at the same corner.
 
-| figure | limit | tt | worst, at | schematic TIA, worst |
+| figure | limit | tt | worst, at | source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner | 0 |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 1005 MHz | 866 MHz, ss_cold | 847 MHz |
-| midband transimpedance | ≥ 80 dBΩ | 104.9 dBΩ | 98.8 dBΩ, ff_cold | 98.9 dBΩ |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.385 µA | 0.409 µA, ff_cold | 0.387 µA |
-| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner | 99.99 % |
-| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0006 UI, ss_cold | 0.0005 UI |
-| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.56 mV (tt only) | | 3.49 mV |
-| power, running PRBS7 | ≤ 50 mW | 15.0 mW (tt only) | | 15.1 mW |
-| offset-loop phase margin | ≥ 60° | 85.3° | 73.5°, ss_cold | 68.7° |
-| TIA loop gain margin, broken at Vx | ≥ 6 dB | 41.6 dB | 38.3 dB, ff_cold | 18.8 dB |
-| bias start-up after EN | ≤ 1 µs | 0.47 µs | 0.73 µs, ss_cold | 0.80 µs |
-| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 100 %, every corner | 99.999 % |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 74.3° | 69.9°, ss_cold | 67.1° |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.6°, ss_cold | 60.4° |
-| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | 3.45 mV | 3.56 mV, ff_cold | |
-| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | |
+| PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner | transistors |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 1007 MHz | 867 MHz, ss_cold | transistors |
+| midband transimpedance | ≥ 80 dBΩ | 104.9 dBΩ | 98.8 dBΩ, ff_cold | transistors |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.386 µA | 0.410 µA, ff_cold | transistors |
+| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner | transistors |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0006 UI, ss_cold | transistors |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.56 mV (tt only) | | transistors |
+| power, running PRBS7 | ≤ 50 mW | 15.0 mW (tt only) | | transistors |
+| offset-loop phase margin | ≥ 60° | 88.0° | 81.7°, ss_cold | transistors |
+| TIA loop gain margin, broken at Vx | ≥ 6 dB | 41.6 dB | 38.3 dB, ff_cold | transistors |
+| bias start-up after EN | ≤ 1 µs | 0.46 µs | 0.63 µs, ss_cold | transistors |
+| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 100 %, every corner | transistors |
+| model's PRBS7 eye opening against the transistors' (`model_agreement`) | ≤ 10 % | 2.84 % (tt only) | | model and transistors |
+| model's PRBS31 eye opening, 100,000 bits with noise (`eye_long_model`) | ≥ 60 % | 99.2 % (tt only) | | model |
+| model's sensitivity at BER 1e-12 (stretch, no limit) | | 6.49 µA pp | 6.58 µA pp, ff_cold | model |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 92.8° | 80.6°, ss_cold | transistors |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.7°, ss_cold | transistors |
+| chain peaking over 1 kHz–20 GHz (own row) | ≤ 1 dB | 0.44 dB | 0.91 dB, ss_cold | transistors |
+| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | 3.45 mV | 3.56 mV, ff_cold | transistors |
+| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | transistors |
+| model's output noise rms against the `noise` deck's (own row) | ≤ 10 % | 2.87 % (tt only) | | model and transistors |
+| model's opening at 1 µA pp against the transistors' (own row) | ≤ 10 % | 1.26 % (tt only) | | model and transistors |
+| model's DJ at 1 µA pp against the transistors' (own row) | ≤ 0.05 UI | 0.0020 UI (tt only) | | model and transistors |
 
-That earlier run also had the offset loop's triode-pfet R_f and no noise-bandwidth capacitor across
-LA1 (design notes); the own mismatch rows are new.
-
-The run with the extracted TIA also prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its high-pass corner
-63–139 kHz; the TIA's local loop has 52–61° of phase margin beside its gain margin; the output is
-within 10 mV of balance 4.6–7.5 µs after EN (budget 20 µs); the supply current with EN low is
-0.011–0.040 µA (budget 5 µA); the chain peaks by at most 0.007 dB; of the input-referred noise, the
-TIA gives 0.291–0.375 µA and the offset loop 0.037–0.048 µA. Under mismatch the offset loop uses
-at most 43 % of its correction range (34.6 of 81.2 µA, tt, one of 30 samples), printed by the
-`offset` bench as `icorr_ua`, `icorr_range_ua` and `icorr_pct`; Corners (in `doc/`) has the table
-per corner.
+The sensitivity from the transistors' noise, 2 · 7.03 · irn, is 5.42 µA pp at tt and 4.36–5.76
+µA pp over the corners; the model's, taken on the TIA output where the noise band is wider, is
+1.1–1.2 times that. The overload limit at tt is in the datasheet's input range. The run also
+prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its high-pass
+corner 63–146 kHz; the TIA's local loop has 52–61° of phase margin beside its gain margin; the
+output is within 10 mV of balance 0.8–5.5 µs after EN (budget 20 µs); the supply current with EN
+low is 0.010–0.039 µA (budget 5 µA); of the input-referred noise, the TIA gives 0.291–0.375 µA and
+the offset loop 0.038–0.050 µA. Under mismatch the offset loop uses at most 43 % of its correction
+range (34.6 of 81.2 µA, tt, one of 30 samples), printed by the `offset` bench as `icorr_ua`,
+`icorr_range_ua` and `icorr_pct`; Corners (in `doc/`) has the table per corner.
 
 ### The drawn TIA
 
@@ -107,6 +115,7 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | `make layout` | the TIA layout from `layout/tia.tcl`: `build/layout/tia.gds` |
 | `make layout-png` | the picture of the TIA layout, `doc/tia_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
+| `make model CORNER=tt` | the `model` bench at one corner (`tt`, `ss_hot`, `ss_cold` or `ff_cold`), about 4 min on 3 cores: the model's parameters in `build/model/rxafe_params_CORNER.svh`, to include beside `model/rxafe.sv` (datasheet, Model) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
 | `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (extracted TIA), about 15 min on 3 cores; `make plot-eye`, `plot-ac`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
@@ -115,9 +124,11 @@ The project needs the `signoff` command, which judges the benches against the lo
 `signoff/rxafe.limits.toml` and `signoff/tia.limits.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`. It also needs ngspice, Magic, netgen, KLayout, GNU make, Python 3 with its venv
-module, and the SKY130 kit under `$PDK_ROOT`. Every make target runs Python from `build/venv`,
+module, Icarus Verilog (`iverilog`, `vvp`) for the model, and the SKY130 kit under `$PDK_ROOT`.
+Every make target runs Python from `build/venv`,
 which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
-`.ci/run` installs make and the venv module where they are missing, then runs `make test`.
+`.ci/run` installs make, the venv module and Icarus Verilog where they are missing, then runs
+`make test`.
 On a clean clone with an empty HOME and only the system's paths, `.ci/run` took 8 min 21 s and 9 min 31 s in two runs on 8
 cores (87 tests passed; `rxafe` SIGNOFF OPEN on the model rows, `tia` and `crossed` SIGNOFF PASS).
 
@@ -127,9 +138,11 @@ cores (87 tests passed; `rxafe` SIGNOFF OPEN on the model rows, `tia` and `cross
 |---|---|
 | `spice/` | one subcircuit a file: `tia`, `la_stage`, `la`, `cmlbuf`, `ocl`, `bias`, and the top `rxafe` |
 | `bench/` | the signoff benches (plain ngspice decks), the photodiode and CDR-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing and the short block benches of the crossed corners |
-| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, wiring capacitance of a net, and the command benches that open loops inside a block by net (`loopbench.py`) |
+| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, wiring capacitance of a net, Q factor, the model's fits; the command benches that open loops inside a block by net (`loopbench.py`) and the model bench (`modelbench.py`), the model's driver (`svmodel.py`) and the datasheet's plots (`plots.py`) |
+| `model/` | the real-number SystemVerilog model of the chain (`rxafe.sv`) and its bench (`rxafe_tb.sv`) |
 | `layout/` | the TIA's Magic Tcl script and the script that draws its picture |
 | `signoff/` | the configurations that CI runs (`rxafe`, the drawn `tia`, the crossed corner `crossed`), the locked limits and the pending list |
 | `corners/` | the configuration of the crossed corners, run by `make crossed` |
+| `sweeps/` | the configuration of the eye at set photocurrent levels, for the overload sweep and the eyes below limiting |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `doc/` | the design review table, the design notes and Corners |
+| `doc/` | the datasheet and its curves, the input range's overload table, the design review table, the design notes and Corners |

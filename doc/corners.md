@@ -31,7 +31,12 @@ The limits are the architecture's block budgets and the specification's chain ro
 ### Results
 
 From `make crossed` (extracted TIA, other blocks schematic), with the offset loop as mended below
-and the noise-bandwidth capacitor across LA1's outputs. Its verdict is PASS.
+and the noise-bandwidth capacitor across LA1's outputs. Its verdict is PASS. The three offset-loop
+rows come from a second `make crossed` on commit 1958101, after the loop's second pole moved to
+about 2 MHz and its fast-acquisition resistor doubled (design notes, offset loop), also PASS, as
+does its jitter row (0.0003–0.0006 UI, 0.00056 UI at ff_hot_rchigh); the other rows below are from
+the first run, and the second run's least and greatest value of each agrees with them to the
+digits shown.
 
 | row | limit | ff_hot_rchigh | ss_cold_rclow | ff_cold_rchigh | tt_1v71 | tt_1v89 | status |
 |---|---|---|---|---|---|---|---|
@@ -45,16 +50,16 @@ and the noise-bandwidth capacitor across LA1's outputs. Its verdict is PASS.
 | LA bandwidth, MHz | ≥ 1400 | 1460 | 1870 | 1551 | 1592 | 1601 | met |
 | buffer bandwidth, MHz | ≥ 4000 | 10122 | 12768 | 10555 | 11188 | 11240 | met |
 | buffer swing a side, mV pp | ≥ 300 | 470 | 335 | 468 | 399 | 411 | met |
-| offset-loop phase margin, ° | ≥ 60 | 85.5 | 86.2 | 84.0 | 84.3 | 85.8 | met |
+| offset-loop phase margin, ° | ≥ 60 | 88.0 | 88.3 | 87.7 | 87.5 | 88.3 | met |
 | offset-loop DC gain, dB | ≥ 54 | 65.3 | 62.9 | 72.0 | 67.2 | 67.2 | met |
-| offset-loop crossover, kHz | 50–150 | 54.7 | 68.3 | 115.5 | 82.6 | 92.9 | met |
-| fast-acquisition phase margin, ° | ≥ 45 | 78.8 | 69.9 | 67.5 | 73.2 | 74.0 | met |
-| integrator common-mode phase margin, ° | ≥ 45 | 75.9 | 63.6 | 75.5 | 67.5 | 75.8 | met |
+| offset-loop crossover, kHz | 50–150 | 54.9 | 68.4 | 116.3 | 83.1 | 93.2 | met |
+| fast-acquisition phase margin, ° | ≥ 45 | 97.4 | 90.1 | 78.9 | 90.9 | 92.7 | met |
+| integrator common-mode phase margin, ° | ≥ 45 | 76.0 | 63.7 | 75.6 | 67.5 | 75.9 | met |
 | worst bias leg, % | ≤ 2 | 0.52 | 0.80 | 0.72 | 0.24 | 0.76 | met |
 | bias settling after EN, µs | ≤ 1 | 0.133 | 0.138 | 0.132 | 0.136 | 0.133 | met |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | eye opening, % | ≥ 60 | 100 | 100 | 100 | 100 | 100 | met |
-| jitter, UI | ≤ 0.2 | 0.0005 | 0.0004 | 0.0004 | 0.0003 | 0.0003 | met |
+| jitter, UI | ≤ 0.2 | 0.0006 | 0.0004 | 0.0004 | 0.0003 | 0.0004 | met |
 
 The limits are the architecture's block budgets, with the LA's share of the bandwidth split at
 1.4 GHz instead of 1.7 GHz (design notes: the chain's noise bandwidth is set in LA1), and the
@@ -69,7 +74,9 @@ specification's chain rows.
 | every crossing but ss_cold_rclow, and tt | `tia_block` | bandwidth into LA1 1030–1204 MHz against the 1.3 GHz budget, on the schematic TIA | the schematic's single-finger drain areas and 20 fF output wire loads, with LA1's input pair as the output pole | met once the extracted TIA replaced the schematic: 1322–1903 MHz |
 | ff_hot_rchigh, ff_cold_rchigh, tt_1v71, tt_1v89 | `la_block` | LA bandwidth 1460–1601 MHz against the plan's 1.7 GHz, after the noise-bandwidth capacitor went into LA1 | the capacitor's pole is in the LA by design | the bandwidth split moved to TIA 1.3, LA 1.4, buffer 4 GHz (design notes); the chain's bandwidth row holds at 866 MHz at ss_cold |
 
-The eye held at every crossing in every run.
+The eye held at every crossing in every run. The chain's peaking over its whole sweep (own row
+`chain_peaking` of `signoff/rxafe.toml`) is judged at the locked corners only: `make crossed` runs
+block benches and the eye, not the chain's `ac`.
 
 ## Mismatch at the locked corners
 

@@ -336,7 +336,9 @@ Met while building the model, each found by `signoff sim signoff/rxafe.toml mode
   (an inductor and a capacitor of the bench, as a loop-gain bench does), so the block fits no
   longer see the loop at all; the model takes its high-pass only from `ocl_loop`. A measurement
   that cannot read a broken waveform now leaves only its own figures out, and says why. With the
-  fault the bench prints `eye_long_pct` = −71.7 % and `hp_khz` = 25,626.
+  fault the bench printed `eye_long_pct` = −71.7 % and `hp_khz` = 25,626 (scratch run); with the
+  offset loop's second pole moved later, the fault run of `signoff run signoff/rxafe.toml` reads
+  −168.9 % at 39,270 kHz.
 - **Sensitivity is taken where the noise bandwidth is wider.** Q is taken on `fe_out`, before the
   first limiter (S1), where the front end alone passes noise over 1701 MHz against the chain's
   1198 MHz. The model's `sens_uapp` is therefore √(1701/1198) = 1.19 times the transistors'
