@@ -1,4 +1,4 @@
-# rxafe datasheet (draft)
+# rxafe datasheet
 
 rxafe is a 1 Gb/s differential optical receiver front end in SKY130. It takes the differential
 current of a spatially modulated 850 nm photodiode and gives a limited CML signal to the
@@ -7,9 +7,11 @@ is a dual negative feedback feed-forward common-gate (DNFFCG) stage, followed by
 loaded CML limiting stages, a CML buffer into the CDR input, an offset-cancellation loop around
 the whole chain and a mirror bias tree from one reference current. It is built from
 nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 only, runs from one 1.8 V supply and has
-no logic.
+no logic. A real-number SystemVerilog model of the chain (`model/rxafe.sv`, section Model) takes
+its parameters from ngspice runs of the chain at a corner, for the chip's own simulations.
 
-Every figure below is a transistor simulation in ngspice and names the run that made it. In
+Every figure below names the run that made it and says whether it comes from transistors
+(ngspice) or from the model (Icarus Verilog). In
 every chain bench the TIA is simulated from its drawn layout (Magic extraction, capacitance
 only) and the other blocks are schematics with estimated wire loads. signoff's own table and
 `values.csv` label such rows "on the schematic", because the configuration is of kind models,
@@ -27,7 +29,7 @@ although the runs' netlists hold the extracted TIA.
 
 The offset loop senses the buffer outputs and sinks a differential correction current at the
 TIA outputs. It cancels the offsets of the chain and the mean photocurrent, and sets the chain's
-high-pass corner (63–139 kHz). A 40 fF MIM capacitor across the first LA stage's outputs sets
+high-pass corner (63–146 kHz). A 40 fF MIM capacitor across the first LA stage's outputs sets
 the chain's noise bandwidth.
 
 ## Pins
@@ -59,12 +61,14 @@ in Corners (in `doc/`).
 
 | run | command | commit | verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/rxafe.toml -j 3` | b497263 | SIGNOFF OPEN: 16 of 18 rows met, the two model rows open (pending) |
-| R2 | `signoff run signoff/tia.toml -j 3` | b497263 | SIGNOFF PASS |
-| P1–P6 | `make plots`, the runs named under each curve (12 min 50 s on 3 cores) | 03d162f | every curve drawn, figures as R1 |
-| O1 | `make overload`: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 0 --at ilow=0 --at ihigh=20u,...,1000u -j 3`, table in Input range: overload sweep (in `doc/`) | 7d3687a, same circuits | 270 µA pp passes, 280 µA pp fails |
+| R1 | `signoff run signoff/rxafe.toml -j 5` | 1958101 | SIGNOFF PASS: 22 of 22 rows met (spec 989 s), both planted faults caught |
+| R2 | `signoff run signoff/tia.toml -j 2` | 1958101 | SIGNOFF PASS: zero DRC errors, LVS match, the layout fault caught |
+| R3 | `signoff run signoff/crossed.toml -j 2` and `make crossed` | 1958101 | SIGNOFF PASS both (Corners, in `doc/`) |
+| P1–P6 | `make plots`, the runs named under each curve (16 min on 3 cores) | 1958101 | every curve drawn, figures as R1 |
+| O1 | `make overload`: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 0 --at ilow=0 --at ihigh=20u,...,1000u -j 3` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
 
-R1 and R2 ran on 3 cores; R1 took 28 min, of which 21.5 min were its rows' simulations.
+R1 ran on 5 cores beside the plot runs on 3. Its `model` bench runs at every locked corner,
+because the model's sensitivity row names no corner; its agreement rows are judged at tt.
 
 ## Electrical characteristics
 
@@ -75,30 +79,35 @@ limits are the specification's, except those of the own rows, which the project 
 | figure | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 1 Gb/s, 20 µA pp (`function_tt`, `function`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 866.2 | 1005.2 | 1201.8 | ss_cold | extracted TIA |
-| midband transimpedance at 10 MHz | ≥ 80 dBΩ | 98.81 | 104.91 | 111.38 | ff_cold | extracted TIA |
-| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.310 | 0.385 | 0.409 | ff_cold | extracted TIA |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 867.1 | 1006.8 | 1203.3 | ss_cold | extracted TIA |
+| midband transimpedance at 10 MHz | ≥ 80 dBΩ | 98.81 | 104.90 | 111.38 | ff_cold | extracted TIA |
+| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.310 | 0.386 | 0.410 | ff_cold | extracted TIA |
 | vertical eye opening, 1 Gb/s, 20 µA pp | ≥ 60 % | 100 | 100 | 100 | every corner | extracted TIA |
-| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00027 | 0.00027 | 0.00059 | ss_cold | extracted TIA |
+| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00033 | 0.00033 | 0.00062 | ss_cold | extracted TIA |
 | residual offset, mean ± 3σ of 30 mismatch samples (tt) | ±10 mV | −2.08 | 0.74 (mean) | 3.56 | tt | extracted TIA |
 | power, running PRBS7 (row at tt) | ≤ 50 mW | 13.02 | 15.04 | 17.63 | ff_cold | extracted TIA |
-| offset-loop phase margin | ≥ 60° | 73.5 | 85.3 | 87.8 | ss_cold | extracted TIA |
+| offset-loop phase margin | ≥ 60° | 81.7 | 88.0 | 89.2 | ss_cold | extracted TIA |
 | TIA loop gain margin, broken at Vx | ≥ 6 dB | 38.3 | 41.6 | 46.4 | ff_cold | extracted TIA |
-| bias start-up after EN | ≤ 1 µs | 0.186 | 0.474 | 0.732 | ss_cold | extracted TIA |
+| bias start-up after EN | ≤ 1 µs | 0.380 | 0.464 | 0.632 | ss_cold | extracted TIA |
 | eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 | 100 | 100 | every corner | extracted TIA |
-| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.310 | 0.385 | 0.409 | ff_cold | extracted TIA |
-| model against transistors, PRBS7 eye opening (`model_agreement`) | ≤ 10 % | | | | | model, not yet run |
-| model, PRBS31 eye opening (`eye_long_model`) | ≥ 60 % | | | | | model, not yet run |
-| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | | | | | model, not yet run |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 69.9 | 74.3 | 78.8 | ss_cold | extracted TIA |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 59.6 | 72.2 | 76.9 | ss_cold | extracted TIA |
+| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.310 | 0.386 | 0.410 | ff_cold | extracted TIA |
+| model against transistors, PRBS7 eye opening (`model_agreement`, row at tt) | ≤ 10 % | 2.84 | 2.84 | 5.67 | ff_cold | model beside extracted TIA |
+| model, PRBS31 eye opening over 100,000 bits with noise (`eye_long_model`, row at tt) | ≥ 60 % | 97.3 | 99.2 | 99.9 | ff_cold | model |
+| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | 5.34 µA | 6.49 µA | 6.58 µA | ff_cold | model |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 80.6 | 92.8 | 100.0 | ss_cold | extracted TIA |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 59.7 | 72.2 | 76.9 | ss_cold | extracted TIA |
+| chain peaking over 1 kHz–20 GHz (own row `chain_peaking`) | ≤ 1 dB | 0.24 | 0.44 | 0.91 | ss_cold | extracted TIA |
 | residual offset, mean ± 3σ of 10 samples a corner (own row) | ±10 mV | −1.71 | −1.62 to 3.45 | 3.56 | ff_cold | extracted TIA |
 | PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | 0 | | 0 | | extracted TIA |
+| model's output noise rms against the `noise` deck's (own row `model_noise`, at tt) | ≤ 10 % | 0.82 | 2.87 | 7.00 | ss_cold | model beside extracted TIA |
+| model's opening at 1 µA pp against the transistors' (own row `model_linear`, at tt) | ≤ 10 % | 0.47 | 1.26 | 4.68 | ss_cold | model beside extracted TIA |
+| model's DJ at 1 µA pp against the transistors' (own row `model_linear_dj`, at tt) | ≤ 0.05 UI | 0.0009 | 0.0020 | 0.0045 | ff_cold | model beside extracted TIA |
 
 The power row is judged at tt alone; min and max are the eye bench's `power_mw` at ss_cold and
 ff_cold in the same run. The 30 offset samples have a mean of 0.74 mV and σ of 0.94 mV. The
-model rows wait for the model and its `model` bench (section Model below); they are listed in
-`signoff/pending`, so R1 is OPEN and not signed off.
+model rows are judged at tt; their min and max are the `model` bench's figures at the four corners
+of the same run, which no row judges (at ss_cold the 1 µA pp output is 0.41 of the limited swing,
+above the quarter at which the linear comparison is meant; section Model).
 
 ### Further figures of the same run
 
@@ -108,16 +117,15 @@ row.
 | figure | min | typ | max | at the extreme | budget |
 |---|---|---|---|---|---|
 | settled output swing, differential | 713 mV | 812 mV | 917 mV | ff_cold, ss_hot | 600 mV (300 mV a side) |
-| chain peaking from 10 MHz up | 0.0015 dB | 0.0072 dB | 0.0072 dB | ss_hot, tt | 1 dB |
-| rise of Z_T near the offset loop's crossover, 0.4–0.8 MHz (P2) | 0.3 dB | 0.6 dB | 1.3 dB | ff_cold, ss_cold | 1 dB of peaking |
-| offset-loop crossover, the chain's high-pass corner | 63.1 kHz | 87.8 kHz | 138.6 kHz | ff_cold, ss_cold | 50–150 kHz |
+| chain peaking from 10 MHz up | 0.0037 dB | 0.0154 dB | 0.0154 dB | ss_hot, tt | 1 dB |
+| offset-loop crossover, the chain's high-pass corner | 63.2 kHz | 88.1 kHz | 145.8 kHz | ff_cold, ss_cold | 50–150 kHz |
 | offset-loop DC gain | 60.9 dB | 67.2 dB | 75.3 dB | ff_cold, ss_cold | ≥ 54 dB |
 | TIA local loop phase margin | 52.1° | 53.8° | 60.9° | ss_cold, ff_cold | |
-| output within 10 mV of balance after EN | 4.6 µs | 5.9 µs | 7.5 µs | ff_cold, ss_hot | ≤ 20 µs |
-| supply current with EN low | 0.011 µA | 0.018 µA | 0.040 µA | ss_cold, ff_cold | ≤ 5 µA |
+| output within 10 mV of balance after EN | 0.81 µs | 2.66 µs | 5.47 µs | ff_cold, ss_cold | ≤ 20 µs |
+| supply current with EN low | 0.010 µA | 0.018 µA | 0.039 µA | ss_cold, ff_cold | ≤ 5 µA |
 | TIA share of the input-referred noise | 0.291 µA | 0.359 µA | 0.375 µA | ss_cold, ff_cold | ≤ 0.45 µA |
 | LA share (the buffer's is under 0.003 µA) | 0.050 µA | 0.068 µA | 0.083 µA | ss_cold, ff_cold | ≤ 0.15 µA with the buffer |
-| offset-loop share | 0.037 µA | 0.043 µA | 0.048 µA | ss_cold, ff_cold | ≤ 0.1 µA |
+| offset-loop share | 0.038 µA | 0.045 µA | 0.050 µA | ss_cold, ff_cold | ≤ 0.1 µA |
 | photodiode series resistance share | 0.088 µA | 0.114 µA | 0.133 µA | ss_cold, ff_cold | |
 | correction range of the offset loop | 74.1 µA | 76.9–82.6 µA | 85.0 µA | ss_cold, ff_cold | ≥ 40 µA |
 | largest share of the correction range used under mismatch | | 42.6 % | | tt, one of 30 samples | |
@@ -160,17 +168,19 @@ that reason. DJ is largest at ss_cold (0.0006 UI) but stays under 0.001 UI at ev
 (`make plot-ac`, run P2: `signoff sim signoff/rxafe.toml ac --corner tt,ss_hot,ss_cold,ff_cold
 --samples 0`; extracted TIA, rest schematic). The low-frequency roll-off is the offset loop's
 high-pass. Where it meets the loop's second pole the response rises above its 10 MHz value by
-0.3 dB at ff_cold (759 kHz), 0.6 dB at tt (603 kHz), 0.7 dB at ss_hot (398 kHz) and 1.3 dB at
-ss_cold (381 kHz). The `ac` bench's `peak_db` is taken from 10 MHz up and does not see this
-rise, and at ss_cold it is above the architecture's 1 dB peaking budget; no row judges it.*
+0.24 dB at ff_cold, 0.44 dB at tt, 0.52 dB at ss_hot and 0.91 dB at ss_cold (`peak_all_db` of
+R1, held to 1 dB by the own row `chain_peaking`). An earlier draft of this curve showed 1.3 dB
+at ss_cold, which moved the loop's second pole (design notes, offset loop).*
 
 ![Input-referred noise density](noise_density.png)
 
 *Input-referred noise density onoise/|Z_T| at the four locked corners (`make plot-noise`, run
 P3: `signoff sim signoff/rxafe.toml noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0`;
-extracted TIA, rest schematic). From 3 MHz to 300 MHz the density lies between 5.7 pA/√Hz
-(ss_cold) and 7.8 pA/√Hz (ff_cold). It rises below the offset loop's corner, where Z_T falls,
-and above the chain's bandwidth, where the TIA's e_n·ωC noise is divided by a falling Z_T. The plot checks each curve against ngspice's own input
+extracted TIA, rest schematic). From 10 MHz to 300 MHz the density lies between 5.7 pA/√Hz
+(ss_cold) and 7.3 pA/√Hz (ss_hot, at 300 MHz). Below 10 MHz it rises with the offset loop's
+noise, which its second pole (about 2 MHz) filters: 6.8–9.0 pA/√Hz at 3 MHz and 9.0–11.2 pA/√Hz
+at 1 MHz. It rises further below the loop's corner, where Z_T falls, and above the chain's
+bandwidth, where the TIA's e_n·ωC noise is divided by a falling Z_T. The plot checks each curve against ngspice's own input
 noise and the integrated output noise against the run's `irn_ua`.*
 
 ![Offset samples](offset_samples.png)
@@ -184,7 +194,7 @@ schematic), the samples and seeds of the locked offset row.*
 *Start-up at tt (`make plot-startup`, run P5: `signoff sim signoff/rxafe.toml startup --corner
 tt --samples 0`; extracted TIA, rest schematic). VDD ramps in 1 µs and EN rises at 2 µs; the
 output leaves the ±10 mV band as the blocks come up, and the offset loop brings it back within
-the band 5.9 µs after EN. The supply current is 8.3 mA enabled and 0.018 µA after EN falls at
+the band 2.7 µs after EN. The supply current is 8.3 mA enabled and 0.018 µA after EN falls at
 27 µs.*
 
 ![Eye below limiting](eye_small.png)
@@ -193,8 +203,9 @@ the band 5.9 µs after EN. The supply current is 8.3 mA enabled and 0.018 µA af
 plot-levels`, run P6: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 0 --at
 ilow=... --at ihigh=...`; extracted TIA, rest schematic). At 1 µA pp the output swings 175 mV,
 the chain's linear 176 kΩ; at 3 µA pp 495 mV, 6 % compressed. Intersymbol interference closes the
-eye by 0.8 % and 0.7 %, with 0.0031 and 0.0013 UI of DJ. The edges settle without overshoot,
-since the TIA's pole pair is well damped (chain peaking 0.007 dB at tt).*
+eye by 0.9 % and 0.7 %, with 0.0034 and 0.0016 UI of DJ. The edges settle without overshoot,
+since the TIA's pole pair is well damped (chain peaking from 10 MHz up 0.015 dB at tt). The
+model's eye at 1 µA pp opens 171.4 mV against these transistors' 173.6 mV (section Model).*
 
 ## Input range
 
@@ -202,14 +213,17 @@ The smallest photocurrent follows from the transistors' noise. With Gaussian noi
 at the decision point, a bit-error ratio of 1e-12 needs Q = 7.03, so the sensitivity is
 2 · 7.03 · irn peak to peak. This is an estimate from `.noise` at the 10 µA mean, with the
 decision at the eye centre and without ISI, which costs under 1 % of the eye at 1 µA pp (curve
-above). The model's own sensitivity row will go beside it.
+above). Beside it, the model's sensitivity (`sens_uapp`, R1): the amplitude at which Q = 7.03 on
+the model's linear signal before the first limiter, with its noise and ISI, from PRBS7 runs of
+5,096 bits. It is taken where the noise band is wider than the chain's and is the conservative
+figure (section Model).
 
-| corner | irn (R1) | sensitivity, 2 · 7.03 · irn |
-|---|---|---|
-| tt | 0.385 µA | 5.42 µA pp |
-| ss_hot | 0.372 µA | 5.24 µA pp |
-| ss_cold | 0.310 µA | 4.36 µA pp |
-| ff_cold | 0.409 µA | 5.76 µA pp |
+| corner | irn (R1) | sensitivity, 2 · 7.03 · irn (transistors) | sensitivity, Q = 7.03 (model) |
+|---|---|---|---|
+| tt | 0.386 µA | 5.42 µA pp | 6.49 µA pp |
+| ss_hot | 0.373 µA | 5.24 µA pp | 6.36 µA pp |
+| ss_cold | 0.310 µA | 4.36 µA pp | 5.34 µA pp |
+| ff_cold | 0.410 µA | 5.76 µA pp | 6.58 µA pp |
 
 The largest photocurrent comes from the overload sweep (O1, Input range: overload sweep, in `doc/`): PRBS7 at
 1 Gb/s on transistors at tt, a zero at 0 µA and a one at the amplitude, judged by zero bit
@@ -238,22 +252,132 @@ Rising and falling crossings then move apart (pulse-width distortion), and the D
 level, to 0.154 UI at 200 µA pp, past 0.2 UI between 270 and 280 µA pp, and to 0.36 UI at
 500 µA pp and 0.41 UI at 1000 µA pp.
 
-With the sensitivity of 5.4 µA pp at tt, the input range spans a ratio of about 50 (34 dB in
-photocurrent). The sweep has no mismatch. Under mismatch a sample's own offset uses part of the
+With the sensitivity of 5.4 µA pp at tt (6.5 µA pp from the model), the input range spans a
+ratio of 42–50 (32–34 dB in photocurrent). The sweep has no mismatch. Under mismatch a sample's own offset uses part of the
 correction range (up to 43 % in the 30 offset samples at tt), so in such a sample the loop would
 saturate at a lower amplitude and the jitter limit would move down. That case and the other
 corners were not run.
 
 ## Model
 
-This section is filled by the model's bench: the real-number SystemVerilog model of the chain
-(`model/rxafe.sv`) and the `model` bench of `signoff/rxafe.toml`, which give the rows
-`model_agreement`, `eye_long_model` and `sensitivity_model`, are not built yet.
+`model/rxafe.sv` is a real-number SystemVerilog model of the whole chain for the chip's own
+simulations, run in Icarus Verilog (`iverilog -g2012`). It samples its pins 32 times a unit
+interval in its own loop and reads like the block diagram:
+
+```
+i = (INP - INN)/2 + noise
+  -> front end  K (1 + s/wz) / ((1 + s/(Q wp) + s^2/wp^2)(1 + s/wr))   TIA with photodiode and LA1's input
+  -> high-pass  first order at the offset loop's crossover              -> fe_out, linear
+  -> LA1..LA4   u = L tanh(A x / L) into a single pole
+  -> buffer     the same, then OUTP/OUTN = VCM +/- y/2
+```
+
+### Pins and parameters
+
+| pin | type | function |
+|---|---|---|
+| INP, INN | `input real` | current into each pin, A; the photocurrent flows into INP and out of INN |
+| EN | `input logic` | high: chain on; its rise starts the model at the operating point of the input then present |
+| OUTP, OUTN | `output real` | volts; with EN low both sit at VDD = VCM + L_buf/2 |
+
+Every parameter but `UI_S` (1 ns) and `SEED` must be set; the model stops with `$fatal` naming a
+parameter that is not. At time 0 it prints the noise bandwidth of its own linear path and the
+noise current a sample that follows from it, σ = IRN_A·√((f_s/2)/ENBW).
+
+| parameter | meaning | tt (R1) |
+|---|---|---|
+| `FE_ZT_OHM` | front end's DC transimpedance | 2309.5 Ω (67.27 dBΩ) |
+| `FE_FZ_HZ` | its zero (negative: right half-plane) | −11.16 GHz |
+| `FE_FP_HZ`, `FE_Q` | its pole pair | 2.411 GHz, 1.224 |
+| `FE_FR_HZ` | its real pole | 1.078 GHz |
+| `HP_F_HZ` | offset loop's high-pass corner | 88.1 kHz |
+| `LA1_GAIN`, `LA1_FP_HZ`, `LA1_LIM_V` | first stage, with the 40 fF noise-bandwidth capacitor | 2.824, 2.148 GHz, 0.592 V |
+| `LA2_*` | second stage | 2.831, 5.559 GHz, 0.603 V |
+| `LA3_*` | third stage | 2.831, 5.495 GHz, 0.603 V |
+| `LA4_*` | fourth stage, into the buffer | 2.831, 7.247 GHz, 0.603 V |
+| `BUF_GAIN`, `BUF_FP_HZ`, `BUF_LIM_V`, `BUF_VCM_V` | buffer into the CDR load | 1.191, 11.21 GHz, 0.427 V, 1.597 V |
+| `IRN_A` | input-referred noise current, rms | 0.386 µA |
+
+The parameters come from ngspice runs of the chain at the corner (extracted TIA, rest schematic),
+made by the `model` bench in the same run: one `.ac` of the whole chain with the offset loop
+open above DC gives each block's transfer between its own nodes, fitted from 10 MHz to 3 GHz
+(front end within 0.25 dB, stages within 0.16 dB at tt); the operating point gives each stage's
+fully switched swing; `ocl_loop` gives the high-pass corner and the `noise` deck the noise
+(design notes, Model).
+
+### Using it in a chip simulation
+
+`make model CORNER=tt` (or `ss_hot`, `ss_cold`, `ff_cold`) runs the `model` bench at that corner,
+about 4 min on 3 cores, and writes `build/model/rxafe_params_tt.svh`, a generated file of
+`localparam` lines whose first lines name the run. Include it inside the module that
+instantiates the model and pass each value by name, as `model/rxafe_tb.sv` does:
+
+```systemverilog
+`include "rxafe_params_tt.svh"
+rxafe #(.UI_S(UI_S), .FE_ZT_OHM(FE_ZT_OHM), .FE_FZ_HZ(FE_FZ_HZ), .FE_FP_HZ(FE_FP_HZ),
+        .FE_Q(FE_Q), .FE_FR_HZ(FE_FR_HZ), .HP_F_HZ(HP_F_HZ), /* LA1..LA4, BUF */ .IRN_A(IRN_A),
+        .SEED(SEED)) u_rxafe (.INP(ipd), .INN(-ipd), .EN(en), .OUTP(outp), .OUTN(outn));
+```
+
+Compile with `iverilog -g2012 -I build/model model/rxafe.sv your_bench.sv`. `rxmeas/svmodel.py`
+builds and runs the model's own bench on a bit file from Python. The model does not hold: the
+start-up after EN (it starts at its operating point), the offset loop's correction range (its
+high-pass is linear, so it does not show the overload of section Input range), mismatch offset,
+supply and temperature within a run (one parameter set a corner), and noise colour (its input
+noise is white with the `noise` deck's total).
+
+### Against the transistors (R1, `model` bench)
+
+| figure | model | transistors | difference | corner |
+|---|---|---|---|---|
+| PRBS7 eye opening, 1 Gb/s, 20 µA pp (`eye_error_pct`) | 788.6 mV | 811.7 mV | 2.84 % | tt |
+| the same at the other corners | 887.3 / 852.4 / 672.4 mV | 916.5 / 878.0 / 712.9 mV | 3.19 / 2.92 / 5.67 % | ss_hot / ss_cold / ff_cold |
+| PRBS7 eye opening at 1 µA pp, linear (`lin_error_pct`) | 171.4 mV | 173.6 mV | 1.26 % | tt |
+| DJ at 1 µA pp (`lin_dj_error_ui`) | 0.0014 UI | 0.0034 UI | 0.0020 UI | tt |
+| output noise rms (`noise_error_pct`) | 65.9 mV | 67.8 mV (`noise` deck, to 3 GHz) | 2.87 % | tt |
+| −3 dB bandwidth of the fitted chain | 1012.6 MHz | 1007.5 MHz | 0.5 % | tt |
+
+At 1 µA pp the transistor output swings 0.22 of its limited swing at tt (`lin_swing_ratio`),
+so the linear comparison tests gain and poles, not the limiter's shape (review finding S3).
+The model's limited eye is 2.8–5.7 % smaller than the transistors'. Its limits are the fully
+switched swings taken from the operating point (twice the balanced load drop), which are 1–2 %
+under the swing the transistors settle at (tt: 795.9 against 811.7 mV); and where the chain's gain
+is lowest, at ff_cold, its tanh stages are not yet fully switched at 20 µA pp while the CML pairs
+are (the model settles at 672.8 mV, 95.6 % of its 704.1 mV). The front-end fit is poorest at
+ss_hot, 1.09 dB over 10 MHz–3 GHz, where the fitted chain's bandwidth is 851 MHz against the
+transistors' 874 MHz.
+
+### Long runs and sensitivity
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| PRBS31 from the all-ones state, 100,000 bits with noise: opening (`eye_long_pct`) | 99.17 % | 99.18 % | 99.88 % | 97.28 % |
+| bit errors in that run | 0 | 0 | 0 | 0 |
+| sensitivity, Q = 7.03 on `fe_out` (`sens_uapp`) | 6.49 µA pp | 6.36 µA pp | 5.34 µA pp | 6.58 µA pp |
+| transistor estimate 2 · 7.03 · irn (`sens_tr_uapp`) | 5.42 µA pp | 5.24 µA pp | 4.36 µA pp | 5.76 µA pp |
+| model's noise bandwidth: chain / front end alone | 1198 / 1701 MHz | 992 / 1457 MHz | 1032 / 1544 MHz | 1424 / 1856 MHz |
+
+Q is taken on the linear signal before the first limiter (review finding S1), where the front
+end alone passes the noise over a wider band than the whole chain: the model's sensitivity is
+√(ENBW_front end / ENBW_chain) ≈ 1.1–1.2 times the transistor estimate, which divides the
+chain's own output noise by its transimpedance. The decision circuit sees the chain's narrower
+band, so the transistor estimate is the nearer figure for the link budget, and the model's is
+the conservative one.
+
+The model runs 590–650 bits a second in R1 (100,000 bits in 150–170 s of `vvp`, with the
+other benches running beside it) against 0.6–0.7 bits a second for the transistor eye
+(143 bits in 200–240 s of ngspice), 830–1000 times faster. The whole `model` bench, its
+ngspice decks, its fits and its model runs, takes about 4 min a corner on 3 cores.
+
 
 ## What was not run
 
-- The model rows, which wait for the model.
-- The input range at corners other than tt, and the sensitivity from a transient with noise:
-  ngspice's devices are silent in transient, so the sensitivity is the `.noise` estimate above.
+- The input range at corners other than tt, and the sensitivity from a transistor transient with
+  noise: ngspice's devices are silent in transient, so the transistors' sensitivity is the
+  `.noise` estimate above and the model's comes from its own injected noise.
+- The model against the transistors at the corners other than tt is printed by the `model`
+  bench and reported above, but judged by no row.
+- The chain's peaking over its whole sweep at the crossed corners: `make crossed` runs block
+  benches and the eye, not the chain's `ac`.
 - Mismatch in the curves other than the offset samples; the eye under mismatch is the own row
   `function_mismatch` at ff_cold.

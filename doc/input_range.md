@@ -12,7 +12,7 @@ Run: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 0 --at ilo
 | amplitude (uA pp) | errors | opening (%) | opening (mV) | swing (mV) | DJ (UI) | icorr (uA) | TIA (mV) | out (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|
 | 20 | 0 | 100.0 | 812 | 812 | 0.0003 | 17.3 | 0.2 | 3.2 | pass |
-| 50 | 0 | 100.0 | 812 | 812 | 0.0001 | 43.1 | 0.4 | 3.2 | pass |
+| 50 | 0 | 100.0 | 812 | 812 | 0.0001 | 43.1 | 0.5 | 3.2 | pass |
 | 80 | 0 | 100.0 | 812 | 812 | 0.0002 | 69.0 | 0.6 | 3.2 | pass |
 | 90 | 0 | 100.0 | 812 | 812 | 0.0003 | 77.6 | 0.7 | 3.2 | pass |
 | 100 | 0 | 100.0 | 812 | 812 | 0.0225 | 79.2 | 10.1 | 7.8 | pass |
