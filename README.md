@@ -129,8 +129,11 @@ Every make target runs Python from `build/venv`,
 which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
 `.ci/run` installs make, the venv module and Icarus Verilog where they are missing, then runs
 `make test`.
-On a clean clone with an empty HOME and only the system's paths, `.ci/run` took 8 min 21 s and 9 min 31 s in two runs on 8
-cores (87 tests passed; `rxafe` SIGNOFF OPEN on the model rows, `tia` and `crossed` SIGNOFF PASS).
+On a clean clone (commit d2fa4af) with an empty HOME and only the system's paths, `.ci/run` took
+18 min 46 s on 8 cores: 262 tests passed, and `crossed`, `rxafe` and `tia` each gave SIGNOFF PASS
+with `signoff/pending` empty. The `model` bench took 6 min 53 s at tt within that run, with the
+other benches beside it, and 3 min 51 s alone (`signoff sim signoff/rxafe.toml model --corner tt
+--samples 0`).
 
 ## Layout of the project
 
