@@ -115,7 +115,7 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | `make layout` | the TIA layout from `layout/tia.tcl`: `build/layout/tia.gds` |
 | `make layout-png` | the picture of the TIA layout, `doc/tia_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
-| `make model CORNER=tt` | the `model` bench at one corner (`tt`, `ss_hot`, `ss_cold` or `ff_cold`), about 4 min on 3 cores: the model's parameters in `build/model/rxafe_params_CORNER.svh`, to include beside `model/rxafe.sv` (datasheet, Model) |
+| `make model CORNER=tt` | the `model` bench at one corner (`tt`, `ss_hot`, `ss_cold` or `ff_cold`), about 3 min on 3 cores: the model's parameters in `build/model/rxafe_params_CORNER.svh`, to include beside `model/rxafe.sv` (datasheet, Model) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
 | `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (extracted TIA), about 15 min on 3 cores; `make plot-eye`, `plot-ac`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
@@ -132,8 +132,8 @@ which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matp
 On a clean clone (commit d2fa4af) with an empty HOME and only the system's paths, `.ci/run` took
 18 min 46 s on 8 cores: 262 tests passed, and `crossed`, `rxafe` and `tia` each gave SIGNOFF PASS
 with `signoff/pending` empty. The `model` bench took 6 min 53 s at tt within that run, with the
-other benches beside it, and 3 min 51 s alone (`signoff sim signoff/rxafe.toml model --corner tt
---samples 0`).
+other benches beside it, and 2 min 58 s alone (`signoff sim signoff/rxafe.toml model --corner tt
+--samples 0`, 3 cores).
 
 ## Layout of the project
 

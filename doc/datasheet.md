@@ -308,7 +308,7 @@ fully switched swing; `ocl_loop` gives the high-pass corner and the `noise` deck
 ### Using it in a chip simulation
 
 `make model CORNER=tt` (or `ss_hot`, `ss_cold`, `ff_cold`) runs the `model` bench at that corner,
-about 4 min on 3 cores, and writes `build/model/rxafe_params_tt.svh`, a generated file of
+about 3 min on 3 cores, and writes `build/model/rxafe_params_tt.svh`, a generated file of
 `localparam` lines whose first lines name the run. Include it inside the module that
 instantiates the model and pass each value by name, as `model/rxafe_tb.sv` does:
 
@@ -366,8 +366,10 @@ the conservative one.
 
 The model runs 590–650 bits a second in R1 (100,000 bits in 150–170 s of `vvp`, with the
 other benches running beside it) against 0.6–0.7 bits a second for the transistor eye
-(143 bits in 200–240 s of ngspice), 830–1000 times faster. The whole `model` bench, its
-ngspice decks, its fits and its model runs, takes about 4 min a corner on 3 cores.
+(143 bits in 200–240 s of ngspice), 830–1000 times faster. Alone at tt (`signoff sim
+signoff/rxafe.toml model --corner tt --samples 0` on commit d2fa4af) it runs 922 bits a second
+against the transistor eye's 1.35, and the whole `model` bench, its ngspice decks, its fits and
+its model runs, takes 2 min 58 s on 3 cores.
 
 
 ## What was not run
