@@ -10,8 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's interpreter comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff layout layout-png crossed eye tia-ac model patterns venv clean \
-	plots plot-eye plot-ac plot-noise plot-offset plot-startup plot-levels overload
+.PHONY: all test unit signoff layout layout-png crossed eye tia-ac model patterns venv clean los-mismatch los-thresholds \
+	plots plot-eye plot-ac plot-rate plot-los plot-noise plot-offset plot-startup plot-levels overload \
+	overload-mismatch
 
 all: test
 
@@ -48,10 +49,11 @@ layout-png: layout
 crossed: patterns layout venv
 	$(SIGNOFF) run -j $(JOBS) corners/crossed.toml
 
-# The PRBS7 eye at typical, with its plot.
-eye: patterns venv
-	$(SIGNOFF) sim signoff/rxafe.toml eye --corner tt
-	$(PYTHON) -m rxmeas.plot_eye build/signoff/rxafe.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
+# The nominal PRBS7 eye at typical, with its plot; the mismatch samples of the eye's own rows are
+# left to make test.
+eye: patterns layout venv
+	$(SIGNOFF) sim signoff/rxafe.toml eye --corner tt --samples 0 --out build/eye/run
+	$(PYTHON) -m rxmeas.plot_eye build/eye/run/spec/eye/tt/eye.dat build/eye/eye_tt.png
 
 # The TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping and a fitted one.
 tia-ac: venv
@@ -69,13 +71,15 @@ LEVELS := $(SIGNOFF) sim sweeps/levels.toml eye_levels --corner tt --samples 0
 DRAW := $(PYTHON) -m rxmeas.plots
 RUN_EYE = $(SIM) eye --corner $(LOCKED) --samples 0 --out build/plots/eye -j $(PLOT_JOBS)
 RUN_AC = $(SIM) ac --corner $(LOCKED) --samples 0 --out build/plots/ac -j $(PLOT_JOBS)
+RUN_RATE = $(SIM) rate_ac --corner $(LOCKED) --samples 0 --out build/plots/rate -j $(PLOT_JOBS)
+RUN_LOS = $(SIM) los_block --corner $(LOCKED) --samples 0 --out build/plots/los -j $(PLOT_JOBS)
 RUN_NOISE = $(SIM) noise --corner $(LOCKED) --samples 0 --out build/plots/noise -j $(PLOT_JOBS)
 RUN_OFFSET = $(SIM) offset --corner tt --samples 30 --out build/plots/offset -j $(PLOT_JOBS)
 RUN_STARTUP = $(SIM) startup --corner tt --samples 0 --out build/plots/startup -j 1
 RUN_SMALL1 = $(LEVELS) --at ilow=9.5u --at ihigh=10.5u --out build/plots/eye_1uapp -j 1
 RUN_SMALL3 = $(LEVELS) --at ilow=8.5u --at ihigh=11.5u --out build/plots/eye_3uapp -j 1
 
-plots: plot-eye plot-ac plot-noise plot-offset plot-startup plot-levels
+plots: plot-eye plot-ac plot-rate plot-los plot-noise plot-offset plot-startup plot-levels
 
 plot-eye: patterns layout venv
 	$(RUN_EYE)
@@ -84,6 +88,14 @@ plot-eye: patterns layout venv
 plot-ac: layout venv
 	$(RUN_AC)
 	$(DRAW) ac doc/zt_corners.png --run build/plots/ac --command "$(RUN_AC)"
+
+plot-rate: layout venv
+	$(RUN_RATE)
+	$(DRAW) rate doc/zt_rate.png --run build/plots/rate --command "$(RUN_RATE)"
+
+plot-los: venv
+	$(RUN_LOS)
+	$(DRAW) los doc/los_hysteresis.png --run build/plots/los --command "$(RUN_LOS)"
 
 plot-noise: layout venv
 	$(RUN_NOISE)
@@ -112,6 +124,20 @@ overload: patterns layout venv
 	$(RUN_OVERLOAD) || echo "overload: some amplitudes failed, see doc/input_range.md"
 	$(DRAW) overload doc/input_range.md --run build/overload --command "$(RUN_OVERLOAD)"
 
+# The same sweep at tt under fixed-seed mismatch samples, around the nominal limit, outside CI: a
+# sample's own offset takes part of the offset loop's correction range. The run also holds the
+# nominal eye at each amplitude. Its section of doc/input_range.md lists every amplitude and sample,
+# failures too; about 30 min on 3 cores.
+OVERLOAD_MISMATCH_AMPLITUDES ?= 20u,200u,240u,250u,260u,270u,280u
+OVERLOAD_SAMPLES ?= 5
+RUN_OVERLOAD_MISMATCH = $(SIGNOFF) sim sweeps/levels.toml eye_levels --corner tt --samples $(OVERLOAD_SAMPLES) \
+	--at ilow=0 --at ihigh=$(OVERLOAD_MISMATCH_AMPLITUDES) --out build/overload_mismatch -j $(PLOT_JOBS)
+
+overload-mismatch: patterns layout venv
+	$(RUN_OVERLOAD_MISMATCH) || echo "overload-mismatch: some runs failed, see doc/input_range.md"
+	$(DRAW) overload-mismatch doc/input_range.md --run build/overload_mismatch \
+		--command "$(RUN_OVERLOAD_MISMATCH)"
+
 # The real-number model's parameters at one corner, from the model bench of signoff/rxafe.toml:
 # build/model/rxafe_params_$(CORNER).svh, to include beside model/rxafe.sv in a chip simulation.
 CORNER ?= tt
@@ -120,10 +146,33 @@ model: patterns layout venv
 	cp build/model/$(CORNER)/spec/model/$(CORNER)/rxafe_params.svh build/model/rxafe_params_$(CORNER).svh
 	@echo "model: build/model/rxafe_params_$(CORNER).svh"
 
+# The chain's 1.2 and 5 uA pp LOS decks under three fixed-seed mismatch samples at the corners of the
+# lowest and highest gain to LA2, outside CI; doc/los_mismatch.md records every sample, failures too.
+RUN_LOS_ASSERT = $(SIM) los_assert --corner ss_cold,ff_cold --samples 3 --out build/los_mismatch/assert -j $(PLOT_JOBS)
+RUN_LOS_DEASSERT = $(SIM) los_deassert --corner ss_cold,ff_cold --samples 3 --out build/los_mismatch/deassert -j $(PLOT_JOBS)
+
+los-mismatch: patterns layout venv
+	$(RUN_LOS_ASSERT) || echo "los-mismatch: some assert samples failed, see doc/los_mismatch.md"
+	$(RUN_LOS_DEASSERT) || echo "los-mismatch: some deassert samples failed, see doc/los_mismatch.md"
+	$(PYTHON) -m rxmeas.lostable doc/los_mismatch.md --run build/los_mismatch/assert --command "$(RUN_LOS_ASSERT)" \
+		--run build/los_mismatch/deassert --command "$(RUN_LOS_DEASSERT)"
+
+# The chain's LOS thresholds at the locked corners from slow amplitude ramps up and down, outside CI,
+# table in doc/los_thresholds.md; about 20 min on 8 cores.
+RUN_LOS_THRESHOLDS = $(SIGNOFF) sim sweeps/levels.toml los_ramp --corner $(LOCKED) --samples 0 --at ramp=1,-1 \
+	--out build/los_thresholds -j $(THRESHOLD_JOBS)
+THRESHOLD_JOBS ?= 8
+
+los-thresholds: patterns layout venv
+	$(RUN_LOS_THRESHOLDS)
+	$(PYTHON) -m rxmeas.losthreshold doc/los_thresholds.md --run build/los_thresholds --command "$(RUN_LOS_THRESHOLDS)"
+
 # The pattern includes are committed; this remakes them and fails if they differ.
 patterns: venv
 	$(PYTHON) bench/make_patterns.py >/dev/null
-	git diff --exit-code -- bench/prbs7_1g00.inc bench/prbs7_1g25.inc bench/prbs7_1g00_levels.inc
+	git diff --exit-code -- bench/prbs7_1g00.inc bench/prbs7_1g25.inc bench/prbs7_1g00_levels.inc \
+		bench/los_deassert.inc bench/los_assert.inc bench/los_light_off.inc bench/rate_toggle.inc \
+		bench/prbs7_unit.inc
 
 clean:
 	rm -rf build

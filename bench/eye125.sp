@@ -3,6 +3,7 @@ rxafe PRBS7 eye at 1.25 Gb/s, 20 uA pp, from the operating point at the mean cur
 .include $ROOT/spice/rxafe.spice
 .include $ROOT/bench/pd_model.spice
 .include $ROOT/bench/cdr_load.spice
+.include $ROOT/bench/logic_load.spice
 
 * SUPPLIES AND REFERENCE
 Vsup vsup 0 {vdd}
@@ -10,6 +11,8 @@ Rsup vsup vdd 0.5
 Vddc vddc 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+Vrate ratesrc 0 {vdd}
+Rrate ratesrc rate 1k
 Iref 0 iref 50u
 Rref iref 0 1meg
 
@@ -17,8 +20,9 @@ Rref iref 0 1meg
 xpd pdp pdn inp inn 0 pd_model
 .include $ROOT/bench/prbs7_1g25.inc
 
-xdut vdd 0 inp inn outp outn iref en rxafe
+xdut vdd 0 inp inn outp outn iref en rate los rxafe
 xcdr outp outn vddc 0 cdr_load
+xlogic los vddc 0 logic_load
 
 .control
 set num_threads=1

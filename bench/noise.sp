@@ -3,6 +3,7 @@ rxafe chain noise: output noise to 3 GHz over the midband transimpedance
 .include $ROOT/spice/rxafe.spice
 .include $ROOT/bench/pd_model.spice
 .include $ROOT/bench/cdr_load.spice
+.include $ROOT/bench/logic_load.spice
 
 * SUPPLIES AND REFERENCE
 Vsup vsup 0 {vdd}
@@ -10,6 +11,8 @@ Rsup vsup vdd 0.5
 Vddc vddc 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+Vrate ratesrc 0 0
+Rrate ratesrc rate 1k
 Iref 0 iref 50u
 Rref iref 0 1meg
 
@@ -17,8 +20,9 @@ Rref iref 0 1meg
 xpd pdp pdn inp inn 0 pd_model
 Ipd pdn pdp dc 10u ac 1
 
-xdut vdd 0 inp inn outp outn iref en rxafe
+xdut vdd 0 inp inn outp outn iref en rate los rxafe
 xcdr outp outn vddc 0 cdr_load
+xlogic los vddc 0 logic_load
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ rxafe residual offset: mean input current, a kick of about 10 mV at the output, 
 .include $ROOT/spice/rxafe.spice
 .include $ROOT/bench/pd_model.spice
 .include $ROOT/bench/cdr_load.spice
+.include $ROOT/bench/logic_load.spice
 
 * SUPPLIES AND REFERENCE
 Vsup vsup 0 {vdd}
@@ -10,6 +11,8 @@ Rsup vsup vdd 0.5
 Vddc vddc 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+Vrate ratesrc 0 0
+Rrate ratesrc rate 1k
 Iref 0 iref 50u
 Rref iref 0 1meg
 
@@ -19,8 +22,9 @@ Rref iref 0 1meg
 xpd pdp pdn inp inn 0 pd_model
 Ipd pdn pdp dc 10u pwl(0 10u 100n 10u 110n 10.06u 300n 10.06u 310n 10u)
 
-xdut vdd 0 inp inn outp outn iref en rxafe
+xdut vdd 0 inp inn outp outn iref en rate los rxafe
 xcdr outp outn vddc 0 cdr_load
+xlogic los vddc 0 logic_load
 
 * REPLICA OF THE CORRECTION PAIR'S DEGENERATION RESISTOR
 * four units of its size, two in parallel twice in series, read at 40 uA: its value at this corner,

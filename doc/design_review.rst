@@ -6,9 +6,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
 change from a passive low-pass to an active integrator was reviewed the same way, by a reviewer who
 had only the specification, the plan and the change (O1–O4). The plan for the corners, the drawn
 TIA and the model was reviewed in a second round by a reviewer who had the specification, the plan,
-the locked limits and the netlists as built (S1–S5). Each finding below is kept with its
-failing case, its severity, the fix taken and the test or run that covers it. Runs are signoff runs
-of ``signoff/rxafe.toml`` unless named otherwise.
+the locked limits and the netlists as built (S1–S5). The plan for the rate setting, the
+loss-of-signal detector and the drawing of the remaining blocks was reviewed in a third round by a
+reviewer who had the specification, the plan and the netlists and results as built (E1–E5). Each
+finding below is kept with its failing case, its severity, the fix taken and the test or run that
+covers it. Runs are signoff runs of ``signoff/rxafe.toml`` unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +172,57 @@ of ``signoff/rxafe.toml`` unless named otherwise.
        cross-coupled over two rows with dummies, the halves mirrored about one axis.
      - LVS of ``signoff/tia.toml``; ``tia_ac`` prints the extracted capacitance of INP and of INN,
        with the own row ``tia_cin_match`` (equal within 2 %).
+   * - E1
+     - Light off at the operating point: the offset loop's correction stays, N2 carries the 10 µA
+       mean times the gain to it (130–270 mV) and loses it only with the loop's 1.1–2.5 µs time
+       constant, so a DC-coupled rectifier keeps LOS low for 1.8–4.1 µs (about 6 µs at tt, where
+       the buffer stays clipped) against the 1 µs assert time. EN rising at the 10 µA mean gives the
+       same DC for 0.8–5.5 µs and a false deassert.
+     - high
+     - A coupling high-pass of 30–100 ns in the ``los`` block ahead of its rectifier; LOS held high
+       from EN rising until the offset loop's fast acquisition is over; the assert time taken at
+       light off too.
+     - The chain deck ``los_light_off`` with the own row ``los_light_off_time`` (assert time at
+       light off at most 0.5 µs at every locked corner); the ``startup`` deck reads LOS through EN
+       rising at the 10 µA mean, with the own row ``los_startup`` (LOS never falls:
+       ``startup.los_falls`` = 0).
+   * - E2
+     - No threshold pair holds: the 1.2 µA pp reading at ss_cold and the 5 µA pp reading at
+       ff_cold, noise added in power, are 5.1 dB apart; LA3's input offset, which the offset loop
+       leaves at N2 (σ 4.7 mV), takes all but 1.1 dB after a 2 dB hysteresis; a rectifier sized for
+       5 fF on N2 (at most 0.9 µm², σ at least 8.1 mV) then reads 1.2 µA pp above 5 µA pp.
+     - high
+     - A small preamplifier on N2 within the 5 fF, the coupling after it so that both offsets are
+       blocked, and a rectifier and replica of at least 20 µm² a device.
+     - The ``los_block`` bench under 30 fixed-seed mismatch samples at tt, own row
+       ``los_hysteresis_mismatch`` (hysteresis 2–6 dB in every sample), and at every locked corner
+       (``los_hysteresis``); the chain's 1.2 and 5 µA pp decks under three fixed-seed samples at
+       ss_cold and ff_cold, ``make los-mismatch``, results in ``doc/los_mismatch.md``, failures too.
+   * - E3
+     - A pfet switch for the rate capacitor: at 1.37 V on LA1's outputs it has 0.2–0.3 V of
+       overdrive, needs about 66 µm for 125 Ω and brings 17 fF a terminal against the 4 fF off
+       budget; and 200 Ω moves the 40 fF pole by 13–15 %, not at most 10 %.
+     - medium
+     - The capacitor split in two, its inner plates held near VSS through a high-value path and
+       joined by an nfet_01v8_lvt switch; on resistance at most 125 Ω.
+     - The ``rate_ac`` bench prints both settings' bandwidths (``bw_low_mhz``, ``bw_high_mhz``); the
+       1 Gb/s setting's locked rows, and the own rows ``rate_bandwidth``, ``rate_noise``,
+       ``rate_peaking``, ``rate_function``, ``rate_eye`` and ``rate_jitter``, at every locked corner.
+   * - E4
+     - One chain deck for every LOS event runs at least 2.1 µs: about 25 minutes alone and 50 in CI
+       at the eye's cost of 0.72 s a simulated ns.
+     - medium
+     - One deck an event (``los_deassert``, ``los_assert``, ``los_light_off``), each from its own
+       operating point with a 0.6 µs window, in which a LOS that does not move prints a failing
+       1000 µs, and with a time-step cap of its own; EN rising read in the ``startup`` deck.
+     - The three decks and ``startup`` in every signoff run; the CI time on a clean clone recorded in
+       the README (budget 30 minutes on 8 cores).
+   * - E5
+     - With RATE's phase swapped the capacitor stays in at RATE high: the bandwidth reads 867, 874,
+       1007 and 1203 MHz, so the 875 MHz row fails only at the slow corners, by 8 and 1 MHz, and
+       RATE low passes every locked row.
+     - low
+     - A row on the ratio of the two settings' bandwidths, at least 1.1 at every corner (1.19 expected
+       at tt).
+     - Own row ``rate_ratio`` (``rate_ac.bw_ratio`` at least 1.1 at every locked corner); the
+       ``[[fault]]`` ``tests/faults/ratesel_phase.patch`` must fail it.

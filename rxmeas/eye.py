@@ -113,3 +113,72 @@ def measure(time, value, bits, unit_interval, start, first, max_delay_ui=6, step
     crossings = zero_crossings(time[window], value[window])
     dj = circular_dj(crossings, unit_interval, origin=start)
     return Eye(opening, swing, 100.0 * opening / swing, errors, delay, dj, int(crossings.size))
+
+
+@dataclass
+class OutsideEye:
+    opening: float        # min(ones) - max(zeros) over the bits outside the windows, volts
+    errors: int           # wrong bits outside the windows
+    errors_all: int       # wrong bits among all measured bits, at the same phase
+    excluded: int         # measured bits whose sampling instant lies in a window
+    delay: float          # sampling instant of bit 0 after its start, seconds
+
+
+def outside(when, windows, guard=0.0):
+    """Mask of sampling instants outside every window [begin - guard, end + guard)."""
+    kept = np.ones(np.shape(when), dtype=bool)
+    for begin, end in windows:
+        kept &= ~((when >= begin - guard) & (when < end + guard))
+    return kept
+
+
+def measure_outside(time, value, bits, unit_interval, start, first, windows, guard=0.0,
+                    max_delay_ui=6, steps=64):
+    """Bit errors of bits[first:] outside time windows, at the phase measure() would choose.
+
+    A bit is left out when its sampling instant lies in a window [begin, end). The phase is
+    chosen by measure()'s rule (fewest wrong, then the largest opening, the centre of the first
+    run of phases within TIE of it) on the bits outside the windows widened by `guard` on each
+    side, so that a wrong bit at a window's end cannot move the phase until the window covers it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if time.size < 2 or time.size != value.size:
+        raise EyeError("waveform has no samples or unequal columns")
+    if first >= bits.size or set(np.unique(bits[first:])) != {0, 1}:
+        raise EyeError("the measured bits need both ones and zeros")
+    for begin, end in windows:
+        if not end > begin:
+            raise EyeError(f"window {begin:.4g}..{end:.4g} s is empty")
+    index = np.arange(first, bits.size)
+    ones = bits[index] == 1
+    openings, wrong, phases = [], [], []
+    for step in range(max_delay_ui * steps):
+        delay = step * unit_interval / steps
+        when = start + index * unit_interval + delay
+        if when[-1] > time[-1] or when[0] < time[0]:
+            break
+        judged = outside(when, windows, guard)
+        if not (ones & judged).any() or not (~ones & judged).any():
+            raise EyeError("the bits outside the windows need both ones and zeros")
+        sample = np.interp(when, time, value)
+        right = (sample > 0) == ones
+        openings.append(sample[ones & judged].min() - sample[~ones & judged].max())
+        wrong.append(np.count_nonzero(~right & judged))
+        phases.append((delay, sample, right, when))
+    if not openings:
+        raise EyeError("the waveform does not cover the measured bits")
+    openings = np.asarray(openings)
+    wrong = np.asarray(wrong)
+    top = openings[wrong == wrong.min()].max()
+    tied = (wrong == wrong.min()) & (openings >= top - TIE * abs(top))
+    first_tied = int(np.argmax(tied))
+    last_tied = first_tied
+    while last_tied + 1 < tied.size and tied[last_tied + 1]:
+        last_tied += 1
+    delay, sample, right, when = phases[(first_tied + last_tied) // 2]
+    kept = outside(when, windows)
+    opening = sample[ones & kept].min() - sample[~ones & kept].max()
+    return OutsideEye(float(opening), int(np.count_nonzero(~right & kept)), int(np.count_nonzero(~right)),
+                      int(np.count_nonzero(~kept)), delay)

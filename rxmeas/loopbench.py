@@ -20,7 +20,8 @@ from pathlib import Path
 from rxmeas import loop, netsplit, post, wavefile
 
 ROOT = Path(__file__).resolve().parents[1]
-PARENTS = ("spice/la.spice", "spice/rxafe.spice", "bench/pd_model.spice", "bench/cdr_load.spice")
+PARENTS = ("spice/la.spice", "spice/rxafe.spice", "bench/pd_model.spice", "bench/cdr_load.spice",
+           "bench/logic_load.spice")
 
 SUPPLIES = """
 * SUPPLIES AND REFERENCE
@@ -29,6 +30,8 @@ Rsup vsup vdd 0.5
 Vddc vddc 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
+Vrate ratesrc 0 0
+Rrate ratesrc rate 1k
 Iref 0 iref 50u
 Rref iref 0 1meg
 
@@ -36,6 +39,7 @@ Rref iref 0 1meg
 xpd pdp pdn inp inn 0 pd_model
 Ipd pdn pdp dc 10u
 xcdr outp outn vddc 0 cdr_load
+xlogic los vddc 0 logic_load
 """
 
 DIFFERENTIAL = """
@@ -92,7 +96,7 @@ def tia(netlist):
         "Izn 0 VXN_G dc 0 ac 0 180",
     ])
     path = "xdut.xcore.xtia"
-    top = "xdut vdd 0 inp inn outp outn iref en rxafe\n" + DIFFERENTIAL.format(
+    top = "xdut vdd 0 inp inn outp outn iref en rate los rxafe\n" + DIFFERENTIAL.format(
         start="1e5", stop="1e11", dp=f"{path}.vxp", dn=f"{path}.vxn", lp=f"{path}.vxp_g",
         ln=f"{path}.vxn_g", vzp=f"v.{path}.vzp", vzn=f"v.{path}.vzn", izp=f"i.{path}.izp",
         izn=f"i.{path}.izn")
@@ -103,7 +107,7 @@ def ocl_fast(netlist):
     edited = netsplit.set_gate(netlist, "ocl", "XMFP", "VSS")
     edited = netsplit.set_gate(edited, "ocl", "XMFN", "VSS")
     top = "\n".join([
-        "xdut vdd 0 inp inn outp outn senp senn iref en rxafe_core",
+        "xdut vdd 0 inp inn outp outn senp senn iref en rate los rxafe_core",
         "* PROBES",
         "Vzp senp outp dc 0 ac 1",
         "Vzn senn outn dc 0 ac 1 180",
@@ -122,7 +126,7 @@ def ocl_cm(netlist):
         "Izc 0 CMS_G dc 0 ac 0",
     ])
     path = "xdut.xcore.xocl"
-    top = "xdut vdd 0 inp inn outp outn iref en rxafe\n" + SINGLE.format(
+    top = "xdut vdd 0 inp inn outp outn iref en rate los rxafe\n" + SINGLE.format(
         start="1", stop="1e10", d=f"{path}.cms", l=f"{path}.cms_g", vz=f"v.{path}.vzc",
         iz=f"i.{path}.izc")
     return split, top

@@ -192,8 +192,8 @@ def figure(width=6.0, height=3.5):
     return plt.subplots(figsize=(width, height), dpi=100)
 
 
-def caption(fig, command, corner_text):
-    text = f"{command}\n{corner_text}; {SOURCE}"
+def caption(fig, command, corner_text, source=SOURCE):
+    text = f"{command}\n{corner_text}; {source}"
     fig.text(0.01, 0.01, text, fontsize=6, va="bottom", ha="left", family="monospace")
     return text.count("\n") + 1
 
@@ -308,6 +308,67 @@ def plot_ac(run, png, command):
     save(fig, png, command, caption(fig, command, "corners " + ", ".join(LOCKED)))
 
 
+def plot_rate(run, png, command):
+    """Transimpedance in both rate settings at every locked corner, from one rate_ac run."""
+    folders = corner_folders(run, "rate_ac")
+    fig, axes = figure()
+    for corner, folder in folders.items():
+        figures = read_figures(folder, ["bw_low_mhz", "bw_high_mhz", "bw_ratio"])
+        for name, style, setting in (("ac_low.dat", "-", "low"), ("ac_high.dat", "--", "high")):
+            frequency, columns = wavefile.read(folder / name, complex_data=True)
+            zt = np.array(wavefile.column(columns, f"zt_{setting}", str(folder / name)))
+            label = (f"{corner}: {figures['bw_low_mhz']:.0f} / {figures['bw_high_mhz']:.0f} MHz, "
+                     f"x{figures['bw_ratio']:.3f}") if setting == "low" else None
+            axes.semilogx(frequency, 20 * np.log10(np.abs(zt)), style, color=COLOURS[corner],
+                          linewidth=1, label=label)
+    axes.axvline(700e6, color="black", linewidth=0.6, linestyle=":")
+    axes.axvline(875e6, color="black", linewidth=0.6, linestyle="-.")
+    axes.text(560e6, 62, "700", fontsize=7)
+    axes.text(900e6, 62, "875 MHz", fontsize=7)
+    axes.set_xlim(1e7, 2e10)
+    axes.set_ylim(60, 118)
+    axes.set_xlabel("frequency (Hz)", fontsize=8)
+    axes.set_ylabel("|Z_T| (dBohm)", fontsize=8)
+    axes.set_title("Chain transimpedance, RATE low (solid, 1 Gb/s) and high (dashed, 1.25 Gb/s)",
+                   fontsize=9)
+    axes.tick_params(which="both", labelsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left", title="bandwidth low / high, ratio", title_fontsize=7)
+    save(fig, png, command, caption(fig, command, "corners " + ", ".join(LOCKED)))
+
+
+def plot_los(run, png, command):
+    """The detector's hysteresis loop at every locked corner: LOS against the input amplitude on the
+    block bench's rising and falling ramps, with the levels the bench printed."""
+    folders = corner_folders(run, "los_block")
+    fig, axes = figure()
+    for corner, folder in folders.items():
+        figures = read_figures(folder, ["assert_mv", "deassert_mv", "hyst_db"])
+        time, columns = wavefile.read(folder / "losramp.dat")
+        env = 1e3 * np.array(wavefile.column(columns, "env", "losramp.dat"))
+        los = np.array(wavefile.column(columns, "los", "losramp.dat"))
+        vdd = np.array(wavefile.column(columns, "vdd", "losramp.dat"))
+        if env.size < 3 or np.any(env <= 0) or np.any(vdd <= 0):
+            raise PlotError(f"{folder}: the ramp has no positive amplitude or supply")
+        peak = int(np.argmax(env))
+        label = (f"{corner}: {figures['assert_mv']:.1f} / {figures['deassert_mv']:.1f} mV, "
+                 f"{figures['hyst_db']:.2f} dB")
+        axes.semilogx(env[:peak + 1], los[:peak + 1] / vdd[:peak + 1], "-", color=COLOURS[corner],
+                      linewidth=1, label=label)
+        axes.semilogx(env[peak:], los[peak:] / vdd[peak:], "--", color=COLOURS[corner], linewidth=1)
+    axes.set_ylim(-0.05, 1.05)
+    axes.set_xlabel("input amplitude, 1 Gb/s 1010 (mV pp differential)", fontsize=8)
+    axes.set_ylabel("LOS / VDD", fontsize=8)
+    axes.set_title("Loss-of-signal detector alone: rising ramp (solid) and falling ramp (dashed)",
+                   fontsize=9)
+    axes.tick_params(which="both", labelsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="center right", title="assert / deassert, hysteresis",
+                title_fontsize=7)
+    save(fig, png, command, caption(fig, command, "corners " + ", ".join(LOCKED),
+                                    "the los block alone, schematic"))
+
+
 def plot_noise(run, png, command):
     folders = corner_folders(run, "noise")
     rows = read_values(Path(run) / "spec" / "values.csv")
@@ -407,6 +468,7 @@ def plot_startup(run, png, command):
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
 DJ_LIMIT = 0.2
+SAMPLE_FOLDER = re.compile(r".*_sample_(\d+)")
 
 
 def spice_number(text):
@@ -432,10 +494,11 @@ def deck_parameter(folder, name):
 
 
 def passes(point):
-    return point.get("errors") == 0 and point.get("dj_ui", math.inf) <= DJ_LIMIT
+    """Zero bit errors and DJ within the limit, with every figure of the run read."""
+    return "note" not in point and point.get("errors") == 0 and point.get("dj_ui", math.inf) <= DJ_LIMIT
 
 
-def largest_passing(points):
+def largest_passing(points, passing=passes):
     """The largest amplitude below which every amplitude passes, and the first that fails.
 
     points: [{"amplitude": A, "errors": n, "dj_ui": x, ...}], in any order; a point without
@@ -446,7 +509,7 @@ def largest_passing(points):
     ordered = sorted(points, key=lambda point: point["amplitude"])
     best, first_fail = None, None
     for point in ordered:
-        if passes(point):
+        if passing(point):
             best = point["amplitude"]
         else:
             first_fail = point["amplitude"]
@@ -454,9 +517,15 @@ def largest_passing(points):
     return best, first_fail
 
 
+def sample_of(folder):
+    """The mismatch sample of a run folder (signoff names it ..._sample_N), or None for a nominal run."""
+    match = SAMPLE_FOLDER.fullmatch(Path(folder).name)
+    return int(match.group(1)) if match else None
+
+
 def overload_point(folder):
     point = {"amplitude": deck_parameter(folder, "ihigh") - deck_parameter(folder, "ilow"),
-             "folder": Path(folder).name}
+             "folder": Path(folder).name, "sample": sample_of(folder)}
     try:
         _, _, result = eye_of(folder)
         point.update(errors=result.errors, opening_pct=result.opening_pct, swing_mv=1e3 * result.swing,
@@ -479,39 +548,56 @@ def cell(point, name, form):
     return form.format(point[name]) if name in point else "-"
 
 
-def overload_table(run, command):
+def run_points(run):
+    """Every run folder of the eye_levels bench in a run, as overload points."""
     base = Path(run) / "spec" / "eye_levels"
     folders = sorted(path for path in base.glob("*") if path.is_dir()) if base.is_dir() else []
     if not folders:
         raise PlotError(f"{base}: no run folders")
-    points = sorted((overload_point(folder) for folder in folders), key=lambda point: point["amplitude"])
+    return [overload_point(folder) for folder in folders]
+
+
+def verdict(point):
+    text = "pass" if passes(point) else "fail"
+    return text + f" ({point['note']})" if "note" in point else text
+
+
+def figure_cells(point):
+    return (f"{cell(point, 'errors', '{:d}')} | {cell(point, 'opening_pct', '{:.1f}')} "
+            f"| {cell(point, 'opening_mv', '{:.0f}')} | {cell(point, 'swing_mv', '{:.0f}')} "
+            f"| {cell(point, 'dj_ui', '{:.4f}')} | {cell(point, 'icorr_ua', '{:.1f}')} "
+            f"| {cell(point, 'tia_mv', '{:.1f}')} | {cell(point, 'out_mv', '{:.1f}')} | {verdict(point)} |")
+
+
+FIGURE_HEADER = ("errors | opening (%) | opening (mV) | swing (mV) | DJ (UI) | icorr (uA) | TIA (mV) "
+                 "| out (mV) | result |")
+FIGURE_RULE = "---|---|---|---|---|---|---|---|---|"
+LEVELS_TEXT = [
+    "A zero is 0 uA and a one the amplitude, so the mean photocurrent, half the amplitude, is a",
+    "differential DC current that the offset loop cancels. A point passes with zero bit errors and",
+    f"DJ at most {DJ_LIMIT} UI. `icorr` is the offset loop's differential correction current over the",
+    "measured bits, `TIA` and `out` the mean differential levels it leaves at the TIA output and at",
+    "the buffer output.",
+]
+
+
+def overload_table(run, command):
+    """The nominal sweep's section: every amplitude of a run without mismatch."""
+    points = run_points(run)
+    if any(point["sample"] is not None for point in points):
+        raise PlotError(f"{run}: the run holds mismatch samples; its table is overload-mismatch")
+    points.sort(key=lambda point: point["amplitude"])
     best, first_fail = largest_passing(points)
     lines = [
-        "<!-- Generated by rxmeas/plots.py (make overload) from the run below; do not edit. -->",
-        "# Input range: overload sweep",
-        "",
-        "PRBS7 at 1 Gb/s on transistors at tt, extracted TIA, rest schematic. A zero is 0 uA and a one",
-        "the amplitude, so the mean photocurrent, half the amplitude, is a differential DC current that",
-        f"the offset loop cancels. A point passes with zero bit errors and DJ at most {DJ_LIMIT} UI.",
-        "`icorr` is the offset loop's differential correction current over the measured bits, `TIA` and",
-        "`out` the mean differential levels it leaves at the TIA output and at the buffer output.",
+        "PRBS7 at 1 Gb/s on transistors at tt, extracted TIA, rest schematic, without mismatch.",
+        *LEVELS_TEXT,
         "",
         f"Run: `{command}`",
         "",
-        "| amplitude (uA pp) | errors | opening (%) | opening (mV) | swing (mV) | DJ (UI) | icorr (uA) "
-        "| TIA (mV) | out (mV) | result |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| amplitude (uA pp) | " + FIGURE_HEADER,
+        "|---|" + FIGURE_RULE,
     ]
-    for point in points:
-        verdict = "pass" if passes(point) else "fail"
-        if "note" in point:
-            verdict += f" ({point['note']})"
-        lines.append(
-            f"| {1e6 * point['amplitude']:g} | {cell(point, 'errors', '{:d}')} "
-            f"| {cell(point, 'opening_pct', '{:.1f}')} | {cell(point, 'opening_mv', '{:.0f}')} "
-            f"| {cell(point, 'swing_mv', '{:.0f}')} | {cell(point, 'dj_ui', '{:.4f}')} "
-            f"| {cell(point, 'icorr_ua', '{:.1f}')} | {cell(point, 'tia_mv', '{:.1f}')} "
-            f"| {cell(point, 'out_mv', '{:.1f}')} | {verdict} |")
+    lines += [f"| {1e6 * point['amplitude']:g} | {figure_cells(point)}" for point in points]
     lines.append("")
     if best is None:
         lines.append("No amplitude of the sweep passes.")
@@ -522,19 +608,213 @@ def overload_table(run, command):
     return "\n".join(lines) + "\n", best, first_fail
 
 
+def amplitude_key(amplitude):
+    """Amplitudes of one setting compare equal after ilow and ihigh were read back from decks."""
+    return round(amplitude * 1e12)
+
+
+def by_amplitude(points):
+    """Each amplitude's runs under mismatch: [{"amplitude", "runs", "missing", "failing", "worst_dj",
+    "worst_icorr"}], by rising amplitude.
+
+    A run is the nominal one (sample None) or a sample. Every amplitude must hold every sample that
+    the run holds anywhere; one that lacks a sample fails. The worst DJ is the largest, and a run
+    without an eye is worse than any; the worst icorr the largest in magnitude.
+    """
+    samples = sorted({point["sample"] for point in points if point["sample"] is not None})
+    if len(samples) < 2:
+        raise PlotError(f"{len(samples)} mismatch samples in the run; the sweep needs 2 or more")
+    groups = {}
+    for point in points:
+        groups.setdefault(amplitude_key(point["amplitude"]), []).append(point)
+    rows = []
+    for key in sorted(groups):
+        runs = sorted(groups[key], key=lambda point: (point["sample"] is not None, point["sample"] or 0))
+        seen = [point["sample"] for point in runs if point["sample"] is not None]
+        if len(seen) != len(set(seen)):
+            raise PlotError(f"{1e6 * runs[0]['amplitude']:g} uA pp: a sample was run twice")
+        in_samples = [point for point in runs if point["sample"] is not None]
+        worst_dj = max(in_samples, key=lambda point: (point.get("dj_ui", math.inf)
+                                                      if "errors" in point else math.inf))
+        with_icorr = [point for point in in_samples if "icorr_ua" in point]
+        rows.append({
+            "amplitude": runs[0]["amplitude"],
+            "runs": runs,
+            "missing": [sample for sample in samples if sample not in seen],
+            "failing": [point["sample"] for point in runs if not passes(point)],
+            "worst_dj": worst_dj,
+            "worst_icorr": max(with_icorr, key=lambda point: abs(point["icorr_ua"])) if with_icorr else None,
+        })
+    return samples, rows
+
+
+def amplitude_passes(row):
+    return not row["missing"] and not row["failing"]
+
+
+def sample_name(sample):
+    return "nominal" if sample is None else str(sample)
+
+
+def failing_text(row):
+    words = [sample_name(sample) for sample in row["failing"]]
+    words += [f"{sample} (missing)" for sample in row["missing"]]
+    return ", ".join(words) if words else "none"
+
+
+def failing_sentence(row):
+    """Who fails at an amplitude, in words: 'sample 2 fails', 'the nominal run and samples 1 and 3 fail'."""
+    samples = [sample for sample in row["failing"] if sample is not None]
+    parts = ["the nominal run"] if None in row["failing"] else []
+    if samples:
+        numbers = [str(sample) for sample in samples]
+        listed = numbers[0] if len(numbers) == 1 else ", ".join(numbers[:-1]) + " and " + numbers[-1]
+        parts.append(("sample " if len(numbers) == 1 else "samples ") + listed)
+    text = " and ".join(parts)
+    text += (" fails" if len(parts) == 1 and len(samples) <= 1 else " fail") if parts else ""
+    if row["missing"]:
+        missing = ", ".join(map(str, row["missing"]))
+        text += ("; " if text else "") + f"sample{'s' * (len(row['missing']) > 1)} {missing} not run"
+    return text
+
+
+def overload_mismatch_table(run, command):
+    """The sweep under mismatch from its run folder."""
+    return mismatch_section(run_points(run), command)
+
+
+def mismatch_section(points, command):
+    """The sweep under mismatch: every amplitude and sample, and the overload where all of them pass."""
+    samples, rows = by_amplitude(points)
+    best, first_fail = largest_passing(rows, amplitude_passes)
+    nominal = any(point["sample"] is None for row in rows for point in row["runs"])
+    lines = [
+        f"PRBS7 at 1 Gb/s on transistors at tt, extracted TIA, rest schematic, under {len(samples)} "
+        f"fixed-seed mismatch samples",
+        f"(samples {', '.join(map(str, samples))})"
+        + (" and in the same run without mismatch (nominal)." if nominal else "."),
+        *LEVELS_TEXT,
+        "An amplitude passes when every run at it passes" + (", the nominal one and each sample."
+                                                              if nominal else ", in each sample."),
+        "",
+        f"Run: `{command}`",
+        "",
+        "| amplitude (uA pp) | runs failing | worst DJ (UI), sample | largest icorr (uA), sample | result |",
+        "|---|---|---|---|---|",
+    ]
+    for row in rows:
+        dj = row["worst_dj"]
+        dj_text = (f"{dj['dj_ui']:.4f}, {sample_name(dj['sample'])}" if "errors" in dj and "dj_ui" in dj
+                   else f"-, {sample_name(dj['sample'])}")
+        icorr = row["worst_icorr"]
+        icorr_text = f"{icorr['icorr_ua']:.1f}, {sample_name(icorr['sample'])}" if icorr else "-"
+        lines.append(f"| {1e6 * row['amplitude']:g} | {failing_text(row)} | {dj_text} | {icorr_text} "
+                     f"| {'pass' if amplitude_passes(row) else 'fail'} |")
+    lines += [
+        "",
+        "Every run:",
+        "",
+        "| amplitude (uA pp) | sample | " + FIGURE_HEADER,
+        "|---|---|" + FIGURE_RULE,
+    ]
+    for row in rows:
+        lines += [f"| {1e6 * row['amplitude']:g} | {sample_name(point['sample'])} | {figure_cells(point)}"
+                  for point in row["runs"]]
+        lines += [f"| {1e6 * row['amplitude']:g} | {sample} | - | - | - | - | - | - | - | - | fail (not run) |"
+                  for sample in row["missing"]]
+    lines.append("")
+    if best is None:
+        lines.append("Overload under mismatch: no amplitude of the sweep passes in every sample.")
+    else:
+        failed = next(row for row in rows if row["amplitude"] == first_fail) if first_fail is not None else None
+        tail = (f"; at the next amplitude run, {1e6 * first_fail:g} uA pp, {failing_sentence(failed)}"
+                if failed else "; every amplitude of the sweep passes in every sample")
+        lines.append(f"Overload under mismatch, the largest amplitude at which every sample passes with every "
+                     f"smaller amplitude passing in every sample: {1e6 * best:g} uA pp{tail}.")
+    return "\n".join(lines) + "\n", best, first_fail
+
+
+# THE TABLE FILE
+# doc/input_range.md holds one section a sweep, each rewritten by its own target and the other kept.
+
+FILE_HEADER = ("<!-- Generated by rxmeas/plots.py (make overload, make overload-mismatch), each section "
+               "from the run named in it; do not edit. -->")
+FILE_TITLE = "# Input range: overload sweep"
+SECTIONS = {
+    "nominal": ("<!-- section nominal: make overload -->", "## Without mismatch"),
+    "mismatch": ("<!-- section mismatch: make overload-mismatch -->", "## Under mismatch"),
+}
+# the file as make overload wrote it before it had sections: its body is the nominal section
+SINGLE_HEADER = "<!-- Generated by rxmeas/plots.py (make overload) from the run below; do not edit. -->"
+
+
+def read_sections(path):
+    """{section: text} of a table file; {} when there is none. Any other file fails."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    lines = path.read_text().splitlines()
+    if lines[:2] == [SINGLE_HEADER, FILE_TITLE]:
+        return {"nominal": "\n".join(lines[2:]).strip() + "\n"}
+    if lines[:2] != [FILE_HEADER, FILE_TITLE]:
+        raise PlotError(f"{path}: not a table file of rxmeas/plots.py")
+    marks = {mark: name for name, (mark, _) in SECTIONS.items()}
+    sections, current = {}, None
+    for line in lines[2:]:
+        if line in marks:
+            current = marks[line]
+            if current in sections:
+                raise PlotError(f"{path}: section {current} twice")
+            sections[current] = []
+        elif current is None:
+            if line.strip():
+                raise PlotError(f"{path}: text outside the sections")
+        else:
+            sections[current].append(line)
+    for name, body in sections.items():
+        heading = SECTIONS[name][1]
+        text = "\n".join(body).strip().splitlines()
+        if not text or text[0] != heading:
+            raise PlotError(f"{path}: section {name} lacks its heading")
+        sections[name] = "\n".join(text[1:]).strip() + "\n"
+    return sections
+
+
+def sections_text(sections):
+    lines = [FILE_HEADER, FILE_TITLE]
+    for name, (mark, heading) in SECTIONS.items():
+        if name in sections:
+            lines += ["", mark, heading, "", sections[name].strip()]
+    return "\n".join(lines) + "\n"
+
+
+def write_section(path, name, text):
+    path = Path(path)
+    sections = read_sections(path)
+    sections[name] = text
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(sections_text(sections))
+
+
 def write_overload(run, path, command):
     text, best, first_fail = overload_table(run, command)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    write_section(path, "nominal", text)
+    print(text)
+    return best, first_fail
+
+
+def write_overload_mismatch(run, path, command):
+    text, best, first_fail = overload_mismatch_table(run, command)
+    write_section(path, "mismatch", text)
     print(text)
     return best, first_fail
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "levels", "ac", "noise", "offset", "startup", "overload"])
-    parser.add_argument("output", type=Path, help="the PNG, or the table of the overload sweep")
+    parser.add_argument("kind", choices=["eye", "levels", "ac", "rate", "los", "noise", "offset",
+                                         "startup", "overload", "overload-mismatch"])
+    parser.add_argument("output", type=Path, help="the PNG, or the table file of the overload sweeps")
     parser.add_argument("--run", action="append", required=True, help="output folder of a run")
     parser.add_argument("--command", action="append", required=True, help="the command of that run")
     parser.add_argument("--label", action="append", default=[], help="label of each run (levels)")
@@ -545,8 +825,9 @@ def main(argv=None):
         else:
             if len(args.run) != 1 or len(args.command) != 1:
                 raise PlotError("one run and one command")
-            {"eye": plot_eye, "ac": plot_ac, "noise": plot_noise, "offset": plot_offset,
-             "startup": plot_startup, "overload": write_overload}[args.kind](
+            {"eye": plot_eye, "ac": plot_ac, "rate": plot_rate, "los": plot_los, "noise": plot_noise, "offset": plot_offset,
+             "startup": plot_startup, "overload": write_overload,
+             "overload-mismatch": write_overload_mismatch}[args.kind](
                 args.run[0], args.output, args.command[0])
     except (PlotError, wavefile.WaveError, eye.EyeError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -68,6 +68,7 @@ def noise_figures(folder):
     return figures
 
 
+SUPPLY_UP = 1e-6        # as bench/startup.sp ramps VDD
 EN_RISE = 2e-6          # as bench/startup.sp drives EN
 EN_FALL = 27e-6
 STOP = 30e-6
@@ -95,10 +96,13 @@ def startup_figures(folder):
         bias_us = startup.FAIL_US
     outd = wavefile.column(columns, "outd", "startup.dat")
     isup = wavefile.column(columns, "isup", "startup.dat")
+    los = wavefile.column(columns, "los", "startup.dat")
+    vddl = wavefile.column(columns, "vddl", "startup.dat")
     return {
         "bias_us": bias_us,
         "ready_us": startup.ready_time(time, outd, EN_RISE, end, 10e-3),
         "off_ua": 1e6 * startup.mean_over(time, isup, STOP - 1e-6, STOP),
+        "los_falls": startup.falls_below_half(time, los, vddl, SUPPLY_UP),
     }
 
 

@@ -94,3 +94,15 @@ def mean_over(time, value, start, end):
     if np.count_nonzero(window) < 2:
         raise StartupError("no samples in the averaging window")
     return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def falls_below_half(time, value, supply, start):
+    """Times after `start` that a logic output goes from above half the supply to below it,
+    counting a start below half as one."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(value, dtype=float) - np.asarray(supply, dtype=float) / 2
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise StartupError("no samples after the supply is up")
+    above = level[window] > 0
+    return int(not above[0]) + int(np.count_nonzero(above[:-1] & ~above[1:]))

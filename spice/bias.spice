@@ -1,4 +1,4 @@
-.subckt bias IREF EN IB_TIA IB_LA1 IB_LA2 IB_LA3 IB_LA4 IB_BUF IB_OCL VDD VSS
+.subckt bias IREF EN IB_TIA IB_LA1 IB_LA2 IB_LA3 IB_LA4 IB_BUF IB_OCL IB_LOS VDD VSS
 * ENABLE
 XMENP DISABLE EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter pull-up, logic only
 XMENN DISABLE EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter pull-down, logic only
@@ -40,6 +40,10 @@ XMDBUF IB_BUF DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=
 XMPOCL MID_OCL MIRRORGATE VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 50 uA mirror device, long L for matching
 XMPOCLC IB_OCL CASCODEGATE MID_OCL VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode, output resistance over 0.5-0.8 V
 XMDOCL IB_OCL DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the leg to VSS while disabled
+* LEG LOS
+XMPLOS MID_LOS MIRRORGATE VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 50 uA mirror device, long L for matching
+XMPLOSC IB_LOS CASCODEGATE MID_LOS VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode, output resistance over 0.5-0.8 V
+XMDLOS IB_LOS DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the leg to VSS while disabled
 Cw_VBP MIRRORGATE VSS 50f ; mirror gate line across the chip
 Cw_VBC CASCODEGATE VSS 50f ; cascode gate line across the chip
 .ends bias

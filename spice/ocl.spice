@@ -1,11 +1,11 @@
-.subckt ocl SENP SENN INJP INJN IB EN VDD VSS
+.subckt ocl SENP SENN INJP INJN IB EN ACQ VDD VSS
 * ENABLE
 XMENP DISABLE EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter pull-up, logic only
 XMENN DISABLE EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter pull-down, logic only
 XMOFF IB DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the bias line at VSS while disabled
-XMDLP PRECHARGE DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; weak pull-up, with XMDLC sets the fast-acquisition time
-XMDLN PRECHARGE DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast loop on at once when disabled
-XMDLC VSS PRECHARGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; delay capacitor, hands over from the fast loop to R_f after EN
+XMDLP ACQ DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; weak pull-up, with XMDLC sets the fast-acquisition time
+XMDLN ACQ DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast loop on at once when disabled
+XMDLC VSS ACQ VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; delay capacitor, hands over from the fast loop to R_f after EN
 * LOCAL BIAS
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 50 uA diode at a low overdrive for the correction tail's headroom, 10 uA per 4 um of width in every tail
 XMTR VREF IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA into XRREF
@@ -23,9 +23,9 @@ XRFN3 RFN2 RFN3 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP3
 XRFN4 RFN3 RFN4 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP4
 XRFN5 RFN4 RFN5 VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP5
 XRFN6 RFN5 VGN VSS sky130_fd_pr__res_high_po w=0.35 l=775 ; as XRFP6
-XMFP SENP PRECHARGE FSP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast-acquisition switch, a few kohm on, opens as PRECHARGE rises after EN
+XMFP SENP ACQ FSP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast-acquisition switch, a few kohm on, opens as ACQ rises after EN
 XRFSP FSP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=271 ; 272 kohm, R_f/17: a fast loop that takes the mean input within the first microsecond and crosses over at 1.4-3.2 MHz, under the second pole, poly like R_f so its crossover spreads no more than the main loop's
-XMFN SENN PRECHARGE FSN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMFP
+XMFN SENN ACQ FSN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMFP
 XRFSN FSN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=271 ; as XRFSP
 * INTEGRATOR
 XM1 OAN VGP TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 240 um2 for offset sigma 0.5 mV, long L for an integrator gain near 80, inputs at the output level

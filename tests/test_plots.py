@@ -1,3 +1,4 @@
+import math
 import shutil
 
 import numpy as np
@@ -183,7 +184,7 @@ def test_jitter_and_failed_runs_fail_a_point():
 
 
 def test_a_missing_run_fails(tmp_path):
-    for kind in ("eye", "ac", "noise", "offset", "startup", "overload"):
+    for kind in ("eye", "ac", "noise", "offset", "startup", "overload", "overload-mismatch"):
         assert plots.main([kind, str(tmp_path / "x.png"), "--run", str(tmp_path / "none"),
                            "--command", "signoff sim"]) == 1
 
@@ -205,3 +206,287 @@ def test_an_offset_sample_without_its_figure_fails(tmp_path):
     run = offset_run(tmp_path, {1: "0.5", 2: "garbled"})
     with pytest.raises(plots.PlotError):
         plots.offset_samples(run)
+
+
+# OVERLOAD SWEEP UNDER MISMATCH
+
+def run_point(amplitude, sample, errors=0, dj=0.01, icorr=79.2):
+    return {"amplitude": amplitude, "sample": sample, "errors": errors, "dj_ui": dj, "icorr_ua": icorr,
+            "opening_pct": 100.0, "opening_mv": 812.0, "swing_mv": 812.0, "tia_mv": 1.0, "out_mv": 1.0}
+
+
+def sweep(amplitudes, samples=(1, 2, 3), nominal=True, **failing):
+    """Runs at each amplitude; failing maps 'a<uA>_s<sample>' to the changes of that run."""
+    points = []
+    for amplitude in amplitudes:
+        for sample in ([None] if nominal else []) + list(samples):
+            point = run_point(amplitude * 1e-6, sample)
+            point.update(failing.get(f"a{amplitude}_s{sample}", {}))
+            points.append(point)
+    return points
+
+
+AMPLITUDES = (20, 200, 240, 250, 260, 270, 280)
+
+
+@pytest.mark.parametrize("name, sample", [("tt_ihigh_20u_ilow_0.0", None), ("tt_ihigh_20u_ilow_0.0_sample_3", 3),
+                                          ("tt_sample_12", 12), ("tt_ihigh_20u_sample_x", None)])
+def test_sample_of_a_run_folder(name, sample):
+    assert plots.sample_of(name) == sample
+
+
+def test_overload_under_mismatch_known_answer():
+    # sample 2 passes to 240 uA and fails at 250 uA by its jitter; the others pass to 270 uA
+    points = sweep(AMPLITUDES, a250_s2={"dj_ui": 0.21}, a260_s2={"dj_ui": 0.22}, a280_s1={"dj_ui": 0.201},
+                   a280_s2={"dj_ui": 0.23}, a280_s3={"dj_ui": 0.205}, a280_sNone={"dj_ui": 0.202})
+    text, best, first_fail = plots.mismatch_section(points, "signoff sim x")
+    assert (best, first_fail) == (pytest.approx(240e-6), pytest.approx(250e-6))
+    assert "every smaller amplitude passing in every sample: 240 uA pp; at the next amplitude run, " \
+           "250 uA pp, sample 2 fails." in text
+    assert "| 250 | 2 | 0.2100, 2 | 79.2, 1 | fail |" in text
+    assert "| 280 | nominal, 1, 2, 3 | 0.2300, 2 | 79.2, 1 | fail |" in text
+    # every run is listed, failures too: 7 amplitudes of the nominal run and three samples
+    assert text.count("| 812 | 812 |") == 28
+    assert "| 260 | 2 | 0 | 100.0 | 812 | 812 | 0.2200 | 79.2 | 1.0 | 1.0 | fail |" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_sample_failing_lower_than_the_others_in_both_orders(reverse):
+    # sample 3 has bit errors at 200 uA, the others pass to 270 uA; listed first, then last
+    points = sweep(AMPLITUDES, nominal=False, a200_s3={"errors": 4}, a280_s1={"errors": 1},
+                   a280_s2={"errors": 1}, a280_s3={"errors": 1})
+    points.sort(key=lambda point: point["sample"] != 3)
+    if reverse:
+        points = points[::-1]
+    _, rows = plots.by_amplitude(points)
+    assert plots.largest_passing(rows, plots.amplitude_passes) == (pytest.approx(20e-6), pytest.approx(200e-6))
+    assert [row["failing"] for row in rows] == [[], [3], [], [], [], [], [1, 2, 3]]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_jitter_and_correction_in_both_orders(reverse):
+    points = sweep([240], a240_s1={"dj_ui": 0.12, "icorr_ua": 60.0}, a240_s2={"dj_ui": 0.19, "icorr_ua": -79.2},
+                   a240_s3={"dj_ui": 0.15, "icorr_ua": 70.0}, a240_sNone={"dj_ui": 0.195, "icorr_ua": 79.0})
+    if reverse:
+        points = points[::-1]
+    _, (row,) = plots.by_amplitude(points)
+    # the worst DJ is taken over the samples, the nominal run standing beside them in the table
+    assert row["worst_dj"]["sample"] == 2
+    assert row["worst_icorr"]["sample"] == 2
+    assert [point["sample"] for point in row["runs"]] == [None, 1, 2, 3]
+
+
+def test_a_run_without_an_eye_is_the_worst_and_fails():
+    points = sweep([20, 200])
+    broken = next(point for point in points if math.isclose(point["amplitude"], 200e-6) and point["sample"] == 1)
+    for name in ("errors", "dj_ui", "opening_pct", "opening_mv", "swing_mv"):
+        del broken[name]
+    broken["note"] = "eye.dat: no such file"
+    text, best, first_fail = plots.mismatch_section(points, "signoff sim x")
+    assert (best, first_fail) == (pytest.approx(20e-6), pytest.approx(200e-6))
+    assert "| 200 | 1 | -, 1 |" in text
+    assert "| 200 | 1 | - | - | - | - | - | 79.2 | 1.0 | 1.0 | fail (eye.dat: no such file) |" in text
+
+
+def test_a_sample_missing_at_one_amplitude_fails_it():
+    points = [point for point in sweep([20, 200, 240])
+              if not (math.isclose(point["amplitude"], 200e-6) and point["sample"] == 2)]
+    text, best, first_fail = plots.mismatch_section(points, "signoff sim x")
+    assert (best, first_fail) == (pytest.approx(20e-6), pytest.approx(200e-6))
+    assert "| 200 | 2 (missing) |" in text
+    assert "| 200 | 2 | - | - | - | - | - | - | - | - | fail (not run) |" in text
+
+
+@pytest.mark.parametrize("failing, missing, words", [
+    ([2], [], "sample 2 fails"), ([1, 3], [], "samples 1 and 3 fail"), ([None], [], "the nominal run fails"),
+    ([None, 1, 2, 4], [], "the nominal run and samples 1, 2 and 4 fail"),
+    ([], [3], "sample 3 not run"), ([None], [2, 3], "the nominal run fails; samples 2, 3 not run")])
+def test_who_fails_in_words(failing, missing, words):
+    assert plots.failing_sentence({"failing": failing, "missing": missing}) == words
+
+
+def test_a_failing_nominal_run_fails_its_amplitude():
+    points = sweep([20, 200, 240], a240_sNone={"errors": 2})
+    assert plots.mismatch_section(points, "x")[1:] == (pytest.approx(200e-6), pytest.approx(240e-6))
+
+
+def test_no_amplitude_passes_in_every_sample():
+    points = sweep([20, 200], a20_s1={"dj_ui": 0.3})
+    text, best, first_fail = plots.mismatch_section(points, "x")
+    assert (best, first_fail) == (None, pytest.approx(20e-6))
+    assert "no amplitude of the sweep passes in every sample" in text
+
+
+@pytest.mark.parametrize("points", [[], sweep([20, 200], samples=(1,)), sweep([20], samples=())])
+def test_fewer_than_two_samples_fail(points):
+    with pytest.raises(plots.PlotError):
+        plots.mismatch_section(points, "x")
+
+
+def test_a_sample_run_twice_fails():
+    points = sweep([20, 200]) + [run_point(200e-6, 2)]
+    with pytest.raises(plots.PlotError):
+        plots.by_amplitude(points)
+
+
+# RUN FOLDERS OF THE SWEEPS
+
+def eye_folder(base, name, amplitude, wrong_bit=None, log="icorr_ua = 79.2\ntia_mv = 1.5\nout_mv = 2.5\n"):
+    """A run folder with a clean 800 mV pp eye of the pattern, 300 ps after the photocurrent, and
+    one bit at the wrong level where asked."""
+    from rxmeas import pattern
+    folder = base / "spec" / "eye_levels" / name
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"title\n.param ihigh={amplitude}\n.param ilow=0.0\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    points = np.array(pattern.pwl_points(1e9, -0.4, 0.4))
+    time = np.arange(0, pattern.stop_time(1e9), 10e-12)
+    value = np.interp(time - 0.3e-9, points[:, 0], points[:, 1])
+    if wrong_bit is not None:
+        begin = pattern.START + wrong_bit * 1e-9 + 0.3e-9
+        value[(time >= begin) & (time < begin + 1e-9)] *= -1
+    (folder / "eye.dat").write_text(" time outd\n" + "".join(f" {t:.6e} {v:.6e}\n" for t, v in zip(time, value)))
+    return folder
+
+
+def test_a_run_folder_known_answer(tmp_path):
+    folder = eye_folder(tmp_path, "tt_ihigh_250u_ilow_0.0_sample_2", "250u")
+    point = plots.overload_point(folder)
+    assert point["sample"] == 2 and point["amplitude"] == pytest.approx(250e-6)
+    assert point["errors"] == 0 and point["opening_mv"] == pytest.approx(800, rel=0.01)
+    assert point["dj_ui"] == pytest.approx(0, abs=0.01)
+    assert (point["icorr_ua"], point["tia_mv"], point["out_mv"]) == (79.2, 1.5, 2.5)
+    assert plots.passes(point)
+
+
+def test_an_inverted_or_garbled_run_fails(tmp_path):
+    point = plots.overload_point(eye_folder(tmp_path, "tt_a_sample_1", "20u", wrong_bit=60))
+    assert point["errors"] == 1 and not plots.passes(point)
+    folder = eye_folder(tmp_path, "tt_b_sample_1", "20u")
+    (folder / "eye.dat").write_text(" time outd\n 0 0.1\n 1e-9 garbled\n")
+    point = plots.overload_point(folder)
+    assert "errors" not in point and "note" in point and not plots.passes(point)
+    point = plots.overload_point(eye_folder(tmp_path, "tt_c_sample_1", "20u", log=None))
+    assert "note" in point and not plots.passes(point)
+
+
+def test_a_run_folder_without_its_deck_fails(tmp_path):
+    folder = eye_folder(tmp_path, "tt_sample_1", "20u")
+    (folder / "run.sp").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.overload_point(folder)
+
+
+def test_the_mismatch_table_of_a_run(tmp_path):
+    for sample in (1, 2):
+        eye_folder(tmp_path, f"tt_ihigh_20u_ilow_0.0_sample_{sample}", "20u")
+        eye_folder(tmp_path, f"tt_ihigh_270u_ilow_0.0_sample_{sample}", "270u",
+                   wrong_bit=60 if sample == 2 else None)
+    text, best, first_fail = plots.overload_mismatch_table(tmp_path, "signoff sim y")
+    assert (best, first_fail) == (pytest.approx(20e-6), pytest.approx(270e-6))
+    assert "Run: `signoff sim y`" in text
+    # a run of samples is not the nominal sweep
+    with pytest.raises(plots.PlotError):
+        plots.overload_table(tmp_path, "signoff sim y")
+
+
+# THE TABLE FILE
+
+def test_each_sweep_keeps_the_others_section(tmp_path):
+    path = tmp_path / "input_range.md"
+    plots.write_section(path, "mismatch", "Mismatch table A.\n")
+    plots.write_section(path, "nominal", "Nominal table A.\n")
+    plots.write_section(path, "mismatch", "Mismatch table B.\n")
+    assert plots.read_sections(path) == {"nominal": "Nominal table A.\n", "mismatch": "Mismatch table B.\n"}
+    text = path.read_text()
+    assert text.index("Nominal table A.") < text.index("Mismatch table B.")
+    assert "Mismatch table A." not in text
+
+
+def test_a_table_file_without_sections_is_the_nominal_one(tmp_path):
+    path = tmp_path / "input_range.md"
+    path.write_text(plots.SINGLE_HEADER + "\n" + plots.FILE_TITLE + "\n\nNominal table.\n")
+    plots.write_section(path, "mismatch", "Mismatch table.\n")
+    assert plots.read_sections(path) == {"nominal": "Nominal table.\n", "mismatch": "Mismatch table.\n"}
+
+
+@pytest.mark.parametrize("text", [
+    "# Input range\n\nwritten by hand\n",
+    plots.FILE_HEADER + "\n" + plots.FILE_TITLE + "\nstray text\n",
+    plots.FILE_HEADER + "\n" + plots.FILE_TITLE + "\n" + plots.SECTIONS["nominal"][0] + "\nNo heading.\n",
+    plots.FILE_HEADER + "\n" + plots.FILE_TITLE + "\n" + 2 * (plots.SECTIONS["nominal"][0] + "\n## Without mismatch\n"),
+])
+def test_a_garbled_table_file_fails(tmp_path, text):
+    path = tmp_path / "input_range.md"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.write_section(path, "mismatch", "Mismatch table.\n")
+    assert path.read_text() == text
+
+
+# TRANSIMPEDANCE IN BOTH RATE SETTINGS
+def rate_run(base, corners=plots.LOCKED, log="bw_low_mhz = 999\nbw_high_mhz = 1182\nbw_ratio = 1.183\n"):
+    frequency = np.logspace(3, 10, 50)
+    for corner in corners:
+        folder = base / "spec" / "rate_ac" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(log)
+        for setting, pole in (("low", 1e9), ("high", 1.2e9)):
+            zt = 1.8e5 / (1 + 1j * frequency / pole)
+            rows = [f"frequency zt_{setting} zt_{setting}"]
+            rows += [f"{f:.6e} {z.real:.6e} {z.imag:.6e}" for f, z in zip(frequency, zt)]
+            (folder / f"ac_{setting}.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_rate_curve_of_a_run(tmp_path):
+    rate_run(tmp_path)
+    plots.plot_rate(tmp_path, tmp_path / "zt_rate.png", "signoff sim ...")
+    assert (tmp_path / "zt_rate.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("broken", ["corner", "figure", "curve"])
+def test_a_rate_run_with_a_part_missing_fails(tmp_path, broken):
+    if broken == "corner":
+        rate_run(tmp_path, corners=("tt", "ss_hot", "ss_cold"))
+    elif broken == "figure":
+        rate_run(tmp_path, log="bw_low_mhz = 999\nbw_high_mhz = 1182\n")
+    else:
+        rate_run(tmp_path)
+        (tmp_path / "spec" / "rate_ac" / "ss_cold" / "ac_high.dat").unlink()
+    with pytest.raises((plots.PlotError, plots.wavefile.WaveError)):
+        plots.plot_rate(tmp_path, tmp_path / "zt_rate.png", "signoff sim ...")
+    assert not (tmp_path / "zt_rate.png").exists()
+
+
+# THE DETECTOR'S HYSTERESIS LOOP
+def los_run(base, corners=plots.LOCKED, log="assert_mv = 48.7\ndeassert_mv = 69.1\nhyst_db = 3.04\n",
+            env_floor=0.02):
+    time = np.linspace(0, 6e-6, 601)
+    env = env_floor * 10 ** (0.8 * (1 - np.abs(time - 3e-6) / 3e-6))
+    los = np.where(env > 0.06, 0.0, 1.8)
+    for corner in corners:
+        folder = base / "spec" / "los_block" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(log)
+        rows = ["time env los vdd"] + [f"{t:.6e} {e:.6e} {v:.6e} 1.8" for t, e, v in zip(time, env, los)]
+        (folder / "losramp.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_los_curve_of_a_run(tmp_path):
+    los_run(tmp_path)
+    plots.plot_los(tmp_path, tmp_path / "los.png", "signoff sim ...")
+    assert (tmp_path / "los.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("broken", ["corner", "figure", "amplitude"])
+def test_a_los_run_with_a_part_missing_fails(tmp_path, broken):
+    if broken == "corner":
+        los_run(tmp_path, corners=("tt", "ss_hot", "ff_cold"))
+    elif broken == "figure":
+        los_run(tmp_path, log="assert_mv = 48.7\nhyst_db = 3.04\n")
+    else:
+        los_run(tmp_path, env_floor=0.0)
+    with pytest.raises((plots.PlotError, plots.wavefile.WaveError)):
+        plots.plot_los(tmp_path, tmp_path / "los.png", "signoff sim ...")
+    assert not (tmp_path / "los.png").exists()

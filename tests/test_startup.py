@@ -73,3 +73,23 @@ def test_values_file(tmp_path):
         startup.read_values(path)
     with pytest.raises(startup.StartupError):
         startup.read_values(tmp_path / "none.txt")
+
+
+def test_falls_below_half_counts_falling_edges_after_the_supply_is_up():
+    supply = np.full(TIME.size, 1.8)
+    high = np.full(TIME.size, 1.8)
+    assert startup.falls_below_half(TIME, high, supply, 1e-6) == 0
+    # a dip to 0.8 V at 3 us and one to 1.0 V at 5 us: only the first crosses 0.9 V
+    dipped = high.copy()
+    dipped[(TIME > 3e-6) & (TIME < 3.2e-6)] = 0.8
+    dipped[(TIME > 5e-6) & (TIME < 5.2e-6)] = 1.0
+    assert startup.falls_below_half(TIME, dipped, supply, 1e-6) == 1
+    # half of each sample's own supply: 1.0 V is low against 2.1 V
+    assert startup.falls_below_half(TIME, dipped, np.full(TIME.size, 2.1), 1e-6) == 2
+    # low during the supply ramp is not counted, low once it is up counts once
+    ramp = np.where(TIME < 1e-6, 0.0, 1.8)
+    assert startup.falls_below_half(TIME, ramp, supply, 1e-6) == 0
+    late = np.where(TIME < 1.5e-6, 0.0, 1.8)
+    assert startup.falls_below_half(TIME, late, supply, 1e-6) == 1
+    with pytest.raises(startup.StartupError):
+        startup.falls_below_half(TIME, high, supply, 20e-6)

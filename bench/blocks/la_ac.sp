@@ -3,6 +3,7 @@ rxafe la and cmlbuf block bench: la -> cmlbuf -> cdr_load at tt
 .temp 27
 .param vdd=1.8
 .include ../../spice/la_stage.spice
+.include ../../spice/ratesel.spice
 .include ../../spice/la.spice
 .include ../../spice/cmlbuf.spice
 .include ../cdr_load.spice
@@ -32,7 +33,9 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * BLOCKS
-xla inp inn lop lon ib1 ib2 ib3 ib4 vdd 0 la
+xla inp inn lop lon n2p n2n ib1 ib2 ib3 ib4 rate vdd 0 la
+* 1 Gb/s setting, the noise-bandwidth capacitor in
+Vrate rate 0 0
 * route la to buffer, as in the top level
 Cw_lop lop 0 8f
 Cw_lon lon 0 8f
@@ -45,7 +48,7 @@ Csenn outn 0 5f
 
 .control
 set num_threads=1
-save v(vsup) i(vsup) v(inp) v(inn) v(sp) v(sn) v(lop) v(lon) v(outp) v(outn) v(xla.n1p) v(xla.n1n) v(xla.n2p) v(xla.n2n)
+save v(vsup) i(vsup) v(inp) v(inn) v(sp) v(sn) v(lop) v(lon) v(outp) v(outn) v(xla.n1p) v(xla.n1n) v(n2p) v(n2n)
 op
 if v(xla.n1p) < 1.0
   echo "error: operating point did not converge to the biased state"
@@ -56,7 +59,7 @@ echo "power_mw = $&power_mw"
 * la from its input pins, one loaded stage (x2, driven by x1, loaded by x3), buffer, la plus buffer
 ac dec 100 1e6 30e9
 let gla = db((v(lop)-v(lon))/(v(inp)-v(inn)))
-let gst = db((v(xla.n2p)-v(xla.n2n))/(v(xla.n1p)-v(xla.n1n)))
+let gst = db((v(n2p)-v(n2n))/(v(xla.n1p)-v(xla.n1n)))
 let gbuf = db((v(outp)-v(outn))/(v(lop)-v(lon)))
 let gch = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 let la_gain_db = gla[0]

@@ -29,7 +29,9 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * BLOCKS
-xla inp inn lop lon ib1 ib2 ib3 ib4 vdd 0 la
+xla inp inn lop lon n2p n2n ib1 ib2 ib3 ib4 rate vdd 0 la
+* 1 Gb/s setting, the noise-bandwidth capacitor in
+Vrate rate 0 0
 Cw_lop lop 0 8f
 Cw_lon lon 0 8f
 xbuf lop lon outp outn ib5 vdd 0 cmlbuf
@@ -40,7 +42,7 @@ Csenn outn 0 5f
 
 .control
 set num_threads=1
-save v(vsup) i(vsup) v(inp) v(inn) v(lop) v(lon) v(outp) v(outn) v(xla.n1p) v(xla.n1n) v(xla.n2p) v(xla.n2n)
+save v(vsup) i(vsup) v(inp) v(inn) v(lop) v(lon) v(outp) v(outn) v(xla.n1p) v(xla.n1n) v(n2p) v(n2n)
 op
 let power_mw = 1e3 * v(vsup) * (-i(vsup))
 echo "power_mw = $&power_mw"
@@ -50,7 +52,7 @@ echo "la1_cm_v = $&la1_cm_v"
 * la from its input pins; one loaded stage (x2, driven by x1, loaded by x3); buffer; la and buffer
 ac dec 100 1e6 30e9
 let gla = db((v(lop) - v(lon)) / (v(inp) - v(inn)))
-let gst = db((v(xla.n2p) - v(xla.n2n)) / (v(xla.n1p) - v(xla.n1n)))
+let gst = db((v(n2p) - v(n2n)) / (v(xla.n1p) - v(xla.n1n)))
 let gbuf = db((v(outp) - v(outn)) / (v(lop) - v(lon)))
 meas ac gla0 find gla at=1e6
 meas ac gst0 find gst at=1e6

@@ -11,6 +11,9 @@ ngspice.
            |  senses OUTP/OUTN                                       sinks at the TIA outputs  |
            v                                                                                   |
  PD --> [ TIA, DNFFCG ] --> [LA1]->[LA2]->[LA3]->[LA4] --> [CML buffer] --> OUTP/OUTN --> CDR
+                              |      |
+                 RATE --> [ratesel] [los: preamplifier, coupling, rectifier and replica,
+                                          filter, comparator with hysteresis] --> LOS
  IREF, EN --> [ bias: PMOS mirror tree, one 50 uA leg per block ]
 ```
 
@@ -20,7 +23,11 @@ after "A compact, low-power-consumption 5-Gbps OEIC receiver without equalizer f
 the input node, so the input resistance is low without a large input pair. Four resistively loaded
 CML stages limit the signal, a CML buffer drives the CDR load, and a slow loop senses the buffer
 outputs and sinks a correction current at the TIA outputs to cancel the offset and the mean
-photocurrent.
+photocurrent. A capacitor across the first LA stage's outputs sets the noise bandwidth for 1 Gb/s;
+the RATE pin takes it out for 1.25 Gb/s (`ratesel`). A loss-of-signal detector on the second LA
+stage's outputs drives the LOS pin (`los`): a small preamplifier, a 100 ns coupling high-pass that
+keeps offsets and the offset loop's slow settling out, a full-wave rectifier against a replica
+whose inputs carry the threshold, a 30 ns filter and a comparator with 3 dB of hysteresis.
 
 | pin | direction | function |
 |---|---|---|
@@ -28,7 +35,9 @@ photocurrent.
 | INP, INN | in | photodiode anodes; the photocurrent flows into INP and out of INN, with 10 µA mean and 20 µA pp |
 | OUTP, OUTN | out | limited CML data to the CDR input, about 400 mV pp per side, common mode about VDD − 0.2 V |
 | IREF | in | 50 µA pushed into the pin from the chip's reference, pin at about 0.6 V |
-| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD and the supply current falls below 0.1 µA |
+| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD, LOS goes high and the supply current falls below 0.1 µA |
+| RATE | in | 1.8 V CMOS; low selects the 1 Gb/s setting, high the 1.25 Gb/s setting, which takes the noise-bandwidth capacitor off LA1's outputs |
+| LOS | out | 1.8 V CMOS, loss of signal; high while the input is under the assert level, while EN is low and until the offset loop's fast acquisition after EN is over; low while a signal over the deassert level is present |
 
 ## Results
 
@@ -111,7 +120,7 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | command | what it does |
 |---|---|
 | `make test` | the measurement tests, then the TIA layout, then `signoff run` on every configuration in `signoff/` |
-| `make eye` | the PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png` |
+| `make eye` | the nominal PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png`; it builds what it uses (the venv, the pattern includes, the TIA layout) |
 | `make layout` | the TIA layout from `layout/tia.tcl`: `build/layout/tia.gds` |
 | `make layout-png` | the picture of the TIA layout, `doc/tia_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
@@ -119,6 +128,8 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
 | `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (extracted TIA), about 15 min on 3 cores; `make plot-eye`, `plot-ac`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
+| `make overload-mismatch` | the same sweep around the limit under five fixed-seed mismatch samples at tt, outside CI, its section of `doc/input_range.md`, about 30 min on 3 cores |
+| `make los-mismatch` | the chain's 1.2 and 5 µA pp LOS decks under three fixed-seed mismatch samples at ss_cold and ff_cold, outside CI, table in `doc/los_mismatch.md` |
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
 `signoff/rxafe.limits.toml` and `signoff/tia.limits.toml`. Its last line is the verdict, and only
@@ -128,7 +139,7 @@ module, Icarus Verilog (`iverilog`, `vvp`) for the model, and the SKY130 kit und
 Every make target runs Python from `build/venv`,
 which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
 `.ci/run` installs make, the venv module and Icarus Verilog where they are missing, then runs
-`make test`.
+the main command, `make eye`, as a new user would on a clean clone, and then `make test`.
 On a clean clone (commit d2fa4af) with an empty HOME and only the system's paths, `.ci/run` took
 18 min 46 s on 8 cores: 262 tests passed, and `crossed`, `rxafe` and `tia` each gave SIGNOFF PASS
 with `signoff/pending` empty. The `model` bench took 6 min 53 s at tt within that run, with the

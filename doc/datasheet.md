@@ -5,9 +5,10 @@ current of a spatially modulated 850 nm photodiode and gives a limited CML signa
 clock-and-data-recovery input of a very-short-reach link chip. The transimpedance amplifier (TIA)
 is a dual negative feedback feed-forward common-gate (DNFFCG) stage, followed by four resistively
 loaded CML limiting stages, a CML buffer into the CDR input, an offset-cancellation loop around
-the whole chain and a mirror bias tree from one reference current. It is built from
-nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 only, runs from one 1.8 V supply and has
-no logic. A real-number SystemVerilog model of the chain (`model/rxafe.sv`, section Model) takes
+the whole chain and a mirror bias tree from one reference current. A RATE pin selects the 1 Gb/s
+or the 1.25 Gb/s noise bandwidth, and a loss-of-signal detector drives the LOS pin. It is built
+from nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 only, runs from one 1.8 V supply and
+has no logic beyond a few CMOS gates on its enable, rate and LOS paths. A real-number SystemVerilog model of the chain (`model/rxafe.sv`, section Model) takes
 its parameters from ngspice runs of the chain at a corner, for the chip's own simulations.
 
 Every figure below names the run that made it and says whether it comes from transistors
@@ -24,13 +25,25 @@ although the runs' netlists hold the extracted TIA.
            |  senses OUTP/OUTN                                       sinks at the TIA outputs  |
            v                                                                                   |
  PD --> [ TIA, DNFFCG ] --> [LA1]->[LA2]->[LA3]->[LA4] --> [CML buffer] --> OUTP/OUTN --> CDR
+                              |      |
+                 RATE --> [ratesel] [los: preamplifier, coupling, rectifier and replica,
+                                          filter, comparator with hysteresis] --> LOS
  IREF, EN --> [ bias: PMOS mirror tree, one 50 uA leg per block ]
 ```
 
 The offset loop senses the buffer outputs and sinks a differential correction current at the
 TIA outputs. It cancels the offsets of the chain and the mean photocurrent, and sets the chain's
-high-pass corner (63–146 kHz). A 40 fF MIM capacitor across the first LA stage's outputs sets
-the chain's noise bandwidth.
+high-pass corner (63–146 kHz). A 40 fF capacitor across the first LA stage's outputs sets the
+chain's noise bandwidth for 1 Gb/s. It is made of two 80 fF MIM capacitors whose inner plates an
+nfet joins while RATE is low (`ratesel`); RATE high opens the switch for 1.25 Gb/s. The
+loss-of-signal detector (`los`) senses the second LA stage's outputs through a small cascoded
+preamplifier (4.4 fF a side), a 100 ns coupling high-pass that keeps the stage's offset and the
+offset loop's slow settling out, and a full-wave rectifier in weak inversion that shares its tail
+with a replica. The replica's inputs sit on a poly tap string that the bias leg's own 50 µA
+flows through, which sets the threshold and, through switches on LOS, the 3 dB hysteresis. A 30
+ns filter and a comparator follow, and LOS is the NAND of EN, the end of the offset loop's fast
+acquisition and the comparator's output, so it is high while EN is low and until the loop has
+settled after EN.
 
 ## Pins
 
@@ -40,7 +53,9 @@ the chain's noise bandwidth.
 | INP, INN | in | photodiode anodes; the photocurrent flows into INP and out of INN |
 | OUTP, OUTN | out | limited CML data to the CDR input, 356–458 mV pp a side settled, common mode about VDD − 0.2 V |
 | IREF | in | 50 µA pushed into the pin from the chip's reference, pin at about 0.6 V |
-| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD and the supply current falls below 0.1 µA |
+| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD, LOS goes high and the supply current falls below 0.1 µA |
+| RATE | in | 1.8 V CMOS; low is the 1 Gb/s setting (every locked row is read there), high the 1.25 Gb/s setting |
+| LOS | out | 1.8 V CMOS; high is loss of signal (input under the assert level, EN low, or the offset loop still in its fast acquisition after EN), low is signal present |
 
 ## Operating conditions
 
@@ -52,6 +67,8 @@ the chain's noise bandwidth.
 | photodiode | 830 fF to ground and 50 Ω in series on each side (bench model) |
 | photocurrent | 10 µA mean, 20 µA pp, NRZ at 1 Gb/s (the specification's operating point) |
 | output load | the CDR input: per side the gate of an nfet_01v8_lvt, W = 4 µm, L = 0.15 µm, and 30 fF of route |
+| EN and RATE drive | through 1 kΩ, 100 ps edges |
+| LOS load | the chip's logic input: the gates of a kit inverter (nfet_01v8_lvt W = 0.42 µm, pfet_01v8 W = 0.84 µm, L = 0.15 µm) and 20 fF of route |
 
 The four locked corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, R and C high), ss_cold
 (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R and C low). The crossed corners are

@@ -345,3 +345,84 @@ Met while building the model, each found by `signoff sim signoff/rxafe.toml mode
   2·7.03·irn, which divides by the whole chain's transimpedance: 6.48 µA against 5.42 µA at tt,
   the rest ISI. The chain's decision circuit sees the narrower band; the row is a stretch row
   and the figure is kept as taken.
+
+## Rate setting
+
+The 1.25 Gb/s setting takes the noise-bandwidth capacitor out of LA1's outputs (`spice/ratesel.spice`).
+Figures below are from scratch runs of the chain's `ac` deck in both settings at the four locked
+corners (extracted TIA, the rest schematic, a stand-in detector that only terminates its bias leg).
+
+- **A hold device at VDD loaded the plates with its own channel.** The first cut held each inner
+  plate at VSS through an nfet with its gate at VDD (W 0.42, L 10 µm, about 100 kΩ). Its inverted
+  channel couples half of its 35 fF gate to the plate, so with the switch off each LA1 output still
+  carried 15–18 fF (scratch ratesel deck, differential drive at 1 GHz) and the bandwidth of the two
+  settings differed by only 1.099 at ff_cold. The hold device is now a minimum nfet on RATE's
+  inverse: it ties the plates to VSS while the switch is on, and its off leakage is the high-value
+  path in the 1.25 Gb/s setting. Off, each side carries 6.9–9.2 fF (`bench/blocks/ratesel_ac.sp`,
+  the worse side), and the ratio is 1.12–1.27.
+- **The off budget and the on budget do not meet in one nfet.** With the plates at VSS an
+  nfet_01v8_lvt of W = 8 µm gives 71–123 Ω on and leaves 6.9–9.2 fF a side off; one of W = 4 µm
+  leaves 3.5–4.9 fF off and gives 142–240 Ω on (`bench/blocks/ratesel_ac.sp`, four locked corners).
+  Of the 8 µm switch's off capacitance about 2.6 fF at tt is its junctions; the rest is its
+  overlaps and its drain-source capacitance, which counts twice because the plates swing in
+  opposite phase.
+  Against the chain these are small: the 1 Gb/s bandwidth with an ideal 40 fF capacitor in place of
+  the leaf is 864–1200 MHz, and 862–1194 MHz with the 8 µm switch (852–1187 MHz with 4 µm); with no
+  capacitor at all the chain reads 1085–1350 MHz, and 1070–1340 MHz with the 8 µm switch off
+  (1077–1345 MHz with 4 µm). The switch is kept at 8 µm, which meets the on budget, and the off
+  budget stays on the pending list with its figure. The three designs tried for it are the two
+  hold devices above and the 4 µm switch.
+- **A larger capacitor was tried for margin on the ratio.** 93 fF a side (46 fF across the
+  outputs) gave a ratio of 1.149 at ff_cold but took the 1 Gb/s bandwidth at ss_hot to 826 MHz,
+  under the plan's 850 MHz budget. The capacitor stays at 80 fF a side (40 fF across), which gives
+  862–1194 MHz at RATE low and 1070–1340 MHz at RATE high.
+- **The mode-change bench could hide an error at a window's end.** `rate_toggle` counts bit errors
+  outside the 5 UI after each RATE edge. Choosing the sampling phase on the bits outside the windows
+  alone let a wrong bit just after a window slide the phase 0.2 UI early, so that the window
+  covered it and it counted no error (`test_guard_keeps_a_boundary_error_from_moving_the_phase` in
+  `tests/test_ratetoggle.py`). Bits within 1 UI of a window no longer take part in choosing the
+  phase; errors are still counted on every bit outside the exact windows.
+
+## Loss-of-signal detector
+
+The detector (`spice/los.spice`) was sized on its block bench (`bench/los_block.sp`) and on scratch
+decks of the detector alone: a PRBS7 ramp through a 1.24 GHz source pole in place of the chain, an
+operating-point deck and an EN and ACQ deck. Figures are from those runs, schematic.
+
+- **The comparator's pfet mirror left its input pair in triode.** A pfet_01v8 mirror at L = 1 µm
+  needs about 1.16 V of source-gate voltage at 5 µA (|Vt| is near 1.0 V from L = 0.5 µm up), which
+  put the mirror's diode at 0.64 V and the input pair in triode (operating-point deck, tt). The
+  loads are now L = 0.25 µm and the filter nodes sit at VDD − 0.5 V.
+- **A mirrored threshold current moved with the corner and under mismatch.** A 5 µA threshold
+  current mirrored by a 1 µm nfet from the 10 µm diode, then by a pfet mirror, read 4.0, 3.5 and
+  4.3 µA at tt, ss_cold and ff_cold and spread by 7–8 % (1σ) under mismatch. The bias leg's own
+  50 µA now flows through the poly tap string into the local diode, so no mirror enters the
+  levels, and the levels follow the chain's load resistors.
+- **The rectifier's signal was too small beside its offset.** With a degenerated preamplifier
+  (gain 2.7) and a moderately inverted rectifier, 30 mismatch samples at tt gave assert levels from
+  24 to 75 mV pp, and two samples never asserted (scratch ramp deck): the rectifier's offset
+  competes with a signal term that grows with the square of the amplitude. The preamplifier is now
+  cascoded with a gain of 7.4 within 4.4 fF of input load, and the rectifier works in weak
+  inversion.
+- **Short poly matches poorly.** Removing the preamplifier's 1 kΩ degeneration (w 0.69, l 2 µm)
+  and lengthening the tap resistors halved the spread of the assert level, from 0.65 to 0.31 dB
+  (1σ, 30 samples at tt): the kit gives 2.6 % σ for w 2.85, l 1.5 µm against 0.4 % for w 0.35,
+  l 200 µm.
+- **LOS was released before the offset loop's fast acquisition was over.** A pfet detector on ACQ
+  (W 0.42 µm, source at VDD, a 0.2 µA sink) let LOS go at ACQ = 0.92 V at ss_cold, below the
+  1.1–1.3 V at which the loop's bypass switches open (EN and ACQ deck). ACQ is now compared with
+  VDD − 0.35 V, which releases LOS at 1.30–1.54 V over the corners.
+- **The coupling time constant was over the plan's range at the slow corners.** With 100 ns at tt
+  it read 120–126 ns at ss_hot and ss_cold. The resistor went from 180 to 140 kΩ: 61–98 ns over the
+  locked corners, and LOS still holds through the 31-bit run.
+- **The planted hysteresis fault voided the run instead of failing its row.** With the comparator's
+  feedback negative, LOS chatters 31–43 times on each ramp; the bench's post script first exited
+  with an error there, which signoff counts as a broken run and not as a failed row. An undecided
+  ramp now prints `hyst_db = -100`, which no row passes; a missing or garbled file still exits 1.
+- **Where the thresholds sit.** On a PRBS7 ramp (scratch deck) the detector asserts at 41.6–52.2 mV
+  pp and deasserts at 57.7–74.6 mV pp at its input; the 1010 pattern of the block bench reads 1–1.5
+  dB higher. Against the chain's gain to LA2 (12.4–26.6 kΩ), the tightest margins are the 1.2 µA pp
+  input at ss_cold, 2.4 dB under the assert level, and the 5 µA pp input at ff_cold, 0.6 dB over the
+  deassert level. The chain's noise (0.39–0.41 µA rms input-referred), which a transient does not
+  carry, adds in power to the signal: it takes the ss_cold margin to about 0.8 dB and raises the
+  ff_cold one to about 0.75 dB, so the levels were left centred for the noisy case.
