@@ -204,8 +204,11 @@ covers it. Runs are signoff runs of ``signoff/rxafe.toml`` unless named otherwis
        budget; and 200 Ω moves the 40 fF pole by 13–15 %, not at most 10 %.
      - medium
      - The capacitor split in two, its inner plates held near VSS through a high-value path and
-       joined by an nfet_01v8_lvt switch; on resistance at most 125 Ω.
-     - The ``rate_ac`` bench prints both settings' bandwidths (``bw_low_mhz``, ``bw_high_mhz``); the
+       joined by an nfet_01v8_lvt switch; on resistance at most 125 Ω (71–123 Ω as built). The
+       off budget is not met: 6.9–9.2 fF a side, on the pending list with the three designs tried
+       (design notes, Rate setting).
+     - ``bench/blocks/ratesel_ac.sp`` prints the on resistance and the on and off capacitance a
+       side; the ``rate_ac`` bench prints both settings' bandwidths (``bw_low_mhz``, ``bw_high_mhz``); the
        1 Gb/s setting's locked rows, and the own rows ``rate_bandwidth``, ``rate_noise``,
        ``rate_peaking``, ``rate_function``, ``rate_eye`` and ``rate_jitter``, at every locked corner.
    * - E4

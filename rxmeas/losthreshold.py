@@ -22,8 +22,8 @@ class ThresholdError(ValueError):
 
 
 def level(time, env, los, vdd, ramp, lead):
-    """The amplitude at which LOS crosses once after the lead: falling on a rising ramp (ramp > 0),
-    rising on a falling one."""
+    """The amplitude at which LOS crosses once after the ramp starts (`lead`): falling on a rising
+    ramp (ramp > 0), rising on a falling one."""
     time = np.asarray(time, dtype=float)
     if time.size < 3 or not time[0] <= lead < time[-1]:
         raise ThresholdError("the waveform does not hold the ramp")

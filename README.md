@@ -42,53 +42,83 @@ whose inputs carry the threshold, a 30 ns filter and a comparator with 3 dB of h
 ## Results
 
 The datasheet (`doc/datasheet.md`) has every figure with its minimum, typical and maximum over
-the corners, the curves, the input range and the model. The table below is its summary. Every
-figure comes from one `signoff run signoff/rxafe.toml -j 5` on commit 1958101 (the datasheet's
-run R1), with the TIA extracted from its layout (capacitance only) and the other blocks as
+the corners, the curves, the input range, the detector's thresholds and the model. The table
+below is its summary. Every transistor figure comes from the clean-clone CI run on commit 23eb628
+(the datasheet's run C1, `.ci/run`, which runs `signoff run` on every configuration), and a
+`signoff run signoff/rxafe.toml -j 5` on the same sources gave the same value in every row. The
+TIA is extracted from its layout (capacitance only) and the other blocks are
 schematics with estimated wire loads, at the four locked corners: tt (1.8 V, 27 °C), ss_hot
 (1.71 V, 85 °C, R and C high), ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R
-and C low). The run's netlists hold Magic's extraction of the TIA in every bench, although
-signoff's own table and `values.csv` for a configuration of kind models label each row "on the
-schematic". The verdict of that run is SIGNOFF PASS: 22 of 22 rows met and both planted circuit
-faults caught. Rows marked model come from the real-number model in Icarus Verilog, with
+and C low). signoff's own table labels each row of a configuration of kind models "on the
+schematic", although the netlists hold Magic's extraction of the TIA. Every locked row is read
+with RATE low. Rows marked model come from the real-number model in Icarus Verilog, with
 parameters from ngspice runs of the same chain at the same corner.
 
 | figure | limit | tt | worst, at | source |
 |---|---|---|---|---|
 | PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner | transistors |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 1007 MHz | 867 MHz, ss_cold | transistors |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 992 MHz | 856 MHz, ss_hot | transistors |
 | midband transimpedance | ≥ 80 dBΩ | 104.9 dBΩ | 98.8 dBΩ, ff_cold | transistors |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.386 µA | 0.410 µA, ff_cold | transistors |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.380 µA | 0.405 µA, ff_cold | transistors |
 | vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner | transistors |
-| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0006 UI, ss_cold | transistors |
-| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.56 mV (tt only) | | transistors |
-| power, running PRBS7 | ≤ 50 mW | 15.0 mW (tt only) | | transistors |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0006 UI, ss_hot | transistors |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 2.49 mV (tt only) | | transistors |
+| power, running PRBS7 | ≤ 50 mW | 15.4 mW (tt only) | | transistors |
 | offset-loop phase margin | ≥ 60° | 88.0° | 81.7°, ss_cold | transistors |
 | TIA loop gain margin, broken at Vx | ≥ 6 dB | 41.6 dB | 38.3 dB, ff_cold | transistors |
 | bias start-up after EN | ≤ 1 µs | 0.46 µs | 0.63 µs, ss_cold | transistors |
-| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 % | 100 %, every corner | transistors |
-| model's PRBS7 eye opening against the transistors' (`model_agreement`) | ≤ 10 % | 2.84 % (tt only) | | model and transistors |
+| eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 % | 100 %, every corner | transistors |
+| model's PRBS7 eye opening against the transistors' (`model_agreement`) | ≤ 10 % | 2.85 % (tt only) | | model and transistors |
 | model's PRBS31 eye opening, 100,000 bits with noise (`eye_long_model`) | ≥ 60 % | 99.2 % (tt only) | | model |
-| model's sensitivity at BER 1e-12 (stretch, no limit) | | 6.49 µA pp | 6.58 µA pp, ff_cold | model |
+| model's sensitivity at BER 1e-12 (stretch, no limit) | | 6.40 µA pp | 6.52 µA pp, ff_cold | model |
 | offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 92.8° | 80.6°, ss_cold | transistors |
 | offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.7°, ss_cold | transistors |
 | chain peaking over 1 kHz–20 GHz (own row) | ≤ 1 dB | 0.44 dB | 0.91 dB, ss_cold | transistors |
-| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | 3.45 mV | 3.56 mV, ff_cold | transistors |
+| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | | 2.06 mV, ff_cold | transistors |
 | PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | transistors |
-| model's output noise rms against the `noise` deck's (own row) | ≤ 10 % | 2.87 % (tt only) | | model and transistors |
-| model's opening at 1 µA pp against the transistors' (own row) | ≤ 10 % | 1.26 % (tt only) | | model and transistors |
-| model's DJ at 1 µA pp against the transistors' (own row) | ≤ 0.05 UI | 0.0020 UI (tt only) | | model and transistors |
+| model's output noise rms against the `noise` deck's (own row) | ≤ 10 % | 2.78 % (tt only) | | model and transistors |
+| model's opening at 1 µA pp against the transistors' (own row) | ≤ 10 % | 1.28 % (tt only) | | model and transistors |
+| model's DJ at 1 µA pp against the transistors' (own row) | ≤ 0.05 UI | 0.0021 UI (tt only) | | model and transistors |
+| supply current with EN low (own row) | ≤ 5 µA | 0.035 µA | 0.063 µA, ss_hot | transistors |
 
-The sensitivity from the transistors' noise, 2 · 7.03 · irn, is 5.42 µA pp at tt and 4.36–5.76
-µA pp over the corners; the model's, taken on the TIA output where the noise band is wider, is
-1.1–1.2 times that. The overload limit at tt is in the datasheet's input range. The run also
-prints figures that no row holds: the offset loop's DC gain is 60.9–75.3 dB and its high-pass
-corner 63–146 kHz; the TIA's local loop has 52–61° of phase margin beside its gain margin; the
-output is within 10 mV of balance 0.8–5.5 µs after EN (budget 20 µs); the supply current with EN
-low is 0.010–0.039 µA (budget 5 µA); of the input-referred noise, the TIA gives 0.291–0.375 µA and
-the offset loop 0.038–0.050 µA. Under mismatch the offset loop uses at most 43 % of its correction
-range (34.6 of 81.2 µA, tt, one of 30 samples), printed by the `offset` bench as `icorr_ua`,
-`icorr_range_ua` and `icorr_pct`; Corners (in `doc/`) has the table per corner.
+### 1.25 Gb/s setting
+
+RATE high takes the noise-bandwidth capacitor off LA1's outputs. Own rows, C1, every locked
+corner, transistors:
+
+| figure | limit | tt | worst, at |
+|---|---|---|---|
+| chain −3 dB bandwidth | ≥ 875 MHz | 1171 MHz | 1059 MHz, ss_cold |
+| bandwidth over the 1 Gb/s setting's | ≥ 1.1 | 1.180 | 1.120, ff_cold |
+| chain peaking over 1 kHz–20 GHz | ≤ 1 dB | 0.44 dB | 0.91 dB, ss_cold |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA | 0.441 µA | 0.446 µA, ff_cold |
+| PRBS7 at 1.25 Gb/s, 20 µA pp: bit errors, opening, DJ | 0, ≥ 60 %, ≤ 0.2 UI | 0, 100 %, 0.0006 UI | 0, 100 %, 0.0012 UI (ss_hot) |
+| PRBS7 at 1 Gb/s with RATE toggled twice: errors outside 5 UI after each edge (tt, ff_cold) | 0 | 0 | 0 |
+
+The sensitivity 2 · 7.03 · irn is 5.34 µA pp at tt (4.31–5.69 over the corners) at RATE low and
+6.19 µA pp (5.12–6.27) at RATE high. The rate selector leaves 6.9–9.2 fF a side on LA1's outputs
+when off, over the plan's 4 fF; that budget is on the pending list.
+
+### Loss-of-signal detector
+
+Own rows, C1, every locked corner; the hysteresis and power rows are the detector alone on its
+block bench (schematic), the times come from one chain deck an event (transistors):
+
+| figure | limit | tt | worst, at |
+|---|---|---|---|
+| deassert time at 5 µA pp, and no rise through a 31-bit run | ≤ 0.5 µs, 0 edges | 0.030 µs, 0 | 0.061 µs, ff_cold |
+| assert time, 20 to 1.2 µA pp | ≤ 0.5 µs | 0.045 µs | 0.051 µs, ss_hot |
+| assert time at light off | ≤ 0.5 µs | 0.162 µs | 0.195 µs, ss_cold |
+| LOS falling through the start-up at the 10 µA mean | 0 | 0 | 0, every corner |
+| hysteresis, block bench | 2–6 dB | 3.14 dB | 3.10 dB, ff_cold |
+| hysteresis, 30 mismatch samples at tt | 2–6 dB | | 2.96 dB, sample 23 |
+| power | ≤ 0.5 mW | 0.283 mW | 0.307 mW, ff_cold |
+
+Input-referred thresholds in the chain from slow PRBS7 ramps (`make los-thresholds`, L1): assert
+2.50 and deassert 3.35 µA pp at tt; 2.68/3.35 at ss_hot, 1.68/2.28 at ss_cold and 3.43/4.70 at
+ff_cold, every corner between 1.2 and 5 µA pp. The hysteresis there is 1.9–2.8 dB, with the
+ramp's lag in it; at ss_hot it is under the block bench's 2 dB (datasheet, Loss-of-signal
+detector).
 
 ### The drawn TIA
 
@@ -126,13 +156,16 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
 | `make model CORNER=tt` | the `model` bench at one corner (`tt`, `ss_hot`, `ss_cold` or `ff_cold`), about 3 min on 3 cores: the model's parameters in `build/model/rxafe_params_CORNER.svh`, to include beside `model/rxafe.sv` (datasheet, Model) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
-| `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (extracted TIA), about 15 min on 3 cores; `make plot-eye`, `plot-ac`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
+| `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (extracted TIA), about 15 min on 3 cores; `make plot-eye`, `plot-ac`, `plot-rate`, `plot-los`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
 | `make overload-mismatch` | the same sweep around the limit under five fixed-seed mismatch samples at tt, outside CI, its section of `doc/input_range.md`, about 30 min on 3 cores |
 | `make los-mismatch` | the chain's 1.2 and 5 µA pp LOS decks under three fixed-seed mismatch samples at ss_cold and ff_cold, outside CI, table in `doc/los_mismatch.md` |
+| `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, outside CI, table in `doc/los_thresholds.md`, about 50 min on 3 cores |
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
-`signoff/rxafe.limits.toml` and `signoff/tia.limits.toml`. Its last line is the verdict, and only
+`signoff/rxafe.limits.toml` and `signoff/tia.limits.toml` (the locked limits of the LA stage, the
+buffer and the bias tree, `signoff/la_stage.limits.toml`, `cmlbuf.limits.toml` and
+`bias.limits.toml`, wait for those blocks' layouts and stand on the pending list). Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`. It also needs ngspice, Magic, netgen, KLayout, GNU make, Python 3 with its venv
 module, Icarus Verilog (`iverilog`, `vvp`) for the model, and the SKY130 kit under `$PDK_ROOT`.
@@ -140,23 +173,26 @@ Every make target runs Python from `build/venv`,
 which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
 `.ci/run` installs make, the venv module and Icarus Verilog where they are missing, then runs
 the main command, `make eye`, as a new user would on a clean clone, and then `make test`.
-On a clean clone (commit d2fa4af) with an empty HOME and only the system's paths, `.ci/run` took
-18 min 46 s on 8 cores: 262 tests passed, and `crossed`, `rxafe` and `tia` each gave SIGNOFF PASS
-with `signoff/pending` empty. The `model` bench took 6 min 53 s at tt within that run, with the
-other benches beside it, and 2 min 58 s alone (`signoff sim signoff/rxafe.toml model --corner tt
---samples 0`, 3 cores).
+On a clean clone of commit 23eb628 with an empty HOME and only the system's paths, `.ci/run`
+took 38 min 2 s on 8 cores, over the 30 min aimed at (its first 10 minutes ran beside other
+simulations on the same machine): `make eye`, then 373 tests passed, and `crossed`, `rxafe`
+(41 of 41 rows met, 4 of 4 planted faults caught) and `tia` each gave SIGNOFF PASS, with
+`signoff/pending` holding the rate selector's off-capacitance budget and the three blocks not
+drawn yet. The `rxafe` spec check took 29.6 min of it: the detector's block bench runs at four
+corners and 30 mismatch samples, and the three LOS event decks take about 2.5 min each alone at a
+corner.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a file: `tia`, `la_stage`, `la`, `cmlbuf`, `ocl`, `bias`, and the top `rxafe` |
-| `bench/` | the signoff benches (plain ngspice decks), the photodiode and CDR-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing and the short block benches of the crossed corners |
-| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, wiring capacitance of a net, Q factor, the model's fits; the command benches that open loops inside a block by net (`loopbench.py`) and the model bench (`modelbench.py`), the model's driver (`svmodel.py`) and the datasheet's plots (`plots.py`) |
+| `spice/` | one subcircuit a file: `tia`, `la_stage`, `la`, `ratesel`, `cmlbuf`, `ocl`, `los`, `bias`, and the top `rxafe` |
+| `bench/` | the signoff benches (plain ngspice decks), the photodiode, CDR-load and logic-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing and the short block benches of the crossed corners |
+| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, wiring capacitance of a net, Q factor, the model's fits, errors outside a mode change, the detector's levels and LOS times; the command benches that open loops inside a block by net (`loopbench.py`) and the model bench (`modelbench.py`), the model's driver (`svmodel.py`) and the datasheet's plots (`plots.py`) |
 | `model/` | the real-number SystemVerilog model of the chain (`rxafe.sv`) and its bench (`rxafe_tb.sv`) |
 | `layout/` | the TIA's Magic Tcl script and the script that draws its picture |
 | `signoff/` | the configurations that CI runs (`rxafe`, the drawn `tia`, the crossed corner `crossed`), the locked limits and the pending list |
 | `corners/` | the configuration of the crossed corners, run by `make crossed` |
-| `sweeps/` | the configuration of the eye at set photocurrent levels, for the overload sweep and the eyes below limiting |
+| `sweeps/` | the configuration of the eye at set photocurrent levels, for the overload sweeps and the eyes below limiting, and of the chain's LOS threshold ramps |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `doc/` | the datasheet and its curves, the input range's overload table, the design review table, the design notes and Corners |

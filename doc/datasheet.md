@@ -78,74 +78,161 @@ in Corners (in `doc/`).
 
 | run | command | commit | verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/rxafe.toml -j 5` | 1958101 | SIGNOFF PASS: 22 of 22 rows met (spec 989 s), both planted faults caught |
+| C1 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (38 min 2 s on 8 cores) | 23eb628 | 373 tests passed; SIGNOFF PASS for `crossed`, `rxafe` (41 of 41 rows, 4 of 4 planted faults caught) and `tia` |
+| R1 | `signoff run signoff/rxafe.toml -j 5` | sources of 23eb628 but `rxmeas/loopbench.py` | 39 of 41 rows met; `tia_loop` and `ocl_cm` gave no value, since that file still instantiated the top level with its old ports; all four planted faults caught (faults 406 s); 55 min on 5 cores beside L1 |
+| R1b | `signoff sim signoff/rxafe.toml tia_loop` and `ocl_cm`, `--corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 23eb628 | both rows met |
+| R0 | `signoff run signoff/rxafe.toml -j 5`, before the rate setting and the detector | 1958101 | SIGNOFF PASS: 22 of 22 rows met, both planted faults caught |
 | R2 | `signoff run signoff/tia.toml -j 2` | 1958101 | SIGNOFF PASS: zero DRC errors, LVS match, the layout fault caught |
 | R3 | `signoff run signoff/crossed.toml -j 2` and `make crossed` | 1958101 | SIGNOFF PASS both (Corners, in `doc/`) |
-| P1–P6 | `make plots`, the runs named under each curve (16 min on 3 cores) | 1958101 | every curve drawn, figures as R1 |
-| O1 | `make overload`: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 0 --at ilow=0 --at ihigh=20u,...,1000u -j 3` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
+| P1–P6 | `make plots`, the runs named under each curve (16 min on 3 cores) | 1958101 | every curve drawn, figures as R0 |
+| P7, P8 | `make plot-rate`, `make plot-los` | 23eb628 | both curves drawn, figures as C1 |
+| L1 | `make los-thresholds`: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 -j 3` (48 min), table in LOS thresholds in the chain (in `doc/`) | 23eb628 | every corner asserts above 1.2 µA pp and deasserts under 5 µA pp |
+| O1 | `make overload` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
+| O2 | `make overload-mismatch`: the same at 20–280 µA pp under five fixed-seed samples at tt (31.5 min on 3 cores), same file | sources of 23eb628 but two later changes inside the detector (its coupling resistor and its ACQ comparator), which leave its input and the data path as they are | 250 µA pp passes in every sample; sample 2 fails at 260 µA pp |
 
-R1 ran on 5 cores beside the plot runs on 3. Its `model` bench runs at every locked corner,
-because the model's sensitivity row names no corner; its agreement rows are judged at tt.
+R1 ran on 5 cores beside L1 on 3. C1 gives the figures of the tables below and the verdict; R1
+and R1b gave the same value in every row. Figures marked R0 were not run again on 23eb628: at RATE low the
+chain differs from R0's by the switch and the split plates of the noise-bandwidth capacitor, the
+detector's 4.4 fF and 3 fF of branch route on each LA2 output and the bias tree's ninth leg, and the
+rows that both runs hold moved by at most 1.5 % (bandwidth 1007 to 992 MHz at tt, C1).
 
 ## Electrical characteristics
 
 Min and max are over the four locked corners, typical is tt. "Extracted TIA" means the chain
-with the TIA from its layout and the other blocks as schematics. Every row comes from R1. The
-limits are the specification's, except those of the own rows, which the project set.
+with the TIA from its layout and the other blocks as schematics, with RATE low unless the row says
+otherwise. Every row comes from C1. The limits are the specification's, except those of the own rows, which the project set.
 
 | figure | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 1 Gb/s, 20 µA pp (`function_tt`, `function`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 867.1 | 1006.8 | 1203.3 | ss_cold | extracted TIA |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 856.3 | 992.3 | 1187.2 | ss_hot | extracted TIA |
 | midband transimpedance at 10 MHz | ≥ 80 dBΩ | 98.81 | 104.90 | 111.38 | ff_cold | extracted TIA |
-| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.310 | 0.386 | 0.410 | ff_cold | extracted TIA |
+| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.306 | 0.380 | 0.405 | ff_cold | extracted TIA |
 | vertical eye opening, 1 Gb/s, 20 µA pp | ≥ 60 % | 100 | 100 | 100 | every corner | extracted TIA |
-| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00033 | 0.00033 | 0.00062 | ss_cold | extracted TIA |
-| residual offset, mean ± 3σ of 30 mismatch samples (tt) | ±10 mV | −2.08 | 0.74 (mean) | 3.56 | tt | extracted TIA |
-| power, running PRBS7 (row at tt) | ≤ 50 mW | 13.02 | 15.04 | 17.63 | ff_cold | extracted TIA |
+| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00032 | 0.00032 | 0.00062 | ss_hot | extracted TIA |
+| residual offset, mean ± 3σ of 30 mismatch samples (tt) | ±10 mV | −1.18 | 0.66 (mean) | 2.49 | tt | extracted TIA |
+| power, running PRBS7 (row at tt) | ≤ 50 mW | 13.36 | 15.43 | 18.04 | ff_cold | extracted TIA |
 | offset-loop phase margin | ≥ 60° | 81.7 | 88.0 | 89.2 | ss_cold | extracted TIA |
 | TIA loop gain margin, broken at Vx | ≥ 6 dB | 38.3 | 41.6 | 46.4 | ff_cold | extracted TIA |
-| bias start-up after EN | ≤ 1 µs | 0.380 | 0.464 | 0.632 | ss_cold | extracted TIA |
-| eye opening at 1.25 Gb/s (stretch) | ≥ 50 % | 100 | 100 | 100 | every corner | extracted TIA |
-| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.310 | 0.386 | 0.410 | ff_cold | extracted TIA |
-| model against transistors, PRBS7 eye opening (`model_agreement`, row at tt) | ≤ 10 % | 2.84 | 2.84 | 5.67 | ff_cold | model beside extracted TIA |
-| model, PRBS31 eye opening over 100,000 bits with noise (`eye_long_model`, row at tt) | ≥ 60 % | 97.3 | 99.2 | 99.9 | ff_cold | model |
-| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | 5.34 µA | 6.49 µA | 6.58 µA | ff_cold | model |
+| bias start-up after EN | ≤ 1 µs | 0.386 | 0.462 | 0.632 | ss_cold | extracted TIA |
+| eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 | 100 | 100 | every corner | extracted TIA |
+| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.306 | 0.380 | 0.405 | ff_cold | extracted TIA |
+| model against transistors, PRBS7 eye opening (`model_agreement`, row at tt) | ≤ 10 % | | 2.85 | | tt | model beside extracted TIA |
+| model, PRBS31 eye opening over 100,000 bits with noise (`eye_long_model`, row at tt) | ≥ 60 % | | 99.2 | | tt | model |
+| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | 5.27 µA | 6.40 µA | 6.52 µA | ff_cold | model |
 | offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 80.6 | 92.8 | 100.0 | ss_cold | extracted TIA |
 | offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 59.7 | 72.2 | 76.9 | ss_cold | extracted TIA |
 | chain peaking over 1 kHz–20 GHz (own row `chain_peaking`) | ≤ 1 dB | 0.24 | 0.44 | 0.91 | ss_cold | extracted TIA |
-| residual offset, mean ± 3σ of 10 samples a corner (own row) | ±10 mV | −1.71 | −1.62 to 3.45 | 3.56 | ff_cold | extracted TIA |
+| residual offset, mean ± 3σ of 10 samples a corner (own row) | ±10 mV | −1.11 | | 2.06 | ff_cold | extracted TIA |
 | PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | 0 | | 0 | | extracted TIA |
-| model's output noise rms against the `noise` deck's (own row `model_noise`, at tt) | ≤ 10 % | 0.82 | 2.87 | 7.00 | ss_cold | model beside extracted TIA |
-| model's opening at 1 µA pp against the transistors' (own row `model_linear`, at tt) | ≤ 10 % | 0.47 | 1.26 | 4.68 | ss_cold | model beside extracted TIA |
-| model's DJ at 1 µA pp against the transistors' (own row `model_linear_dj`, at tt) | ≤ 0.05 UI | 0.0009 | 0.0020 | 0.0045 | ff_cold | model beside extracted TIA |
+| model's output noise rms against the `noise` deck's (own row `model_noise`, at tt) | ≤ 10 % | | 2.78 | | tt | model beside extracted TIA |
+| model's opening at 1 µA pp against the transistors' (own row `model_linear`, at tt) | ≤ 10 % | | 1.28 | | tt | model beside extracted TIA |
+| model's DJ at 1 µA pp against the transistors' (own row `model_linear_dj`, at tt) | ≤ 0.05 UI | | 0.0021 | | tt | model beside extracted TIA |
+| supply current with EN low (own row `off_current`) | ≤ 5 µA | 0.029 | 0.035 | 0.063 | ss_hot | extracted TIA |
 
 The power row is judged at tt alone; min and max are the eye bench's `power_mw` at ss_cold and
-ff_cold in the same run. The 30 offset samples have a mean of 0.74 mV and σ of 0.94 mV. The
-model rows are judged at tt; their min and max are the `model` bench's figures at the four corners
-of the same run, which no row judges (at ss_cold the 1 µA pp output is 0.41 of the limited swing,
-above the quarter at which the linear comparison is meant; section Model).
+ff_cold in the same run. The 30 offset samples have a mean of 0.66 mV and σ of 0.61 mV. The
+model rows are judged at tt, and the run has the `model` bench at tt for them; the stretch row of
+the model's sensitivity runs it at every corner.
+
+### 1.25 Gb/s setting (RATE high)
+
+The own rows of the rate setting, from C1, at the four locked corners.
+
+| figure | limit | min | typ | max | worst at | source |
+|---|---|---|---|---|---|---|
+| chain −3 dB bandwidth (`rate_bandwidth`) | ≥ 875 MHz | 1059.3 | 1171.2 | 1330.2 | ss_cold | extracted TIA |
+| bandwidth over that of the 1 Gb/s setting (`rate_ratio`) | ≥ 1.1 | 1.120 | 1.180 | 1.266 | ff_cold | extracted TIA |
+| chain peaking over 1 kHz–20 GHz (`rate_peaking`) | ≤ 1 dB | 0.24 | 0.44 | 0.91 | ss_cold | extracted TIA |
+| input-referred noise to 3 GHz (`rate_noise`) | ≤ 0.6 µA rms | 0.364 | 0.441 | 0.446 | ff_cold | extracted TIA |
+| PRBS7 bit errors, 1.25 Gb/s, 20 µA pp (`rate_function`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
+| vertical eye opening, 1.25 Gb/s (`rate_eye`) | ≥ 60 % | 100 | 100 | 100 | every corner | extracted TIA |
+| deterministic jitter, 1.25 Gb/s (`rate_jitter`) | ≤ 0.2 UI | 0.00029 | 0.00058 | 0.00125 | ss_hot | extracted TIA |
+| PRBS7 bit errors at 1 Gb/s with RATE toggled twice, outside 5 UI after each edge (`rate_toggle`, tt and ff_cold) | 0 | 0 | 0 | 0 | both | extracted TIA |
+
+| corner | bandwidth, RATE low / high | ratio | noise, RATE low / high | sensitivity 2 · 7.03 · irn, RATE low / high |
+|---|---|---|---|---|
+| tt | 992.3 / 1171.2 MHz | 1.180 | 0.380 / 0.441 µA | 5.34 / 6.19 µA pp |
+| ss_hot | 856.3 / 1083.7 MHz | 1.266 | 0.367 / 0.439 µA | 5.16 / 6.17 µA pp |
+| ss_cold | 856.4 / 1059.3 MHz | 1.237 | 0.306 / 0.364 µA | 4.31 / 5.12 µA pp |
+| ff_cold | 1187.2 / 1330.2 MHz | 1.120 | 0.405 / 0.446 µA | 5.69 / 6.27 µA pp |
+
+The midband transimpedance is the same in both settings (104.90 dBΩ at tt). The rate selector
+alone (`bench/blocks/ratesel_ac.sp`, not in CI) has 71–123 Ω on and 73–97 fF a side in the 1 Gb/s
+setting, and leaves 6.9–9.2 fF a side in the 1.25 Gb/s setting, over the plan's 4 fF; that budget
+is on the pending list (design notes, Rate setting). In the mode-change bench the output is fully
+limited at 20 µA pp, so a RATE edge leaves no visible mark on the eye (406–410 mV of margin around
+both edges at tt).
+
+### Loss-of-signal detector
+
+LOS is judged in the chain by one deck an event, each from its own operating point with PRBS7 at
+1 Gb/s about the 10 µA mean, and by the detector alone on its block bench. Every row is from C1.
+
+| figure | limit | min | typ | max | worst at | source |
+|---|---|---|---|---|---|---|
+| deassert time, PRBS7 at 5 µA pp from no modulation (`los_deassert_time`) | ≤ 0.5 µs | 0.023 | 0.030 | 0.061 | ff_cold | extracted TIA |
+| LOS rising again through a 31-bit run after it (`los_hold_run`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
+| assert time, 20 to 1.2 µA pp (`los_assert_time`) | ≤ 0.5 µs | 0.043 | 0.045 | 0.051 | ss_hot | extracted TIA |
+| assert time at light off, mean and modulation to zero (`los_light_off_time`) | ≤ 0.5 µs | 0.128 | 0.162 | 0.195 | ss_cold | extracted TIA |
+| LOS falling after either assert (`los_assert_hold`, `los_light_off_hold`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
+| LOS falling from the supply ramp through EN rising at the 10 µA mean (`los_startup`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
+| hysteresis on the block bench, 1010 ramp (`los_hysteresis`) | 2–6 dB | 3.10 | 3.14 | 3.21 | ff_cold | schematic |
+| hysteresis in 30 mismatch samples at tt (`los_hysteresis_mismatch`) | 2–6 dB | 2.96 | | 3.35 | tt sample 23 | schematic |
+| detector power, its bias leg excluded (`los_power`) | ≤ 0.5 mW | 0.261 | 0.283 | 0.307 | ff_cold | schematic |
+
+Thresholds in the chain, input-referred, from slow PRBS7 ramps (L1; the table is LOS thresholds in
+the chain, in `doc/`). The detector's lag on the 6 dB/µs ramp moves each level by about
+0.2–0.3 dB, the deassert level up and the assert level down, so the hysteresis reads high by
+about twice that. On the block bench's 1010 pattern (C1) the detector's own levels at its input
+are given beside them.
+
+| corner | assert | deassert | hysteresis | block bench, assert / deassert at its input |
+|---|---|---|---|---|
+| tt | 2.50 µA pp | 3.35 µA pp | 2.55 dB | 48.3 / 69.4 mV pp |
+| ss_hot | 2.68 µA pp | 3.35 µA pp | 1.92 dB | 62.0 / 89.8 mV pp |
+| ss_cold | 1.68 µA pp | 2.28 µA pp | 2.64 dB | 48.0 / 69.2 mV pp |
+| ff_cold | 3.43 µA pp | 4.70 µA pp | 2.75 dB | 44.0 / 62.9 mV pp |
+
+Every corner asserts above 1.2 µA pp and deasserts under 5 µA pp, which is under the sensitivity
+of the 1 Gb/s setting at every corner (4.31–5.69 µA pp), so a decodable signal is not reported
+lost. The hysteresis in the chain is smaller than on the block bench: the rectifier works in weak
+inversion, where its reading follows the mean of exp(v/nU_T) rather than of v², and a PRBS
+waveform with the chain's intersymbol interference maps the two replica levels onto amplitudes
+closer together than a square 1010 pattern does. At ss_hot it reads 1.92 dB with the lag
+included, under the 2 dB that the plan asks of the block bench (which holds there at 3.21 dB).
+ngspice's transient carries no noise: with the chain's 0.31–0.41 µA rms added in power, the
+tightest cases are 1.2 µA pp at ss_cold (about 0.8 dB under the assert level) and 5 µA pp at
+ff_cold (about 0.75 dB over the deassert level), from the detector's own PRBS thresholds (design
+notes, Loss-of-signal detector).
+
+Each LOS deck sets a 20 ps step cap of its own and simulates 0.61 µs (deassert) or 0.71 µs (the
+two asserts). In C1 each took 175–253 s at a corner with the other benches beside it on 8 cores;
+alone at tt, with an earlier cut of the detector, they took 2 min 20 s to 2 min 34 s, two at a time.
+
+LOS is held high while EN is low and after EN rises until the offset loop's fast acquisition is
+over (ACQ above VDD − 0.35 V, 1.30–1.54 V). With EN low the detector draws 0.00006–0.002 µA
+(scratch deck of the detector alone) and the whole chip 0.029–0.063 µA (C1, `off_current`).
 
 ### Further figures of the same run
 
-These are printed by the benches of R1, or read from the curves where marked, and judged by no
-row.
+These are printed by the benches of C1 and judged by no row.
 
 | figure | min | typ | max | at the extreme | budget |
 |---|---|---|---|---|---|
 | settled output swing, differential | 713 mV | 812 mV | 917 mV | ff_cold, ss_hot | 600 mV (300 mV a side) |
-| chain peaking from 10 MHz up | 0.0037 dB | 0.0154 dB | 0.0154 dB | ss_hot, tt | 1 dB |
+| chain peaking from 10 MHz up | 0.0038 dB | 0.0154 dB | 0.0154 dB | ss_hot, tt | 1 dB |
 | offset-loop crossover, the chain's high-pass corner | 63.2 kHz | 88.1 kHz | 145.8 kHz | ff_cold, ss_cold | 50–150 kHz |
 | offset-loop DC gain | 60.9 dB | 67.2 dB | 75.3 dB | ff_cold, ss_cold | ≥ 54 dB |
-| TIA local loop phase margin | 52.1° | 53.8° | 60.9° | ss_cold, ff_cold | |
-| output within 10 mV of balance after EN | 0.81 µs | 2.66 µs | 5.47 µs | ff_cold, ss_cold | ≤ 20 µs |
-| supply current with EN low | 0.010 µA | 0.018 µA | 0.039 µA | ss_cold, ff_cold | ≤ 5 µA |
-| TIA share of the input-referred noise | 0.291 µA | 0.359 µA | 0.375 µA | ss_cold, ff_cold | ≤ 0.45 µA |
-| LA share (the buffer's is under 0.003 µA) | 0.050 µA | 0.068 µA | 0.083 µA | ss_cold, ff_cold | ≤ 0.15 µA with the buffer |
-| offset-loop share | 0.038 µA | 0.045 µA | 0.050 µA | ss_cold, ff_cold | ≤ 0.1 µA |
-| photodiode series resistance share | 0.088 µA | 0.114 µA | 0.133 µA | ss_cold, ff_cold | |
-| correction range of the offset loop | 74.1 µA | 76.9–82.6 µA | 85.0 µA | ss_cold, ff_cold | ≥ 40 µA |
-| largest share of the correction range used under mismatch | | 42.6 % | | tt, one of 30 samples | |
+| TIA local loop phase margin | 52.1° | 53.9° | 60.9° | ss_cold, ff_cold | |
+| output within 10 mV of balance after EN | 1.35 µs | 2.54 µs | 5.46 µs | ff_cold, ss_cold | ≤ 20 µs |
+| TIA share of the input-referred noise | 0.287 µA | 0.354 µA | 0.371 µA | ss_cold, ff_cold | ≤ 0.45 µA |
+| LA share (the buffer's is under 0.003 µA) | 0.050 µA | 0.067 µA | 0.083 µA | ss_cold, ff_cold | ≤ 0.15 µA with the buffer |
+| offset-loop share | 0.038 µA | 0.044 µA | 0.050 µA | ss_cold, ff_cold | ≤ 0.1 µA |
+| photodiode series resistance share | 0.086 µA | 0.112 µA | 0.131 µA | ss_cold, ff_cold | |
+| correction range of the offset loop, over the mismatch samples | 73.6 µA | 75.8–83.1 µA | 83.8 µA | ss_cold, ff_cold | ≥ 40 µA |
+| largest share of the correction range used under mismatch | | 34.2 % (tt) | 36.7 % | ff_cold, one of 10 samples | |
+| power, running PRBS7 at 1.25 Gb/s with RATE high | 13.36 mW | 15.43 mW | 18.05 mW | ss_cold, ff_cold | |
 
 ### The drawn TIA
 
@@ -168,7 +255,27 @@ The wiring capacitance is 57.95 fF on INP and 58.34 fF on INN.
 ## Curves
 
 Each curve is drawn by `make plots` from its own `signoff sim` run, whose command is printed
-under the plot. The runs give the same figures as R1 at the same corners.
+under the plot. The runs P1–P6 were made on 1958101, before the rate setting and the detector,
+and give the same figures as R0 at the same corners; P7 and P8 were made on 23eb628 and give the
+same figures as C1.
+
+![Transimpedance in both rate settings](zt_rate.png)
+
+*Chain transimpedance with RATE low (solid, 1 Gb/s) and high (dashed, 1.25 Gb/s) at the four
+locked corners (`make plot-rate`, run P7: `signoff sim signoff/rxafe.toml rate_ac --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`; extracted TIA, rest schematic). The two settings share
+the midband and the offset loop's high-pass; above about 300 MHz the noise-bandwidth capacitor
+takes the 1 Gb/s curve down first. The ratio of the bandwidths is 1.120 at ff_cold, where the
+LA's own poles are highest, to 1.266 at ss_hot.*
+
+![LOS hysteresis loop](los_hysteresis.png)
+
+*The detector alone on its block bench at the four locked corners (`make plot-los`, run P8:
+`signoff sim signoff/rxafe.toml los_block --corner tt,ss_hot,ss_cold,ff_cold --samples 0`;
+schematic): LOS against the amplitude of a 1 Gb/s 1010 pattern at its input, from a 650 Ω source a
+side, on the rising ramp (solid) and the falling ramp (dashed). The levels follow the poly tap
+string, which the bias leg's current flows through, and the rectifier's gain; they sit highest at
+ss_hot, where the preamplifier's gm is lowest, and the hysteresis stays at 3.10–3.21 dB.*
 
 ![PRBS7 eye at 1 Gb/s](eye_1g.png)
 
@@ -186,7 +293,7 @@ that reason. DJ is largest at ss_cold (0.0006 UI) but stays under 0.001 UI at ev
 --samples 0`; extracted TIA, rest schematic). The low-frequency roll-off is the offset loop's
 high-pass. Where it meets the loop's second pole the response rises above its 10 MHz value by
 0.24 dB at ff_cold, 0.44 dB at tt, 0.52 dB at ss_hot and 0.91 dB at ss_cold (`peak_all_db` of
-R1, held to 1 dB by the own row `chain_peaking`). An earlier draft of this curve showed 1.3 dB
+R0, held to 1 dB by the own row `chain_peaking`). An earlier draft of this curve showed 1.3 dB
 at ss_cold, which moved the loop's second pole (design notes, offset loop).*
 
 ![Input-referred noise density](noise_density.png)
@@ -230,17 +337,17 @@ The smallest photocurrent follows from the transistors' noise. With Gaussian noi
 at the decision point, a bit-error ratio of 1e-12 needs Q = 7.03, so the sensitivity is
 2 · 7.03 · irn peak to peak. This is an estimate from `.noise` at the 10 µA mean, with the
 decision at the eye centre and without ISI, which costs under 1 % of the eye at 1 µA pp (curve
-above). Beside it, the model's sensitivity (`sens_uapp`, R1): the amplitude at which Q = 7.03 on
-the model's linear signal before the first limiter, with its noise and ISI, from PRBS7 runs of
-5,096 bits. It is taken where the noise band is wider than the chain's and is the conservative
-figure (section Model).
+above). Beside it, the model's sensitivity (`sens_uapp`): the amplitude at which Q = 7.03 on the
+model's linear signal before the first limiter, with its noise and ISI, from PRBS7 runs of 5,096
+bits. It is taken where the noise band is wider than the chain's and is the conservative figure
+(section Model). The model has no RATE pin yet, so its figure is for the 1 Gb/s setting.
 
-| corner | irn (R1) | sensitivity, 2 · 7.03 · irn (transistors) | sensitivity, Q = 7.03 (model) |
+| corner | irn, RATE low / high (C1) | sensitivity, 2 · 7.03 · irn, RATE low / high | sensitivity, Q = 7.03 (model, C1) |
 |---|---|---|---|
-| tt | 0.386 µA | 5.42 µA pp | 6.49 µA pp |
-| ss_hot | 0.373 µA | 5.24 µA pp | 6.36 µA pp |
-| ss_cold | 0.310 µA | 4.36 µA pp | 5.34 µA pp |
-| ff_cold | 0.410 µA | 5.76 µA pp | 6.58 µA pp |
+| tt | 0.380 / 0.441 µA | 5.34 / 6.19 µA pp | 6.40 µA pp |
+| ss_hot | 0.367 / 0.439 µA | 5.16 / 6.17 µA pp | 6.26 µA pp |
+| ss_cold | 0.306 / 0.364 µA | 4.31 / 5.12 µA pp | 5.27 µA pp |
+| ff_cold | 0.405 / 0.446 µA | 5.69 / 6.27 µA pp | 6.52 µA pp |
 
 The largest photocurrent comes from the overload sweep (O1, Input range: overload sweep, in `doc/`): PRBS7 at
 1 Gb/s on transistors at tt, a zero at 0 µA and a one at the amplitude, judged by zero bit
@@ -255,10 +362,10 @@ errors and DJ at most 0.2 UI.
 | 280 µA pp | 0 | 0.202 UI (fails) | saturated |
 | 1000 µA pp | 0 | 0.408 UI (fails) | saturated |
 
-The overload limit is **270 µA pp at tt**: every amplitude up to it passes, and 280 µA pp fails
-on jitter. Bit errors never set the limit. Up to 1000 µA pp every bit is right and the vertical
-opening stays 100 % of the 812 mV swing, since the limiting stages switch fully at the sampling
-instant.
+Without mismatch the overload limit is 270 µA pp at tt (O1): every amplitude up to it passes,
+and 280 µA pp fails on jitter. Bit errors never set the limit. Up to 1000 µA pp every bit is
+right and the vertical opening stays 100 % of the 812 mV swing, since the limiting stages switch
+fully at the sampling instant.
 
 What sets the limit is the offset loop's correction range. The loop must sink 1.73 times the
 mean photocurrent, because the TIA passes about 0.87 of each input current to its output node
@@ -269,11 +376,13 @@ Rising and falling crossings then move apart (pulse-width distortion), and the D
 level, to 0.154 UI at 200 µA pp, past 0.2 UI between 270 and 280 µA pp, and to 0.36 UI at
 500 µA pp and 0.41 UI at 1000 µA pp.
 
-With the sensitivity of 5.4 µA pp at tt (6.5 µA pp from the model), the input range spans a
-ratio of 42–50 (32–34 dB in photocurrent). The sweep has no mismatch. Under mismatch a sample's own offset uses part of the
-correction range (up to 43 % in the 30 offset samples at tt), so in such a sample the loop would
-saturate at a lower amplitude and the jitter limit would move down. That case and the other
-corners were not run.
+A sample's own offset uses part of the correction range, so the sweep was run again around the
+limit under five fixed-seed mismatch samples at tt (O2). Every sample passes up to 250 µA pp; at
+260 µA pp sample 2 fails on jitter, and at 270 µA pp samples 2 and 4 do (DJ 0.205 UI, with the
+correction saturated at 79.4 µA and 205.6 mV left at the TIA output). **The overload is 250 µA pp
+at tt**, the largest amplitude at which every sample passes. With the sensitivity of 5.3 µA pp
+at tt (6.4 µA pp from the model), the input range at 1 Gb/s spans a ratio of 39–47 (32–33 dB in
+photocurrent). The overload at the other corners was not run.
 
 ## Model
 
@@ -301,7 +410,7 @@ Every parameter but `UI_S` (1 ns) and `SEED` must be set; the model stops with `
 parameter that is not. At time 0 it prints the noise bandwidth of its own linear path and the
 noise current a sample that follows from it, σ = IRN_A·√((f_s/2)/ENBW).
 
-| parameter | meaning | tt (R1) |
+| parameter | meaning | tt (R0) |
 |---|---|---|
 | `FE_ZT_OHM` | front end's DC transimpedance | 2309.5 Ω (67.27 dBΩ) |
 | `FE_FZ_HZ` | its zero (negative: right half-plane) | −11.16 GHz |
@@ -343,7 +452,10 @@ high-pass is linear, so it does not show the overload of section Input range), m
 supply and temperature within a run (one parameter set a corner), and noise colour (its input
 noise is white with the `noise` deck's total).
 
-### Against the transistors (R1, `model` bench)
+### Against the transistors (R0, `model` bench)
+
+The tables below are R0's, on 1958101; C1 gives 2.85 % for the eye, 1.28 % and 0.0021 UI for
+the linear opening and DJ and 2.78 % for the noise at tt, and 99.2 % for the long run.
 
 | figure | model | transistors | difference | corner |
 |---|---|---|---|---|
@@ -381,7 +493,7 @@ chain's own output noise by its transimpedance. The decision circuit sees the ch
 band, so the transistor estimate is the nearer figure for the link budget, and the model's is
 the conservative one.
 
-The model runs 590–650 bits a second in R1 (100,000 bits in 150–170 s of `vvp`, with the
+The model runs 590–650 bits a second in R0 (100,000 bits in 150–170 s of `vvp`, with the
 other benches running beside it) against 0.6–0.7 bits a second for the transistor eye
 (143 bits in 200–240 s of ngspice), 830–1000 times faster. Alone at tt (`signoff sim
 signoff/rxafe.toml model --corner tt --samples 0` on commit d2fa4af) it runs 922 bits a second
@@ -395,8 +507,14 @@ its model runs, takes 2 min 58 s on 3 cores.
   noise: ngspice's devices are silent in transient, so the transistors' sensitivity is the
   `.noise` estimate above and the model's comes from its own injected noise.
 - The model against the transistors at the corners other than tt is printed by the `model`
-  bench and reported above, but judged by no row.
+  bench in R0 and reported above, but judged by no row; C1 runs it at tt for its rows. The
+  model's parameters and comparison above are R0's; C1's own-row figures at tt are in the
+  Electrical characteristics.
+- The model has no RATE or LOS pin yet: it describes the 1 Gb/s setting and has no detector.
+- LOS with RATE high: every LOS deck and the thresholds run with RATE low.
+- The chain's LOS decks under mismatch (`make los-mismatch`, three samples at ss_cold and ff_cold)
+  are recorded in LOS under mismatch in the chain (in `doc/`).
 - The chain's peaking over its whole sweep at the crossed corners: `make crossed` runs block
-  benches and the eye, not the chain's `ac`.
-- Mismatch in the curves other than the offset samples; the eye under mismatch is the own row
-  `function_mismatch` at ff_cold.
+  benches and the eye, not the chain's `ac`. `make crossed` was not run again after the rate
+  setting and the detector; `signoff/crossed.toml`, run by CI, still holds its crossed corner.
+- The curves P1–P6 and the model's tables were not drawn again on 23eb628.

@@ -426,3 +426,12 @@ operating-point deck and an EN and ACQ deck. Figures are from those runs, schema
   deassert level. The chain's noise (0.39–0.41 µA rms input-referred), which a transient does not
   carry, adds in power to the signal: it takes the ss_cold margin to about 0.8 dB and raises the
   ff_cold one to about 0.75 dB, so the levels were left centred for the noisy case.
+- **The chain's hysteresis is smaller than the block bench's.** The slow PRBS7 ramps through the
+  chain (`make los-thresholds`) read 1.92–2.75 dB of hysteresis, with the ramp's lag of about
+  0.2–0.3 dB a level in it, against 3.10–3.21 dB on the block bench's 1010 ramp. The rectifier works
+  in weak inversion, where the pairs compare means of exp(v/nU_T): a square wave balances the
+  replica at equal amplitude at any corner, but a PRBS waveform with the chain's intersymbol
+  interference maps the two replica levels onto amplitudes closer together, most at ss_hot, where
+  the chain is slowest. The block rows hold at every corner and in every mismatch sample; the chain
+  figure is reported in the datasheet and was not mended here. Widening the tap step would move the
+  deassert level at ff_cold towards 5 µA pp, where the margin is already the tightest.
