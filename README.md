@@ -116,7 +116,9 @@ block bench (schematic), the times come from one chain deck an event (transistor
 
 Input-referred thresholds in the chain from slow PRBS7 ramps (`make los-thresholds`, L1): assert
 2.50 and deassert 3.35 µA pp at tt; 2.68/3.35 at ss_hot, 1.68/2.28 at ss_cold and 3.43/4.70 at
-ff_cold, every corner between 1.2 and 5 µA pp. The hysteresis there is 1.9–2.8 dB, with the
+ff_cold, every corner between 1.2 and 5 µA pp; under three mismatch samples at ss_cold and at
+ff_cold every sample asserts at 1.2 µA pp and deasserts at 5 µA pp within 0.08 µs (`make
+los-mismatch`). The hysteresis there is 1.9–2.8 dB, with the
 ramp's lag in it; at ss_hot it is under the block bench's 2 dB (datasheet, Loss-of-signal
 detector).
 

@@ -87,6 +87,7 @@ in Corners (in `doc/`).
 | P1–P6 | `make plots`, the runs named under each curve (16 min on 3 cores) | 1958101 | every curve drawn, figures as R0 |
 | P7, P8 | `make plot-rate`, `make plot-los` | 23eb628 | both curves drawn, figures as C1 |
 | L1 | `make los-thresholds`: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 -j 3` (48 min), table in LOS thresholds in the chain (in `doc/`) | 23eb628 | every corner asserts above 1.2 µA pp and deasserts under 5 µA pp |
+| M1 | `make los-mismatch`: `los_assert` and `los_deassert` under three fixed-seed samples at ss_cold and ff_cold (12 min on 6 cores), table in LOS under mismatch in the chain (in `doc/`) | 970c584 | 12 of 12 samples pass: assert in 0.043–0.046 µs, deassert in 0.022–0.077 µs |
 | O1 | `make overload` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
 | O2 | `make overload-mismatch`: the same at 20–280 µA pp under five fixed-seed samples at tt (31.5 min on 3 cores), same file | sources of 23eb628 but two later changes inside the detector (its coupling resistor and its ACQ comparator), which leave its input and the data path as they are | 250 µA pp passes in every sample; sample 2 fails at 260 µA pp |
 
@@ -205,6 +206,10 @@ ngspice's transient carries no noise: with the chain's 0.31–0.41 µA rms added
 tightest cases are 1.2 µA pp at ss_cold (about 0.8 dB under the assert level) and 5 µA pp at
 ff_cold (about 0.75 dB over the deassert level), from the detector's own PRBS thresholds (design
 notes, Loss-of-signal detector).
+
+Under mismatch (M1, three fixed-seed samples at ss_cold and at ff_cold, the corners of the
+highest and lowest gain to LA2) every sample asserts at 1.2 µA pp within 0.046 µs and deasserts at
+5 µA pp within 0.077 µs (ff_cold, sample 3), with no edge back.
 
 Each LOS deck sets a 20 ps step cap of its own and simulates 0.61 µs (deassert) or 0.71 µs (the
 two asserts). In C1 each took 175–253 s at a corner with the other benches beside it on 8 cores;
@@ -512,8 +517,6 @@ its model runs, takes 2 min 58 s on 3 cores.
   Electrical characteristics.
 - The model has no RATE or LOS pin yet: it describes the 1 Gb/s setting and has no detector.
 - LOS with RATE high: every LOS deck and the thresholds run with RATE low.
-- The chain's LOS decks under mismatch (`make los-mismatch`, three samples at ss_cold and ff_cold)
-  are recorded in LOS under mismatch in the chain (in `doc/`).
 - The chain's peaking over its whole sweep at the crossed corners: `make crossed` runs block
   benches and the eye, not the chain's `ac`. `make crossed` was not run again after the rate
   setting and the detector; `signoff/crossed.toml`, run by CI, still holds its crossed corner.
