@@ -61,12 +61,8 @@ def circular_dj(crossing_times, unit_interval, origin=0.0):
     return float(deviation.max() - deviation.min())
 
 
-def measure(time, value, bits, unit_interval, start, first, max_delay_ui=6, steps=64):
-    """Eye figures of bits[first:], whose bit k starts at start + k * unit_interval.
-
-    The sampling instant is searched in 1/steps UI over 0..max_delay_ui UI after each bit's start,
-    and the one with the largest opening is kept.
-    """
+def checked_inputs(time, value, bits, first):
+    """The waveform and the pattern as arrays, with the checks every eye figure needs."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     bits = np.asarray(bits, dtype=int)
@@ -74,6 +70,31 @@ def measure(time, value, bits, unit_interval, start, first, max_delay_ui=6, step
         raise EyeError("waveform has no samples or unequal columns")
     if first >= bits.size or set(np.unique(bits[first:])) != {0, 1}:
         raise EyeError("the measured bits need both ones and zeros")
+    return time, value, bits
+
+
+def chosen_phase(openings, wrong):
+    """Index of the sampling phase: fewest wrong bits first, then the largest opening; phases within
+    TIE of the largest opening count as equal and the centre of their first run is taken, so a
+    limited eye is sampled at its middle."""
+    openings = np.asarray(openings)
+    wrong = np.asarray(wrong)
+    top = openings[wrong == wrong.min()].max()
+    tied = (wrong == wrong.min()) & (openings >= top - TIE * abs(top))
+    first_tied = int(np.argmax(tied))
+    last_tied = first_tied
+    while last_tied + 1 < tied.size and tied[last_tied + 1]:
+        last_tied += 1
+    return (first_tied + last_tied) // 2
+
+
+def measure(time, value, bits, unit_interval, start, first, max_delay_ui=6, steps=64):
+    """Eye figures of bits[first:], whose bit k starts at start + k * unit_interval.
+
+    The sampling instant is searched in 1/steps UI over 0..max_delay_ui UI after each bit's start,
+    and the one with the largest opening is kept.
+    """
+    time, value, bits = checked_inputs(time, value, bits, first)
     index = np.arange(first, bits.size)
     ones = bits[index] == 1
     openings, wrong, samples, delays = [], [], [], []
@@ -89,17 +110,7 @@ def measure(time, value, bits, unit_interval, start, first, max_delay_ui=6, step
         delays.append(delay)
     if not openings:
         raise EyeError("the waveform does not cover the measured bits")
-    # fewest wrong bits first, then the largest opening; phases within TIE of the largest opening count
-    # as equal and the centre of their first run is taken, so a limited eye is sampled at its middle
-    openings = np.asarray(openings)
-    wrong = np.asarray(wrong)
-    top = openings[wrong == wrong.min()].max()
-    tied = (wrong == wrong.min()) & (openings >= top - TIE * abs(top))
-    first_tied = int(np.argmax(tied))
-    last_tied = first_tied
-    while last_tied + 1 < tied.size and tied[last_tied + 1]:
-        last_tied += 1
-    chosen = (first_tied + last_tied) // 2
+    chosen = chosen_phase(openings, wrong)
     best = (openings[chosen], delays[chosen], samples[chosen])
     opening, delay, sample = best
     errors = int(np.count_nonzero((sample > 0) != ones))
@@ -141,13 +152,7 @@ def measure_outside(time, value, bits, unit_interval, start, first, windows, gua
     run of phases within TIE of it) on the bits outside the windows widened by `guard` on each
     side, so that a wrong bit at a window's end cannot move the phase until the window covers it.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if time.size < 2 or time.size != value.size:
-        raise EyeError("waveform has no samples or unequal columns")
-    if first >= bits.size or set(np.unique(bits[first:])) != {0, 1}:
-        raise EyeError("the measured bits need both ones and zeros")
+    time, value, bits = checked_inputs(time, value, bits, first)
     for begin, end in windows:
         if not end > begin:
             raise EyeError(f"window {begin:.4g}..{end:.4g} s is empty")
@@ -169,15 +174,7 @@ def measure_outside(time, value, bits, unit_interval, start, first, windows, gua
         phases.append((delay, sample, right, when))
     if not openings:
         raise EyeError("the waveform does not cover the measured bits")
-    openings = np.asarray(openings)
-    wrong = np.asarray(wrong)
-    top = openings[wrong == wrong.min()].max()
-    tied = (wrong == wrong.min()) & (openings >= top - TIE * abs(top))
-    first_tied = int(np.argmax(tied))
-    last_tied = first_tied
-    while last_tied + 1 < tied.size and tied[last_tied + 1]:
-        last_tied += 1
-    delay, sample, right, when = phases[(first_tied + last_tied) // 2]
+    delay, sample, right, when = phases[chosen_phase(openings, wrong)]
     kept = outside(when, windows)
     opening = sample[ones & kept].min() - sample[~ones & kept].max()
     return OutsideEye(float(opening), int(np.count_nonzero(~right & kept)), int(np.count_nonzero(~right)),
