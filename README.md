@@ -27,7 +27,8 @@ photocurrent. A capacitor across the first LA stage's outputs sets the noise ban
 the RATE pin takes it out for 1.25 Gb/s (`ratesel`). A loss-of-signal detector on the second LA
 stage's outputs drives the LOS pin (`los`): a small preamplifier, a 100 ns coupling high-pass that
 keeps offsets and the offset loop's slow settling out, a full-wave rectifier against a replica
-whose inputs carry the threshold, a 30 ns filter and a comparator with 3 dB of hysteresis.
+whose inputs carry the threshold, a 30 ns filter and a comparator with hysteresis (3.1–3.2 dB on the
+detector's block bench).
 
 | pin | direction | function |
 |---|---|---|

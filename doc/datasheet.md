@@ -40,7 +40,7 @@ loss-of-signal detector (`los`) senses the second LA stage's outputs through a s
 preamplifier (4.4 fF a side), a 100 ns coupling high-pass that keeps the stage's offset and the
 offset loop's slow settling out, and a full-wave rectifier in weak inversion that shares its tail
 with a replica. The replica's inputs sit on a poly tap string that the bias leg's own 50 µA
-flows through, which sets the threshold and, through switches on LOS, the 3 dB hysteresis. A 30
+flows through, which sets the threshold and, through switches on LOS, the hysteresis. A 30
 ns filter and a comparator follow, and LOS is the NAND of EN, the end of the offset loop's fast
 acquisition and the comparator's output, so it is high while EN is low and until the loop has
 settled after EN.
