@@ -25,7 +25,7 @@ CML stages limit the signal, a CML buffer drives the CDR load, and a slow loop s
 outputs and sinks a correction current at the TIA outputs to cancel the offset and the mean
 photocurrent. A capacitor across the first LA stage's outputs sets the noise bandwidth for 1 Gb/s;
 the RATE pin takes it out for 1.25 Gb/s (`ratesel`). A loss-of-signal detector on the second LA
-stage's outputs drives the LOS pin (`los`): a small preamplifier, a 100 ns coupling high-pass that
+stage's outputs drives the LOS pin (`los`): a small preamplifier, a coupling high-pass of 61–98 ns that
 keeps offsets and the offset loop's slow settling out, a full-wave rectifier against a replica
 whose inputs carry the threshold, a 30 ns filter and a comparator with hysteresis (3.1–3.2 dB on the
 detector's block bench).

@@ -37,7 +37,7 @@ high-pass corner (63–146 kHz). A 40 fF capacitor across the first LA stage's o
 chain's noise bandwidth for 1 Gb/s. It is made of two 80 fF MIM capacitors whose inner plates an
 nfet joins while RATE is low (`ratesel`); RATE high opens the switch for 1.25 Gb/s. The
 loss-of-signal detector (`los`) senses the second LA stage's outputs through a small cascoded
-preamplifier (4.4 fF a side), a 100 ns coupling high-pass that keeps the stage's offset and the
+preamplifier (4.4 fF a side), a coupling high-pass of 61–98 ns that keeps the stage's offset and the
 offset loop's slow settling out, and a full-wave rectifier in weak inversion that shares its tail
 with a replica. The replica's inputs sit on a poly tap string that the bias leg's own 50 µA
 flows through, which sets the threshold and, through switches on LOS, the hysteresis. A 30
