@@ -178,7 +178,8 @@ which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matp
 the main command, `make eye`, as a new user would on a clean clone, and then `make test`.
 On a clean clone of commit 23eb628 with an empty HOME and only the system's paths, `.ci/run`
 took 38 min 2 s on 8 cores, over the 30 min aimed at (its first 10 minutes ran beside other
-simulations on the same machine): `make eye`, then 373 tests passed, and `crossed`, `rxafe`
+simulations on the same machine), and 34 min 19 s on the same sources with the eye measurement's
+shared parts factored out (commit fabbd1e, alone on the machine): `make eye`, then 373 tests passed, and `crossed`, `rxafe`
 (41 of 41 rows met, 4 of 4 planted faults caught) and `tia` each gave SIGNOFF PASS, with
 `signoff/pending` holding the rate selector's off-capacitance budget and the three blocks not
 drawn yet. The `rxafe` spec check took 29.6 min of it: the detector's block bench runs at four
