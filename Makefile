@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's interpreter comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff layout layout-png crossed eye tia-ac model patterns venv clean los-mismatch los-thresholds \
+.PHONY: all test unit signoff layout layout-png $(addprefix layout-,$(LAYOUTS)) crossed eye tia-ac model patterns venv clean los-mismatch los-thresholds \
 	plots plot-eye plot-ac plot-rate plot-los plot-noise plot-offset plot-startup plot-levels overload \
 	overload-mismatch
 
@@ -33,16 +33,22 @@ unit: venv
 signoff: patterns layout venv
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-# The TIA layout from the kit's device generators: build/layout/tia.gds.
-layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/layout/magic.log 2>&1 </dev/null
-	test -s build/layout/tia.gds
+# Every drawn block from the kit's device generators: build/layout/BLOCK.gds from layout/BLOCK.tcl,
+# each in its own work folder; `make layout-BLOCK` builds one.
+LAYOUTS := $(filter-out geom,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-# The committed picture of the TIA layout, with KLayout's Python module.
+layout: $(addprefix layout-,$(LAYOUTS))
+
+$(addprefix layout-,$(LAYOUTS)): layout-%:
+	rm -rf build/layout/$* build/layout/$*.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
+	test -s build/layout/$*.gds
+
+# The committed pictures of the drawn blocks, doc/BLOCK_layout.png, with KLayout's Python module.
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/tia.gds doc/tia_layout.png
+	@set -e; for block in $(LAYOUTS); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png; done
 
 # Crossed corners, run once outside CI: each block's short bench and the PRBS7 eye, results in
 # build/signoff/corners/ (recorded in doc/corners.md).

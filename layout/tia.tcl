@@ -5,56 +5,8 @@
 # mirrored tracks below it, VB8 on the axis. Device terminals drop to their tracks on metal3.
 # Units: um; y in "half" coordinates is mirrored with the half's sign H.
 
-cd build/layout
-drc off
-snap internal
-load tia
-box 0 0 0 0
-
-# GEOMETRY HELPERS
-set H 1
-proc I {v} { return [expr {int(round($v * 200.0))}] }
-proc rect {layer x1 y1 x2 y2} {
-    set ya [expr {$::H * $y1}]
-    set yb [expr {$::H * $y2}]
-    box [I [expr {min($x1,$x2)}]] [I [expr {min($ya,$yb)}]] [I [expr {max($x1,$x2)}]] [I [expr {max($ya,$yb)}]]
-    paint $layer
-}
-proc via1at {x y} { rect via1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}] }
-proc via2at {x y} { rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
-proc via3at {x y} { rect via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
-
-# metal3 drop from a terminal (m1 or m2) to a target (m1 or m2)
-proc drop {x y1 l1 y2 l2} {
-    rect m3 [expr {$x-0.2}] [expr {min($y1,$y2)-0.2}] [expr {$x+0.2}] [expr {max($y1,$y2)+0.2}]
-    foreach {y l} [list $y1 $l1 $y2 $l2] {
-        via2at $x $y
-        if {$l eq "m1"} { via1at $x $y }
-    }
-}
-
-# substrate or well tap strip: diffusion, contacts, li and metal1
-proc tap {kind x1 y1 x2 y2} {
-    rect ${kind}tap $x1 $y1 $x2 $y2
-    rect ${kind}tapc [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-    rect li $x1 $y1 $x2 $y2
-    rect mcon [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# place a generator cell centred at (xc, yc) in half coordinates; returns its height
-proc place {name dev xc yc params} {
-    box 0 0 0 0
-    magic::gencell sky130::$dev $name {*}$params
-    select cell $name
-    set b [box values]
-    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
-    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2}]
-    move [expr {[I $xc] - $cx}] [expr {[I [expr {$::H * $yc}]] - $cy}]
-    if {$::H < 0} { upsidedown }
-    select clear
-    return [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
-}
+source layout/geom.tcl
+start tia
 
 # terminals to route: H, x, y (half), layer, target
 set terms {}
@@ -371,13 +323,6 @@ foreach y [list $yvss [expr {-$yvss}]] { via2at [expr {$X0-1.0}] $y; via1at [exp
 foreach y [list $yvdd [expr {-$yvdd}]] { via2at [expr {$X0-2.0}] $y }
 
 # PORTS, on metal in the top cell
-set pn 0
-proc pin {name layer x1 y1 x2 y2} {
-    incr ::pn
-    box [I $x1] [I $y1] [I $x2] [I $y2]
-    label $name c $layer
-    port make $::pn
-}
 foreach net {INP INN OUTP OUTN} {
     set y [expr {0.8 * $trackk($net)}]
     pin $net m2 $xport [expr {$y-0.2}] [expr {$xport+0.4}] [expr {$y+0.2}]
@@ -389,8 +334,4 @@ pin EN m2 [expr {$xen-0.2}] 2.2 [expr {$xen+0.2}] 2.6
 pin VDD m2 $xl_vdd [expr {$yvdd-1.0}] [expr {$xl_vdd+0.4}] [expr {$yvdd+1.0}]
 pin VSS m1 $xl_vss [expr {$yvss-1.0}] [expr {$xl_vss+0.4}] [expr {$yvss+1.0}]
 
-select top cell
-puts "TIA bbox [box values]"
-writeall force
-gds write tia.gds
-quit -noprompt
+finish tia
