@@ -1,4 +1,4 @@
-"""Writes doc/tia_layout.png, the committed picture of the TIA layout, from build/layout/tia.gds.
+"""Writes the committed picture of a drawn block, doc/BLOCK_layout.png, from build/layout/BLOCK.gds.
 
 Run by `make layout-png` with KLayout's Python module: python layout/plot_layout.py GDS PNG
 """
@@ -47,8 +47,10 @@ def main(argv):
     view.zoom_fit()
     top = layout.top_cell()
     box = top.dbbox()
-    width = 1600
-    height = int(width * box.height() / box.width()) + 40
+    # the longer side 1600 pixels
+    scale = 1600 / max(box.width(), box.height())
+    width = int(box.width() * scale) + 40
+    height = int(box.height() * scale) + 40
     view.save_image(png, width, height)
     print(f"{png}: {top.name} {box.width():.1f} x {box.height():.1f} um")
     return 0

@@ -42,6 +42,9 @@ Cw_injp TOP VSS 15f
 Cw_injn TON VSS 15f
 Cw_lap LAP VSS 8f
 Cw_lan LAN VSS 8f
+* buffer outputs to the offset loop's sense taps
+Cw_outp OUTP VSS 10f
+Cw_outn OUTN VSS 10f
 Cw_ibtia IB_TIA VSS 20f
 Cw_ibla1 IB_LA1 VSS 20f
 Cw_ibla2 IB_LA2 VSS 20f
