@@ -1,13 +1,14 @@
 # FLOORPLAN
-# Two device rows in each half, mirrored about y = 0, with the routing channel between the
-# halves. First row, left to right: the IB diode (its dummy in the top half), the left tail
-# units, the input pair as a cross-quad (top D A B D, bottom D B A D). Second row, over the
-# pair: the right tail units over the left dummies, and each side's load between two dummies
-# over the right dummies, OUTP's in the top half and OUTN's mirrored below, so that the outputs
-# stay short. P nets run on tracks above the axis, N nets on the mirrored tracks below it, TAIL
-# on the axis; IB runs on the far side of the first row, out of the channel. Terminals drop to
-# their tracks on metal3 through free places in the first row; the pair's dummies drop to the
-# inner tap strip, the tail sources rise to the VSS strap, the loads to the VDD strap.
+# Three device rows in each half, mirrored about y = 0, with the routing channel between the
+# halves; the cell is as narrow as its rows allow, because the input and output tracks span it.
+# First row: the input pair as a cross-quad (top D A B D, bottom D B A D), its dummies tied on
+# metal1 to the inner tap strip. Second row, over the pair: each side's load between two
+# dummies, OUTP's in the top half and OUTN's mirrored below. Third row: the tail units across
+# the pair's width and the IB diode (its dummy in the top half). P nets run on tracks above the
+# axis, N nets on the mirrored tracks below it, inputs nearest the axis. TAIL stays out of the
+# channel: a bar along the pair's sources in each half, joined to the tail drains by one column
+# at the left edge. IB runs on the far side of the third row. Terminals drop to their tracks on
+# metal3; the tail sources rise to the VSS strap, the loads to the VDD strap.
 # Units: um; y in "half" coordinates is mirrored with the half's sign H.
 
 source layout/geom.tcl
@@ -16,6 +17,7 @@ start la_stage
 # terminals to route: H, x, y (half), layer, target
 set terms {}
 set stub 0
+set tied 0
 proc term {x y l tgt} { lappend ::terms [list $::H $x $y $l $tgt] }
 
 # MOS unit centred at xc with its channel-side edge up from yrow; nets {D G S};
@@ -38,9 +40,18 @@ proc mos {name w l nf xc yrow nets sh {opts {}}} {
     # the far-side gate pads joined too, or each is under the metal1 minimum area
     set fy [expr {2 * $yc - $gy}]
     rect m1 [expr {$xc-$gx}] [expr {$fy-0.15}] [expr {$xc+$gx}] [expr {$fy+0.15}]
-    # sources (even strips) and drains (odd strips) on metal2 bars
     set sy [expr {$yc - 0.275}]
     set dy [expr {$yc + 0.275}]
+    if {$::tied} {
+        # a dummy: every strip on metal1 down to the gate bar, the bar down to the inner tap strip
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$x0 + $k * $p}]
+            rect m1 [expr {$x-0.13}] $gy [expr {$x+0.13}] $yc
+        }
+        rect m1 [expr {$xc-0.3}] [expr {$::yrow0-0.8}] [expr {$xc+0.3}] $gy
+        return [list top [expr {$yc + $h / 2.0}] sy $sy dy $dy gy $gy fy $fy]
+    }
+    # sources (even strips) and drains (odd strips) on metal2 bars
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $p}]
         set y [expr {$k % 2 ? $dy : $sy}]
@@ -57,8 +68,9 @@ proc mos {name w l nf xc yrow nets sh {opts {}}} {
     return [list top [expr {$yc + $h / 2.0}] sy $sy dy $dy gy $gy fy $fy]
 }
 
-# input-pair unit: the drain strip drops from a short stub beside it, the gate bar reaches out
-# to the gate's drop; drain and gate change sides between the halves so their drops pass
+# input-pair unit: the drain strip drops from a stub out past the unit's edge, the gate from
+# its bar inside the unit; drain and gate change sides between the halves, so that each
+# crossing drop runs beside a drop of its own phase
 proc pairunit {name xc yrow nets} {
     set ::stub 1
     set r [mos $name 4.5 0.15 2 $xc $yrow {"" "" ""} 0 {viadrn 40 viasrc 40}]
@@ -67,12 +79,12 @@ proc pairunit {name xc yrow nets} {
     set gy [dict get $r gy]
     set sy [dict get $r sy]
     set s [expr {$::H > 0 ? 1 : -1}]
-    rect m1 [expr {$xc-1.45}] [expr {$gy-0.15}] [expr {$xc+1.45}] [expr {$gy+0.15}]
-    rect m2 [expr {min($xc-0.13, $xc+0.6*$s)}] [expr {$dy-0.2}] [expr {max($xc+0.13, $xc+0.6*$s)}] [expr {$dy+0.2}]
+    rect m2 [expr {min($xc-0.13, $xc+1.4*$s)}] [expr {$dy-0.2}] [expr {max($xc+0.13, $xc+1.4*$s)}] [expr {$dy+0.2}]
     lassign $nets nd ng ns
-    term [expr {$xc + 0.4 * $s}] $dy m2 $nd
-    term [expr {$xc - 1.2 * $s}] $gy m1 $ng
-    term [expr {$xc - 2.0}] $sy m2 $ns
+    term [expr {$xc + 1.2 * $s}] $dy m2 $nd
+    term [expr {$xc - 0.4 * $s}] $gy m1 $ng
+    set ::ytail $sy
+    set ::xtail [expr {$xc + 0.61}]
     return $r
 }
 
@@ -99,9 +111,10 @@ proc res {name w l xc yrow nets sh} {
 }
 
 # NETS AND TRACKS
-# P net -> N net; tracks at 0.8 um pitch, each input beside its own side's output
-array set mirror {OUTP OUTN INP INN TAIL TAIL IB IB VDD VDD VSS VSS VSSI VSSI}
-array set trackk {TAIL 0 INP 2 OUTP 3}
+# P net -> N net; tracks at 0.8 um pitch, each input beside its own side's output and 1.2 um
+# from the other input
+array set mirror {OUTP OUTN INP INN TAIL TAIL IB IB VDD VDD VSS VSS}
+array set trackk {INP 1 OUTP 2}
 foreach {p n} [array get mirror] {
     if {$p ne $n && [info exists trackk($p)]} { set trackk($n) [expr {-$trackk($p)}] }
     set mirror($n) $p
@@ -118,44 +131,18 @@ proc sides {nets slot} {
     return $out
 }
 
-set yrow0 4.8
+set yrow0 4.0
 set X0 0.0
 set yvss 40.96
 set yvdd 43.96
-set rowtop $yrow0
 set qbound [list $X0]
-set x [expr {$X0 + 0.6}]
-set sw 5.2
-
-# IB DIODE AND LEFT TAIL UNITS (bottom row; the top row holds the diode's dummy)
-# IB reaches the gates by their far-side pads, on a metal2 line in each half
-set x [expr {$x + 0.8}]
-set tails {}
-foreach H {1 -1} {
-    set ::H $H
-    set tag [expr {$H > 0 ? "t" : "b"}]
-    set xm [expr {$x + $sw / 2.0}]
-    if {$H > 0} {
-        set r [mos MB_$tag 8 0.5 1 $xm $yrow0 {VSS VSS VSS} 0]
-    } else {
-        set r [mos MB_$tag 8 0.5 1 $xm $yrow0 {"" "" VSS} 0]
-        set yib [dict get $r fy]
-        drop [expr {$xm + 1.6}] [dict get $r dy] m2 $yib m2
-        via1at $xm $yib
-    }
-    set rowtop [expr {max($rowtop, [dict get $r top])}]
-    set xt [expr {$x + 1.5 * $sw}]
-    set r [mos MTL_$tag 8 0.5 5 $xt $yrow0 {TAIL "" ""} 0]
-    via1at $xt [dict get $r fy]
-    lappend tails $H $xt $r
-}
-set x [expr {$x + 2 * $sw + 0.8}]
-lappend qbound $x
-set x [expr {$x + 0.6}]
+set xtc [expr {$X0 + 1.2}]
+set x [expr {$X0 + 1.4}]
 
 # INPUT PAIR, cross-quad; unit a nets {D G S} = M1 on the top row. The generator covers
 # 40 % of each drain strip with metal1, which keeps that much coupling off the outputs.
-set x [expr {$x + 0.8}]
+# The slots are as narrow as the drops' columns allow, which sets the tracks' length.
+set sw 3.2
 set i 0
 foreach slot {D A B D} {
     set xc [expr {$x + $sw / 2.0}]
@@ -163,7 +150,9 @@ foreach slot {D A B D} {
         set ::H $H
         set tag [expr {$H > 0 ? "t" : "b"}]
         if {$slot eq "D"} {
-            set r [mos M_${tag}$i 4.5 0.15 1 $xc $yrow0 {VSSI VSSI VSSI} 0]
+            set ::tied 1
+            set r [mos M_${tag}$i 4.5 0.15 1 $xc $yrow0 {"" "" ""} 0]
+            set ::tied 0
         } else {
             set r [pairunit M_${tag}$i $xc $yrow0 [sides {OUTN INP TAIL} $slot]]
         }
@@ -173,40 +162,57 @@ foreach slot {D A B D} {
     set x [expr {$x + $sw}]
     incr i
 }
-set x [expr {$x + 0.8}]
+set xpair [expr {$x + 0.8}]
 
-# SECOND ROW, over the pair: the right tail units over the left dummies, their drains down
-# through that slot's free place; each side's load between two dummies over the right dummies,
-# its channel-side head down through that slot's free place. Both halves alike.
+# LOADS, over the pair: each side's load between two dummies, its channel-side head down
+# beside the pair's last drops
 set yrow2 [expr {$pairtop + 0.9}]
-set xt [expr {$xslot(D0) - 0.8}]
-foreach H {1 -1} {
-    set ::H $H
-    set tag [expr {$H > 0 ? "t" : "b"}]
-    set r [mos MTR_$tag 8 0.5 4 $xt $yrow2 {TAIL "" ""} 0]
-    # gate to the IB line from the channel-side bar
-    set gy [dict get $r gy]
-    via1at [expr {$xt-1.0}] $gy
-    rect m2 [expr {$xt-1.2}] [expr {$gy-0.2}] [expr {$xt-0.8}] [expr {$yib+0.2}]
-    lappend tails $H $xt $r
-}
-set xibr $xt
 set rw 4.45
-set xrl [expr {$xslot(D3) - 1.6}]
+set xrl [expr {$xslot(B2) + 1.2}]
+set loadtop 0
 foreach H {1 -1} {
     set ::H $H
     set tag [expr {$H > 0 ? "t" : "b"}]
     foreach k {-1 0 1} {
         set xc [expr {$xrl + $k * $rw}]
         if {$k == 0} {
-            res R_$tag 2.85 4.49 $xc $yrow2 {VDD OUTP} 0
+            set r [res R_$tag 2.85 4.49 $xc $yrow2 {VDD OUTP} 0]
         } else {
-            res RD_$tag$k 2.85 4.49 $xc $yrow2 {VSSD VSSD} 0
+            set r [res RD_$tag$k 2.85 4.49 $xc $yrow2 {VSSD VSSD} 0]
         }
+        set loadtop [dict get $r top]
     }
 }
-set H 1
-set x [expr {max($x, $xrl + $rw + 1.425 + 0.8)}]
+
+# TAIL UNITS AND IB DIODE, over the loads (the top half holds the diode's dummy); their drains
+# join on metal2 and drop once, at the left edge, to the pair's source level in both halves.
+# IB reaches the gates by their far-side pads, on a metal2 line in each half.
+set yrow3 [expr {$loadtop + 0.9}]
+set xtl [expr {$X0 + 4.0}]
+set xtr [expr {$xtl + 4.9}]
+set xm [expr {$xtr + 5.35}]
+set tails {}
+foreach H {1 -1} {
+    set ::H $H
+    set tag [expr {$H > 0 ? "t" : "b"}]
+    set r [mos MTL_$tag 8 0.5 5 $xtl $yrow3 {"" "" ""} 0]
+    via1at $xtl [dict get $r fy]
+    lappend tails $H $xtl $r
+    set r [mos MTR_$tag 8 0.5 4 $xtr $yrow3 {"" "" ""} 0]
+    via1at $xtr [dict get $r fy]
+    lappend tails $H $xtr $r
+    set dy3 [dict get $r dy]
+    rect m2 [expr {$xtc-0.2}] [expr {$dy3-0.175}] [expr {$xtr+1.71}] [expr {$dy3+0.175}]
+    if {$H > 0} {
+        set r [mos MB_$tag 8 0.5 1 $xm $yrow3 {VSS VSS VSS} 0]
+    } else {
+        set r [mos MB_$tag 8 0.5 1 $xm $yrow3 {"" "" VSS} 0]
+        set yib [dict get $r fy]
+        drop [expr {$xm + 1.6}] [dict get $r dy] m2 $yib m2
+        via1at $xm $yib
+    }
+}
+set x [expr {max($xpair, $xrl + $rw + 1.425 + 0.8, $xm + 2.3 + 0.8)}]
 lappend qbound $x
 set xend [expr {$x + 0.6}]
 
@@ -221,7 +227,6 @@ foreach t $terms {
     set ::H $h
     switch -- $tgt {
         VSS     { drop $x $y $l $yvss m1 }
-        VSSI    { drop $x $y $l [expr {$yrow0-0.8}] m1 }
         VDD     { drop $x $y $l $yvdd m2 }
         default {
             set yt [expr {$h * 0.8 * $trackk($tgt)}]
@@ -255,9 +260,18 @@ foreach net [array names trk] {
     set y [expr {0.8 * $trackk($net)}]
     rect m2 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
 }
+# TAIL: a bar in each half along the pair's source bars, one column joins them to the
+# tail units' drains at the left edge
+foreach H {1 -1} {
+    set ::H $H
+    rect m2 [expr {$xtc-0.2}] [expr {$ytail-0.175}] $xtail [expr {$ytail+0.175}]
+}
+set H 1
+rect m3 [expr {$xtc-0.2}] [expr {-$dy3-0.2}] [expr {$xtc+0.2}] [expr {$dy3+0.2}]
+foreach y [list $dy3 $ytail [expr {-$ytail}] [expr {-$dy3}]] { via2at $xtc $y }
 # IB lines over the far-side gate pads, and the riser that joins them to the bottom edge
-foreach y [list $yib [expr {-$yib}]] {
-    rect m2 [expr {$xib-0.2}] [expr {$y-0.2}] [expr {$xibr+0.2}] [expr {$y+0.2}]
+foreach {y x2} [list $yib [expr {$xtr+0.2}] [expr {-$yib}] [expr {$xm+1.8}]] {
+    rect m2 [expr {$xib-0.2}] [expr {$y-0.2}] $x2 [expr {$y+0.2}]
     via2at $xib $y
 }
 rect m3 [expr {$xib-0.2}] [expr {-$yvdd-1.0}] [expr {$xib+0.2}] [expr {$yib+0.2}]

@@ -7,8 +7,8 @@ XR1 VDD OUTN VSS sky130_fd_pr__res_high_po_2p85 l=4.49 ; 655 ohm at tt: 0.6 V pp
 XR2 VDD OUTP VSS sky130_fd_pr__res_high_po_2p85 l=4.49 ; matched load
 * TAIL MIRROR
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; local diode of the 50 uA leg, L 0.5 for mirror accuracy, IB 0.65 V at tt
-XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; five fingers of the diode unit left of the pair, 18 of them give 18:1 (0.9 mA), Vdsat 0.13 V
-XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; four fingers in the second row, over the pair
+XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; five fingers of the diode unit in the row over the loads, 18 of them give 18:1 (0.9 mA), Vdsat 0.13 V
+XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; four fingers beside MT1, over the loads
 XMT3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; as MT1, mirrored half
 XMT4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; as MT2, mirrored half
 .ends la_stage
