@@ -17,11 +17,10 @@ start bias
 # free on the other side; the one-sided contact shifts the generator's centred cell box.
 # Returns the strip x positions (left to right) and the channel's y0 and y1.
 proc unit {name type w l nf xc yc side} {
-    set dev [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8_lvt"}]
     set tc [expr {$side eq "t"}]
     set sh [expr {$type eq "p" ? 0.095 : 0.155}]
     set yb [expr {$tc ? $yc + $sh : $yc - $sh}]
-    place $name $dev $xc $yb [list w $w l $l nf $nf guard 0 topc $tc botc [expr {!$tc}]]
+    place $name [fet $type] $xc $yb [list w $w l $l nf $nf guard 0 topc $tc botc [expr {!$tc}]]
     set p [expr {$l + 0.29}]
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$xc + ($k - $nf / 2.0) * $p}] }
@@ -276,11 +275,9 @@ foreach s {1 -1} {
     tap n 0.3 [expr {$yd-0.8}] [expr {$W-0.3}] [expr {$yd+0.8}]
     rect m2 0 [expr {$yd-1.0}] $W [expr {$yd+1.0}]
     rect via1 0.5 [expr {$yd-0.5}] [expr {$W-0.5}] [expr {$yd+0.5}]
-    foreach x [list $xvss_l $xvss_r] { via1at $x $yv; via2at $x $yv }
-    foreach x [list $xvdd_l $xvdd_r] { via2at $x $yd }
 }
-foreach x [list $xvss_l $xvss_r] { rect m3 [expr {$x-0.2}] [expr {-$yvss}] [expr {$x+0.2}] $yvss }
-foreach x [list $xvdd_l $xvdd_r] { rect m3 [expr {$x-0.2}] [expr {-$yvdd}] [expr {$x+0.2}] $yvdd }
+foreach x [list $xvss_l $xvss_r] { trunk $x $yvss m1 }
+foreach x [list $xvdd_l $xvdd_r] { trunk $x $yvdd m2 }
 # left well post to its trunk
 foreach y {10 28} { via1at $xvdd_l $y; via2at $xvdd_l $y }
 
@@ -291,7 +288,6 @@ foreach leg [lrange $legs 0 7] {
     set x $xpin($leg)
     pin IB_$leg m3 [expr {$x-0.2}] [expr {$ytop-0.4}] [expr {$x+0.2}] $ytop
 }
-pin VDD m2 0 [expr {$yvdd-1.0}] 0.4 [expr {$yvdd+1.0}]
-pin VSS m1 0 [expr {$yvss-1.0}] 0.4 [expr {$yvss+1.0}]
+strappins 0 $yvdd 0 $yvss
 
 finish bias

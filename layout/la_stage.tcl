@@ -14,67 +14,25 @@
 source layout/geom.tcl
 start la_stage
 
-# terminals to route: H, x, y (half), layer, target
-set terms {}
-set stub 0
-set tied 0
-proc term {x y l tgt} { lappend ::terms [list $::H $x $y $l $tgt] }
-
-# MOS unit centred at xc with its channel-side edge up from yrow; nets {D G S};
-# sh shifts the drops so that they pass those of the mirrored unit
-proc mos {name w l nf xc yrow nets sh {opts {}}} {
-    set yc [expr {$yrow + 0.6 + $w / 2.0}]
-    set h [place $name sky130_fd_pr__nfet_01v8_lvt $xc $yc [list w $w l $l nf $nf guard 0 {*}$opts]]
-    set p [expr {$l <= 0.15 ? 0.48 : $l + 0.29}]
-    set x0 [expr {$xc - $nf * $p / 2.0}]
-    set xn [expr {$xc + $nf * $p / 2.0}]
-    set e [expr {$yc - $w / 2.0}]
-    # gates: poly bar and metal1 bar on the channel side
-    set hh [expr {max($l, 0.33) / 2.0}]
-    set g0 [expr {$x0 + $p / 2.0 - $hh}]
-    set g1 [expr {$xn - $p / 2.0 + $hh}]
-    rect poly $g0 [expr {$e-0.44}] $g1 [expr {$e-0.11}]
-    set gy [expr {$e - 0.31}]
-    set gx [expr {max($xn - $xc + 0.13, 0.7)}]
-    rect m1 [expr {$xc-$gx}] [expr {$gy-0.15}] [expr {$xc+$gx}] [expr {$gy+0.15}]
-    # the far-side gate pads joined too, or each is under the metal1 minimum area
-    set fy [expr {2 * $yc - $gy}]
-    rect m1 [expr {$xc-$gx}] [expr {$fy-0.15}] [expr {$xc+$gx}] [expr {$fy+0.15}]
-    set sy [expr {$yc - 0.275}]
-    set dy [expr {$yc + 0.275}]
-    if {$::tied} {
-        # a dummy: every strip on metal1 down to the gate bar, the bar down to the inner tap strip
-        for {set k 0} {$k <= $nf} {incr k} {
-            set x [expr {$x0 + $k * $p}]
-            rect m1 [expr {$x-0.13}] $gy [expr {$x+0.13}] $yc
-        }
-        rect m1 [expr {$xc-0.3}] [expr {$::yrow0-0.8}] [expr {$xc+0.3}] $gy
-        return [list top [expr {$yc + $h / 2.0}] sy $sy dy $dy gy $gy fy $fy]
-    }
-    # sources (even strips) and drains (odd strips) on metal2 bars
+# a dummy of the pair: every strip on metal1 down to the gate bar, the bar down to the inner
+# tap strip
+proc dummy {name xc yrow} {
+    set u [mosunit $name n 4.5 0.15 1 $xc $yrow]
+    dict with u {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $p}]
-        set y [expr {$k % 2 ? $dy : $sy}]
-        rect via1 [expr {$x-0.13}] [expr {$y-0.175}] [expr {$x+0.13}] [expr {$y+0.175}]
+        rect m1 [expr {$x-0.13}] $gy [expr {$x+0.13}] $yc
     }
-    rect m2 [expr {min($x0-0.13, $xc-2.3)}] [expr {$sy-0.175}] [expr {$xn+0.13}] [expr {$sy+0.175}]
-    if {!$::stub} {
-        rect m2 [expr {$x0-0.13}] [expr {$dy-0.175}] [expr {max($xn+0.13, $xc+2.3)}] [expr {$dy+0.175}]
-    }
-    lassign $nets nd ng ns
-    if {$nd ne ""} { term [expr {$xc + 1.6 + $sh}] $dy m2 $nd }
-    if {$ng ne ""} { term [expr {$xc + $sh}] $gy m1 $ng }
-    if {$ns ne ""} { term [expr {$xc - 1.6 + $sh}] $sy m2 $ns }
-    return [list top [expr {$yc + $h / 2.0}] sy $sy dy $dy gy $gy fy $fy]
+    rect m1 [expr {$xc-0.3}] [expr {$yrow-0.8}] [expr {$xc+0.3}] $gy
+    return $u
 }
 
 # input-pair unit: the drain strip drops from a stub out past the unit's edge, the gate from
 # its bar inside the unit; drain and gate change sides between the halves, so that each
 # crossing drop runs beside a drop of its own phase
 proc pairunit {name xc yrow nets} {
-    set ::stub 1
-    set r [mos $name 4.5 0.15 2 $xc $yrow {"" "" ""} 0 {viadrn 40 viasrc 40}]
-    set ::stub 0
+    set r [mosunit $name n 4.5 0.15 2 $xc $yrow {viadrn 40 viasrc 40}]
+    mosbars $r 0
     set dy [dict get $r dy]
     set gy [dict get $r gy]
     set sy [dict get $r sy]
@@ -88,48 +46,10 @@ proc pairunit {name xc yrow nets} {
     return $r
 }
 
-# poly resistor unit, heads at the channel side (b) and the far side (t); nets {t b}
-proc res {name w l xc yrow nets sh} {
-    box 0 0 0 0
-    set h [place $name sky130_fd_pr__res_high_po_2p85 $xc 0 [list l $l guard 0]]
-    set yc [expr {$yrow + $h / 2.0}]
-    select cell $name
-    move 0 [I [expr {$::H * $yc}]]
-    select clear
-    set yt [expr {$yc + $h / 2.0 - 1.08}]
-    set yb [expr {$yc - $h / 2.0 + 1.08}]
-    lassign $nets nt nb
-    if {$nt eq "VSSD"} {
-        # a dummy: both heads on one column to the VSS strap
-        term [expr {$xc - 0.8}] $yt m1 VSS
-        term [expr {$xc - 0.8}] $yb m1 VSS
-    } else {
-        term [expr {$xc - 0.8 + $sh}] $yt m1 $nt
-        term [expr {$xc + 0.8 + $sh}] $yb m1 [side $nb A]
-    }
-    return [list top [expr {$yc + $h / 2.0}]]
-}
-
 # NETS AND TRACKS
 # P net -> N net; tracks at 0.8 um pitch, each input beside its own side's output and 1.2 um
 # from the other input
-array set mirror {OUTP OUTN INP INN TAIL TAIL IB IB VDD VDD VSS VSS}
-array set trackk {INP 1 OUTP 2}
-foreach {p n} [array get mirror] {
-    if {$p ne $n && [info exists trackk($p)]} { set trackk($n) [expr {-$trackk($p)}] }
-    set mirror($n) $p
-}
-proc side {net slot} {
-    # slot A holds the half's own side, slot B the other
-    set own [expr {($::H > 0) == ($slot eq "A")}]
-    if {$own || $net eq ""} { return $net }
-    return $::mirror($net)
-}
-proc sides {nets slot} {
-    set out {}
-    foreach n $nets { lappend out [side $n $slot] }
-    return $out
-}
+mirrors {OUTP OUTN INP INN TAIL TAIL IB IB VDD VDD VSS VSS} {INP 1 OUTP 2}
 
 set yrow0 4.0
 set X0 0.0
@@ -150,9 +70,7 @@ foreach slot {D A B D} {
         set ::H $H
         set tag [expr {$H > 0 ? "t" : "b"}]
         if {$slot eq "D"} {
-            set ::tied 1
-            set r [mos M_${tag}$i 4.5 0.15 1 $xc $yrow0 {"" "" ""} 0]
-            set ::tied 0
+            set r [dummy M_${tag}$i $xc $yrow0]
         } else {
             set r [pairunit M_${tag}$i $xc $yrow0 [sides {OUTN INP TAIL} $slot]]
         }
@@ -167,6 +85,7 @@ set xpair [expr {$x + 0.8}]
 # LOADS, over the pair: each side's load between two dummies, its channel-side head down
 # beside the pair's last drops
 set yrow2 [expr {$pairtop + 0.9}]
+set r285 sky130_fd_pr__res_high_po_2p85
 set rw 4.45
 set xrl [expr {$xslot(B2) + 1.2}]
 set loadtop 0
@@ -176,9 +95,10 @@ foreach H {1 -1} {
     foreach k {-1 0 1} {
         set xc [expr {$xrl + $k * $rw}]
         if {$k == 0} {
-            set r [res R_$tag 2.85 4.49 $xc $yrow2 {VDD OUTP} 0]
+            set r [res R_$tag $r285 4.49 $xc $yrow2 [sides {VDD OUTP} A] 0]
         } else {
-            set r [res RD_$tag$k 2.85 4.49 $xc $yrow2 {VSSD VSSD} 0]
+            # a dummy: both heads on one column to the VSS strap
+            set r [res RD_$tag$k $r285 4.49 $xc $yrow2 {VSS VSS} 0 {-0.8 -0.8}]
         }
         set loadtop [dict get $r top]
     }
@@ -195,18 +115,18 @@ set tails {}
 foreach H {1 -1} {
     set ::H $H
     set tag [expr {$H > 0 ? "t" : "b"}]
-    set r [mos MTL_$tag 8 0.5 5 $xtl $yrow3 {"" "" ""} 0]
+    set r [mos MTL_$tag n 8 0.5 5 $xtl $yrow3 {"" "" ""} 0]
     via1at $xtl [dict get $r fy]
     lappend tails $H $xtl $r
-    set r [mos MTR_$tag 8 0.5 4 $xtr $yrow3 {"" "" ""} 0]
+    set r [mos MTR_$tag n 8 0.5 4 $xtr $yrow3 {"" "" ""} 0]
     via1at $xtr [dict get $r fy]
     lappend tails $H $xtr $r
     set dy3 [dict get $r dy]
     rect m2 [expr {$xtc-0.2}] [expr {$dy3-0.175}] [expr {$xtr+1.71}] [expr {$dy3+0.175}]
     if {$H > 0} {
-        set r [mos MB_$tag 8 0.5 1 $xm $yrow3 {VSS VSS VSS} 0]
+        set r [mos MB_$tag n 8 0.5 1 $xm $yrow3 {VSS VSS VSS} 0]
     } else {
-        set r [mos MB_$tag 8 0.5 1 $xm $yrow3 {"" "" VSS} 0]
+        set r [mos MB_$tag n 8 0.5 1 $xm $yrow3 {"" "" VSS} 0]
         set yib [dict get $r fy]
         drop [expr {$xm + 1.6}] [dict get $r dy] m2 $yib m2
         via1at $xm $yib
@@ -222,44 +142,17 @@ set xr [expr {$xend + 1.0}]
 set xib [expr {$X0 + 0.3}]
 
 # ROUTE EVERY TERMINAL
-foreach t $terms {
-    lassign $t h x y l tgt
-    set ::H $h
-    switch -- $tgt {
-        VSS     { drop $x $y $l $yvss m1 }
-        VDD     { drop $x $y $l $yvdd m2 }
-        default {
-            set yt [expr {$h * 0.8 * $trackk($tgt)}]
-            drop $x $y $l $yt m2
-            lappend trk($tgt) $x
-        }
-    }
-}
-set H 1
+route [dict create VSS [list $yvss m1] VDD [list $yvdd m2]]
 
 # TAIL SOURCES: a wide metal3 riser from each source bar to the VSS strap
 foreach {h xt r} $tails {
     set ::H $h
-    set sy [dict get $r sy]
-    rect m3 [expr {$xt-1.9}] [expr {$sy-0.3}] [expr {$xt+0.3}] [expr {$yvss+0.3}]
-    foreach dx {-1.6 -0.8 0.0} {
-        via2at [expr {$xt+$dx}] $sy
-        via2at [expr {$xt+$dx}] $yvss
-        via1at [expr {$xt+$dx}] $yvss
-    }
+    riser $xt -1.6 [dict get $r sy] $yvss
 }
 set H 1
 
 # TRACKS; inputs run out to the left edge, outputs to the right edge
-foreach net [array names trk] {
-    set xs [lsort -real $trk($net)]
-    set x1 [expr {[lindex $xs 0] - 0.2}]
-    set x2 [expr {[lindex $xs end] + 0.2}]
-    if {$net in {INP INN}} { set x1 $xl }
-    if {$net in {OUTP OUTN}} { set x2 $xr }
-    set y [expr {0.8 * $trackk($net)}]
-    rect m2 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
-}
+tracks [dict create INP $xl INN $xl] [dict create OUTP $xr OUTN $xr]
 # TAIL: a bar in each half along the pair's source bars, one column joins them to the
 # tail units' drains at the left edge
 foreach H {1 -1} {
@@ -276,34 +169,15 @@ foreach {y x2} [list $yib [expr {$xtr+0.2}] [expr {-$yib}] [expr {$xm+1.8}]] {
 }
 rect m3 [expr {$xib-0.2}] [expr {-$yvdd-1.0}] [expr {$xib+0.2}] [expr {$yib+0.2}]
 
-# SUBSTRATE TAPS AND STRAPS, both halves
-foreach H {1 -1} {
-    set ::H $H
-    # ptap ring: inner strip, outer strip (the VSS strap), a post at every group edge
-    tap p $X0 [expr {$yrow0-1.1}] $xend [expr {$yrow0-0.5}]
-    tap p $xl [expr {$yvss-1.0}] $xr [expr {$yvss+1.0}]
-    foreach qb $qbound { tap p $qb [expr {$yrow0-1.1}] [expr {$qb+0.6}] [expr {$yvss-1.0}] }
-    # VDD strap on metal2
-    rect m2 $xl [expr {$yvdd-1.0}] $xr [expr {$yvdd+1.0}]
-}
-set H 1
-# left trunks join the halves' straps
-rect m3 [expr {$X0-1.2}] [expr {-$yvss}] [expr {$X0-0.8}] $yvss
-rect m3 [expr {$X0-2.2}] [expr {-$yvdd}] [expr {$X0-1.8}] $yvdd
-foreach y [list $yvss [expr {-$yvss}]] { via2at [expr {$X0-1.0}] $y; via1at [expr {$X0-1.0}] $y }
-foreach y [list $yvdd [expr {-$yvdd}]] { via2at [expr {$X0-2.0}] $y }
+# SUBSTRATE TAPS AND STRAPS, both halves: the ptap ring's inner strip, outer strip (the VSS
+# strap) and a post at every group edge; VDD on metal2; left trunks join the halves' straps
+ptaps $X0 $xend [expr {$yrow0-1.1}] $qbound [expr {$yvss-1.0}]
+straps $xl $xr $yvss $yvdd $X0
 
 # PORTS, on metal in the top cell
-foreach net {INP INN} {
-    set y [expr {0.8 * $trackk($net)}]
-    pin $net m2 $xl [expr {$y-0.2}] [expr {$xl+0.4}] [expr {$y+0.2}]
-}
-foreach net {OUTP OUTN} {
-    set y [expr {0.8 * $trackk($net)}]
-    pin $net m2 [expr {$xr-0.4}] [expr {$y-0.2}] $xr [expr {$y+0.2}]
-}
+foreach net {INP INN} { trackpin $net $xl }
+foreach net {OUTP OUTN} { trackpin $net [expr {$xr-0.4}] }
 pin IB m3 [expr {$xib-0.2}] [expr {-$yvdd-1.0}] [expr {$xib+0.2}] [expr {-$yvdd-0.6}]
-pin VDD m2 $xl [expr {$yvdd-1.0}] [expr {$xl+0.4}] [expr {$yvdd+1.0}]
-pin VSS m1 $xl [expr {$yvss-1.0}] [expr {$xl+0.4}] [expr {$yvss+1.0}]
+strappins $xl $yvdd $xl $yvss
 
 finish la_stage

@@ -8,99 +8,11 @@
 source layout/geom.tcl
 start tia
 
-# terminals to route: H, x, y (half), layer, target
-set terms {}
-proc term {x y l tgt} { lappend ::terms [list $::H $x $y $l $tgt] }
-
-# MOS unit centred at xc with its channel-side edge up from yrow; nets {D G S};
-# sh shifts the drops of slot B so that they pass those of the mirrored slot
-proc mos {name type w l nf xc yrow nets sh} {
-    set dev [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8_lvt"}]
-    set yc [expr {$yrow + 0.6 + $w / 2.0}]
-    set h [place $name $dev $xc $yc [list w $w l $l nf $nf guard 0]]
-    set p [expr {$l <= 0.15 ? 0.48 : $l + 0.29}]
-    set x0 [expr {$xc - $nf * $p / 2.0}]
-    set xn [expr {$xc + $nf * $p / 2.0}]
-    set e [expr {$yc - $w / 2.0}]
-    # gates: poly bar and metal1 bar on the channel side
-    set hh [expr {max($l, 0.33) / 2.0}]
-    set g0 [expr {$x0 + $p / 2.0 - $hh}]
-    set g1 [expr {$xn - $p / 2.0 + $hh}]
-    if {$type eq "p"} {
-        rect poly $g0 [expr {$e-0.485}] $g1 [expr {$e-0.11}]
-        set gy [expr {$e - 0.35}]
-    } else {
-        rect poly $g0 [expr {$e-0.44}] $g1 [expr {$e-0.11}]
-        set gy [expr {$e - 0.31}]
-    }
-    set gx [expr {max($xn - $xc + 0.13, 0.7)}]
-    rect m1 [expr {$xc-$gx}] [expr {$gy-0.15}] [expr {$xc+$gx}] [expr {$gy+0.15}]
-    # the far-side gate pads joined too, or each is under the metal1 minimum area
-    set fy [expr {2 * $yc - $gy}]
-    rect m1 [expr {$xc-$gx}] [expr {$fy-0.15}] [expr {$xc+$gx}] [expr {$fy+0.15}]
-    # sources (even strips) and drains (odd strips) on metal2 bars
-    if {$w >= 1.0} {
-        set sy [expr {$yc - 0.275}]
-        set dy [expr {$yc + 0.275}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set x [expr {$x0 + $k * $p}]
-            set y [expr {$k % 2 ? $dy : $sy}]
-            rect via1 [expr {$x-0.13}] [expr {$y-0.175}] [expr {$x+0.13}] [expr {$y+0.175}]
-        }
-        rect m2 [expr {min($x0-0.13, $xc-2.3)}] [expr {$sy-0.175}] [expr {$xn+0.13}] [expr {$sy+0.175}]
-        rect m2 [expr {$x0-0.13}] [expr {$dy-0.175}] [expr {max($xn+0.13, $xc+2.3)}] [expr {$dy+0.175}]
-    } else {
-        set sy $yc
-        set dy $yc
-        rect via1 [expr {$x0-0.13}] [expr {$yc-0.175}] [expr {$x0+0.13}] [expr {$yc+0.175}]
-        rect via1 [expr {$xn-0.13}] [expr {$yc-0.175}] [expr {$xn+0.13}] [expr {$yc+0.175}]
-        rect m2 [expr {$xc-2.3}] [expr {$yc-0.175}] [expr {$x0+0.13}] [expr {$yc+0.175}]
-        rect m2 [expr {$xn-0.13}] [expr {$yc-0.175}] [expr {$xc+2.3}] [expr {$yc+0.175}]
-    }
-    lassign $nets nd ng ns
-    if {$nd ne ""} { term [expr {$xc + 1.6 + $sh}] $dy m2 $nd }
-    if {$ng ne ""} { term [expr {$xc + $sh}] $gy m1 $ng }
-    if {$ns ne ""} { term [expr {$xc - 1.6 + $sh}] $sy m2 $ns }
-    return [list top [expr {$yc + $h / 2.0}] sy $sy dy $dy gy $gy]
-}
-
-# poly resistor unit, heads at the channel side (b) and the far side (t); nets {t b}
-proc res {name dev w l xc yrow nets sh {ofs 0.8}} {
-    box 0 0 0 0
-    set h [place $name $dev $xc 0 [list l $l guard 0]]
-    set yc [expr {$yrow + $h / 2.0}]
-    select cell $name
-    move 0 [I [expr {$::H * $yc}]]
-    select clear
-    set yt [expr {$yc + $h / 2.0 - 1.08}]
-    set yb [expr {$yc - $h / 2.0 + 1.08}]
-    lassign $nets nt nb
-    if {$nt ne ""} { term [expr {$xc - $ofs + $sh}] $yt m1 $nt }
-    if {$nb ne ""} { term [expr {$xc + $ofs + $sh}] $yb m1 $nb }
-    return [list top [expr {$yc + $h / 2.0}] yt $yt yb $yb]
-}
-
 # NETS AND TRACKS
 # P net -> N net; tracks at 0.8 um pitch, P above the axis, N below, VB8 on it
-array set mirror {OUTP OUTN VYP VYN VXP VXN INP INN S2P S2N R4MP R4MN R8MP R8MN R7MP R7MN
-    RS2MP RS2MN R7TP R7TN VB8 VB8 VDD VDD VSS VSS}
-array set trackk {VB8 0 VYP 1 VXP 2 INP 3 OUTP 4 S2P 5 R4MP 6 R8MP 6 R7MP 6 RS2MP 6
-    IB 1 ENB 2 EN 3}
-foreach {p n} [array get mirror] {
-    if {$p ne $n && [info exists trackk($p)]} { set trackk($n) [expr {-$trackk($p)}] }
-    set mirror($n) $p
-}
-proc side {net slot} {
-    # slot A holds the half's own side, slot B the other
-    set own [expr {($::H > 0) == ($slot eq "A")}]
-    if {$own || $net eq ""} { return $net }
-    return $::mirror($net)
-}
-proc sides {nets slot} {
-    set out {}
-    foreach n $nets { lappend out [side $n $slot] }
-    return $out
-}
+mirrors {OUTP OUTN VYP VYN VXP VXN INP INN S2P S2N R4MP R4MN R8MP R8MN R7MP R7MN
+    RS2MP RS2MN R7TP R7TN VB8 VB8 VDD VDD VSS VSS} {VB8 0 VYP 1 VXP 2 INP 3 OUTP 4 S2P 5
+    R4MP 6 R8MP 6 R7MP 6 RS2MP 6 IB 1 ENB 2 EN 3}
 
 # QUADS, left to right: kind, name stem P/N, device, sizes, nets of unit a, nets of unit b
 # MOS nets {D G S}; resistor nets {t b}
@@ -128,8 +40,7 @@ foreach q $quads {
     if {$kind eq "mos"} {
         lassign $q kind stem type sz na nb
         lassign $sz w l nf
-        set p [expr {$l <= 0.15 ? 0.48 : $l + 0.29}]
-        set sw [expr {max($nf * $p + 0.3, 4.4) + 0.8}]
+        set sw [expr {max($nf * [pitch $l] + 0.3, 4.4) + 0.8}]
     } else {
         lassign $q kind stem dev sz na nb
         lassign $sz w l
@@ -148,14 +59,14 @@ foreach q $quads {
                 if {$kind eq "mos"} {
                     set r [mos $nm $type $w $l [expr {min($nf, 2)}] $xc $yrow0 {VSS VSS VSS} 0]
                 } else {
-                    set r [res $nm $dev $w $l $xc $yrow0 {VSS VSS} 0]
+                    set r [res $nm $dev $l $xc $yrow0 {VSS VSS} 0]
                 }
             } else {
                 set nets [sides [expr {$slot eq "A" ? $na : $nb}] $slot]
                 if {$kind eq "mos"} {
                     set r [mos $nm $type $w $l $nf $xc $yrow0 $nets $sh]
                 } else {
-                    set r [res $nm $dev $w $l $xc $yrow0 $nets $sh]
+                    set r [res $nm $dev $l $xc $yrow0 $nets $sh]
                 }
             }
             set rowtop [expr {max($rowtop, [dict get $r top])}]
@@ -174,13 +85,13 @@ set H 1
 set x [expr {$x + 0.8}]
 set r141 sky130_fd_pr__res_high_po_1p41
 set rbx [expr {$x + 0.705}]
-set rb [res RB $r141 1.41 20.92 $rbx $yrow0 {RBT VB8} 0 0]
+set rb [res RB $r141 20.92 $rbx $yrow0 {RBT VB8} 0 {0 0}]
 set rowtop [expr {max($rowtop, [dict get $rb top])}]
 set rg {}
 set xr $rbx
 foreach n {RGA RGB RGC RGD} {
     set xr [expr {$xr + 2.81}]
-    set r [res $n $r141 1.41 18.33 $xr $yrow0 {{} {}} 0 0]
+    set r [res $n $r141 18.33 $xr $yrow0 {{} {}} 0]
     lappend rg $xr $r
 }
 # heads joined on metal1: RB-RGA (VB8), RGA-RGB (RG1), RGB-RGC (RG2), RGC-RGD (RG3)
@@ -200,8 +111,7 @@ foreach {n sz nets} {
     MEN2 {0.5 0.15 1} {ENB EN VSS}
 } {
     lassign $sz w l nf
-    set p [expr {$l <= 0.15 ? 0.48 : $l + 0.29}]
-    set sw [expr {max($nf * $p + 0.3, 4.4) + 0.8}]
+    set sw [expr {max($nf * [pitch $l] + 0.3, 4.4) + 0.8}]
     set r [mos $n n $w $l $nf [expr {$x + $sw / 2.0}] $yrow0 $nets 0]
     set x [expr {$x + $sw}]
 }
@@ -244,42 +154,18 @@ place CB8 sky130_fd_pr__cap_mim_m3_1 $capc 0 {w 20 l 20}
 set xend [expr {$capc + 10.93 + 1.0}]
 
 # ROUTE EVERY TERMINAL
-foreach t $terms {
-    lassign $t h x y l tgt
-    set ::H $h
-    switch -- $tgt {
-        VSS     { drop $x $y $l $yvss m1 }
-        VDD     { drop $x $y $l $yvdd m2 }
-        R7TP    -
-        R7TN    { drop $x $y $l $ms7dy m2 }
-        RBT     { drop $x $y $l $mbsdy m2 }
-        ENBLINE { drop $x $y $l $yenb m2 }
-        ENLINE  { drop $x $y $l $yen m2 }
-        default {
-            set yt [expr {$h * 0.8 * $trackk($tgt)}]
-            drop $x $y $l $yt m2
-            lappend trk($tgt) $x
-        }
-    }
-}
-set H 1
-drop $xr_enb [expr {0.8 * $trackk(ENB)}] m2 $yenb m2
-drop $xr_en [expr {0.8 * $trackk(EN)}] m2 $yen m2
-drop $xr_dn [expr {0.8 * $trackk(ENB)}] m2 [expr {-$yenb}] m2
+route [dict create VSS [list $yvss m1] VDD [list $yvdd m2] R7TP [list $ms7dy m2] \
+    R7TN [list $ms7dy m2] RBT [list $mbsdy m2] ENBLINE [list $yenb m2] ENLINE [list $yen m2]]
+drop $xr_enb [tracky ENB] m2 $yenb m2
+drop $xr_en [tracky EN] m2 $yen m2
+drop $xr_dn [tracky ENB] m2 [expr {-$yenb}] m2
 lappend trk(ENB) $xr_enb $xr_dn
 lappend trk(EN) $xr_en
 
 # TRACKS; the ports run out to the left edge, VB8 to the capacitor
 set xport [expr {$X0 - 3.5}]
-foreach net [array names trk] {
-    set xs [lsort -real $trk($net)]
-    set x1 [expr {[lindex $xs 0] - 0.2}]
-    set x2 [expr {[lindex $xs end] + 0.2}]
-    if {$net in {INP INN OUTP OUTN}} { set x1 $xport }
-    if {$net eq "VB8"} { set x2 [expr {$cap_l - 2.3}] }
-    set y [expr {0.8 * $trackk($net)}]
-    rect m2 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
-}
+tracks [dict create INP $xport INN $xport OUTP $xport OUTN $xport] \
+    [dict create VB8 [expr {$cap_l - 2.3}]]
 # VB8 up to the top plate
 set xv [expr {$cap_l - 2.5}]
 rect m3 [expr {$xv-0.3}] -0.3 [expr {$xv+0.3}] 0.3
@@ -297,12 +183,12 @@ rect m2 [expr {$ms7c-0.2}] [expr {-$yenb-0.2}] [expr {$xr_dn+0.2}] [expr {-$yenb
 # SUBSTRATE TAPS, STRAPS AND WELLS, both halves
 set xl_vss [expr {$X0 - 1.3}]
 set xl_vdd [expr {$X0 - 2.3}]
+# ptap rings: inner strip, outer strip, a post at every quad edge
+ptaps $X0 $xbias_end 5.5 $qbound [expr {$yvss-1.0}]
 foreach H {1 -1} {
     set ::H $H
-    # ptap rings: inner strip, outer strip (the VSS strap), a post at every quad edge
-    tap p $X0 5.5 $xbias_end 6.1
+    # ptap outer strip (the VSS strap)
     tap p $xl_vss [expr {$yvss-1.0}] $xend [expr {$yvss+1.0}]
-    foreach qb $qbound { tap p $qb 5.5 [expr {$qb+0.6}] [expr {$yvss-1.0}] }
     # VDD strap on metal2 over an ntap strip in the pfet well
     rect nwell [expr {$xl_vdd-0.4}] [expr {$yvdd-1.4}] [expr {$xend+0.4}] [expr {$yvdd+1.4}]
     tap n $xl_vdd [expr {$yvdd-0.8}] $xend [expr {$yvdd+0.8}]
@@ -317,21 +203,15 @@ set H -1
 rect nwell [expr {$ms7c-3.0}] [expr {$yvdd}] [expr {$ms7c+3.0}] [expr {$pftop+0.4}]
 set H 1
 # left trunks join the halves' straps
-rect m3 [expr {$X0-1.2}] [expr {-$yvss}] [expr {$X0-0.8}] $yvss
-rect m3 [expr {$X0-2.2}] [expr {-$yvdd}] [expr {$X0-1.8}] $yvdd
-foreach y [list $yvss [expr {-$yvss}]] { via2at [expr {$X0-1.0}] $y; via1at [expr {$X0-1.0}] $y }
-foreach y [list $yvdd [expr {-$yvdd}]] { via2at [expr {$X0-2.0}] $y }
+trunk [expr {$X0-1.0}] $yvss m1
+trunk [expr {$X0-2.0}] $yvdd m2
 
 # PORTS, on metal in the top cell
-foreach net {INP INN OUTP OUTN} {
-    set y [expr {0.8 * $trackk($net)}]
-    pin $net m2 $xport [expr {$y-0.2}] [expr {$xport+0.4}] [expr {$y+0.2}]
-}
+foreach net {INP INN OUTP OUTN} { trackpin $net $xport }
 set xib [lindex [lsort -real $trk(IB)] 0]
 pin IB m2 [expr {$xib-0.2}] 0.6 [expr {$xib+0.2}] 1.0
 set xen [lindex [lsort -real $trk(EN)] 0]
 pin EN m2 [expr {$xen-0.2}] 2.2 [expr {$xen+0.2}] 2.6
-pin VDD m2 $xl_vdd [expr {$yvdd-1.0}] [expr {$xl_vdd+0.4}] [expr {$yvdd+1.0}]
-pin VSS m1 $xl_vss [expr {$yvss-1.0}] [expr {$xl_vss+0.4}] [expr {$yvss+1.0}]
+strappins $xl_vdd $yvdd $xl_vss $yvss
 
 finish tia
