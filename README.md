@@ -152,10 +152,10 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 
 | command | what it does |
 |---|---|
-| `make test` | the measurement tests, then the TIA layout, then `signoff run` on every configuration in `signoff/` |
-| `make eye` | the nominal PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png`; it builds what it uses (the venv, the pattern includes, the TIA layout) |
-| `make layout` | the TIA layout from `layout/tia.tcl`: `build/layout/tia.gds` |
-| `make layout-png` | the picture of the TIA layout, `doc/tia_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
+| `make test` | the measurement tests, then the layouts, then `signoff run` on every configuration in `signoff/` |
+| `make eye` | the nominal PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png`; it builds what it uses (the venv, the pattern includes, the layouts) |
+| `make layout` | every drawn block from its script `layout/BLOCK.tcl`: `build/layout/BLOCK.gds`; `make layout-BLOCK` draws one |
+| `make layout-png` | the picture of every drawn block, `doc/BLOCK_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
 | `make model CORNER=tt` | the `model` bench at one corner (`tt`, `ss_hot`, `ss_cold` or `ff_cold`), about 3 min on 3 cores: the model's parameters in `build/model/rxafe_params_CORNER.svh`, to include beside `model/rxafe.sv` (datasheet, Model) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
@@ -166,9 +166,10 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, outside CI, table in `doc/los_thresholds.md`, about 50 min on 3 cores |
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
-`signoff/rxafe.limits.toml` and `signoff/tia.limits.toml` (the locked limits of the LA stage, the
-buffer and the bias tree, `signoff/la_stage.limits.toml`, `cmlbuf.limits.toml` and
-`bias.limits.toml`, wait for those blocks' layouts and stand on the pending list). Its last line is the verdict, and only
+`signoff/rxafe.limits.toml` and in one file for each drawn block (`tia`, `la_stage`, `cmlbuf`,
+`bias`); the locked limits of the offset loop, the detector and the rate selector
+(`signoff/ocl.limits.toml`, `los.limits.toml`, `ratesel.limits.toml`) wait for those blocks'
+layouts and stand on the pending list. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`. It also needs ngspice, Magic, netgen, KLayout, GNU make, Python 3 with its venv
 module, Icarus Verilog (`iverilog`, `vvp`) for the model, and the SKY130 kit under `$PDK_ROOT`.
@@ -192,10 +193,10 @@ corner.
 |---|---|
 | `spice/` | one subcircuit a file: `tia`, `la_stage`, `la`, `ratesel`, `cmlbuf`, `ocl`, `los`, `bias`, and the top `rxafe` |
 | `bench/` | the signoff benches (plain ngspice decks), the photodiode, CDR-load and logic-load models, the pattern includes and their generator; `bench/blocks/` holds block decks used while sizing and the short block benches of the crossed corners |
-| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, wiring capacitance of a net, Q factor, the model's fits, errors outside a mode change, the detector's levels and LOS times; the command benches that open loops inside a block by net (`loopbench.py`) and the model bench (`modelbench.py`), the model's driver (`svmodel.py`) and the datasheet's plots (`plots.py`) |
+| `rxmeas/` | measurements: eye, jitter, loop gain, damping fit, start-up, noise split, wiring capacitance of a net, Q factor, the model's fits, errors outside a mode change, the detector's levels and LOS times; the command benches that open loops inside a block by net (`loopbench.py`), that run a drawn cell beside schematic copies of itself (`cellbench.py`) and the model bench (`modelbench.py`), the model's driver (`svmodel.py`) and the datasheet's plots (`plots.py`) |
 | `model/` | the real-number SystemVerilog model of the chain (`rxafe.sv`) and its bench (`rxafe_tb.sv`) |
-| `layout/` | the TIA's Magic Tcl script and the script that draws its picture |
-| `signoff/` | the configurations that CI runs (`rxafe`, the drawn `tia`, the crossed corner `crossed`), the locked limits and the pending list |
+| `layout/` | one Magic Tcl script a drawn block (`tia`, `la_stage`, `cmlbuf`, `bias`), the geometry they share (`geom.tcl`) and the script that draws their pictures |
+| `signoff/` | the configurations that CI runs (`rxafe`, the drawn blocks `tia`, `la_stage`, `cmlbuf` and `bias`, the crossed corner `crossed`), the locked limits and the pending list |
 | `corners/` | the configuration of the crossed corners, run by `make crossed` |
 | `sweeps/` | the configuration of the eye at set photocurrent levels, for the overload sweeps and the eyes below limiting, and of the chain's LOS threshold ramps |
 | `tests/` | tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |

@@ -274,6 +274,93 @@ Met while drawing `layout/tia.tcl`, each found by `signoff extract signoff/tia.t
   when the chain took the extracted TIA; the routes from the photodiode pads, which lie outside the
   drawn cell, stay as `Cw_inp` and `Cw_inn` in `spice/rxafe.spice`.
 
+## LA stage, buffer and bias layout
+
+Met while drawing `layout/la_stage.tcl`, `layout/cmlbuf.tcl` and `layout/bias.tcl`, each found by
+`signoff extract` or `signoff run --only drc` on the block's own configuration, or by the block
+bench, and closed before the full runs.
+
+- **Loads at widths the generator can't draw.** The LA load (w = 2 µm, l = 2.8 µm) and the buffer
+  load (w = 4 µm, l = 2 µm) moved to one 2.85 µm unit of l = 4.49 µm (654.6 Ω against 655.1 Ω at tt
+  and 0.45 mA) and one 5.73 µm unit of l = 3.41 µm (265.9 Ω against 265.6 Ω at 0.75 mA). With the
+  wire loads out of both schematics and the drains at their drawn fingers, `bench/blocks/la_ac.sp`
+  at tt went from 36.37 to 36.28 dB of LA gain, 5682 to 6203 MHz of stage bandwidth, 1582 to
+  1667 MHz of LA bandwidth and 414.3 to 414.7 mV of buffer swing.
+- **A plain deck extracted the driver and the load too.** signoff drops a deck's include of a
+  listed cell's schematic and puts the extraction in every instance of that cell, so the first
+  `la_stage_ac` simulated three drawn stages (3773 MHz at tt against 4472 MHz with schematic
+  neighbours, first cut). `rxmeas/cellbench.py` now runs the deck with a copy of the schematic
+  renamed `la_stage_sch`, written at run time.
+- **The first LA floorplan missed its row.** One row with tail units on both sides of the pair and
+  the loads as a cross-quad of series units to its right read 3.70 GHz at ss_hot. Each output
+  carried about 13.5 fF of wiring against the 3 fF estimate, because the output tracks ran 43 µm
+  to the right edge beside IB. The loads and the right tail units moved to a second row over the
+  pair and IB left the channel: 4.00 GHz.
+- **Load heads and strip coupling.** The rest is close to the devices: each 2.85 µm load head adds
+  about 1.1 fF in Magic's extraction beyond the model's area term (2.3 fF with its drop), and the
+  generator's drain and source strips couple 0.69 fF a 4.5 µm strip side. A short drain stub in
+  place of a 2.9 µm bar and the generator's drain and source vias cut to 40 % gave 4.04 GHz.
+  Output tracks on metal4 gained nothing, since the two outputs then coupled more.
+- **Two LVS shorts.** A load's drop in the LA stage landed on a place that is free in the top half
+  only (INP shorted to OUTN), because the channel offsets flip between the halves; it now drops
+  through the dummy's slot. In the buffer the IB line ran into the second-row tail's source bar,
+  which sits lower there because the pair is narrower (IB shorted to VSS); that tail row now sits
+  above the IB line.
+- **Bench figures lost.** A vector set during `op` is gone after `ac` or `tran`, so the convergence
+  check emptied the figures. The decks hold the flag with `set`.
+- **Bias: wells too far from their taps (Magic LU.3, 61 places).** Mirror units of one W = 32 µm
+  finger had taps only at the row ends. The units are now W = 16 µm with two fingers, with well
+  tap strips under, between and over the pfet rows; the strip between the rows carries no metal1,
+  so that the jumpers from the mirror drains to the cascode sources can cross it. KLayout's deck
+  has no such rule.
+- **Bias: vias on the generator's strips (via.4a, via.5a, m1.2).** A square via1 on a 0.23 µm
+  strip leaves metal1 outside the strip, a single long via1 along a strip leaves its end cuts
+  under-enclosed, and the first rail via sat 0.025 µm from a dummy's shorting bar. The strips take
+  0.26 × 0.35 µm vias every 0.8 µm, starting 0.6 µm inside the rail. The well tap under the VDD
+  strap stops 0.3 µm short of each cell edge (diff/tap.10), and the cascode-bias diode joins its
+  drain and gate on metal2 (a 0.05 µm metal1 notch, m1.2).
+- **The buffer's sense route.** `Cw_outp` and `Cw_outn` (10 fF, the route from the buffer outputs
+  to the offset loop's sense taps) lay outside the buffer's own cell, so they moved to
+  `spice/rxafe.spice` with the other routes between blocks when the buffer lost its wire loads.
+- **Four drawn stages took 13 % of the chain's bandwidth.** With the first LA layout in every chain
+  bench, `ac` read 861 MHz at tt and 742 MHz at ss_hot (999 MHz at tt with the schematic stage),
+  `rate_ac` 895 MHz at ss_cold against its 875 MHz row and `bw_ratio` 1.112 at ff_cold (`signoff
+  sim`, extracted TIA, LA stages, buffer and bias). Each output carried 9.4 fF of wiring and each
+  input 7.5 fF. The cell was 42 µm wide and the input and output tracks ran most of its width; the
+  tail units sat between the input port and the pair, TAIL ran on the axis between the signal
+  tracks, and the pair's dummies dropped to the tap strip on metal3 beside the signal drops. Each
+  µm of a 0.4 µm metal2 or metal3 wire costs about 0.09 fF, and Magic's sidewall coupling falls off
+  slowly with spacing. Four layout changes, each extracted, three of them simulated:
+
+  | change | OUTP wiring | INP wiring | stage at ss_hot | chain at ss_hot | RATE high at ss_cold | ratio at ff_cold |
+  |---|---|---|---|---|---|---|
+  | first cut | 9.43 fF | 7.55 fF | 4043 MHz | 741.6 MHz | 894.8 MHz | 1.112 |
+  | the pair's dummies tied to the inner tap strip on metal1 | 8.91 fF | 7.55 fF | | | | |
+  | TAIL off the channel, four tracks, rows 0.8 µm nearer the axis | 8.43 fF | 7.06 fF | | | | |
+  | three rows a half (pair, loads, tail), pair slots 3.2 µm apart, cell 22 µm wide | 7.82 fF | 5.67 fF | 4132 MHz | 757.2 MHz | 916.2 MHz | 1.115 |
+  | each drain dropped outside its unit and each gate inside, so a crossing drop runs beside its own phase | 7.87 fF | 5.26 fF | 4153 MHz | 763.6 MHz | 925.7 MHz | 1.115 |
+
+  The last one is drawn. It lowers the couplings that count most (OUTP to OUTN 0.70 to 0.44 fF,
+  which counts twice for the differential signal; INP to OUTN 1.22 to 1.07 fF, which the stage's
+  gain multiplies about four times), although its OUTP total is a little higher. Of the 7.9 fF left
+  on each output, 2.65 fF goes to TAIL, mostly from the generator's local-interconnect and metal1
+  strips on the pair's drains beside their sources, which routing can't reach; cutting the strips'
+  contact coverage further would trade it for series resistance that a capacitance-only
+  extraction does not show. The chain keeps 764 MHz at ss_hot against the specification's 700 MHz
+  but no longer the 850 MHz of the bandwidth budget. The buffer's own extraction costs the chain
+  about 1 % (870 against 861 MHz at tt with the first LA layout), so its layout keeps the first
+  floorplan.
+- **Block budgets at the crossed corners.** `make crossed` on the drawn blocks (Corners, run X2)
+  missed three block budgets that the schematics met: the TIA's bandwidth into LA1 (1190 MHz at
+  ff_cold_rchigh against 1.3 GHz, from LA1's input wiring), the four stages' bandwidth (1184–1386
+  MHz against 1.4 GHz) and one stage's gain at ss_cold_rclow (7.81 dB against 7.96 dB). The gain
+  comes from the pair's finger width, not the wiring: the schematic with the drawn 4.5 µm fingers
+  reads 7.83 dB there and with the former 9 µm fingers 8.24 dB (scratch run), because the kit's
+  model bins the two widths apart; the narrower fingers give the stage 5 % more bandwidth. A longer
+  load or wider fingers would cost the stage's own 4 GHz row, which holds at 4153 MHz at ss_hot.
+  The chain holds its rows at every crossing (748–1081 MHz, RATE high 878–1236 MHz against the
+  locked corners' 875 MHz), so the three budgets stand on the pending list.
+
 ## Model
 
 The real-number model (`model/rxafe.sv`) takes every parameter from ngspice runs made by the
