@@ -44,109 +44,139 @@ detector's block bench).
 
 The datasheet (`doc/datasheet.md`) has every figure with its minimum, typical and maximum over
 the corners, the curves, the input range, the detector's thresholds and the model. The table
-below is its summary. Every transistor figure comes from the clean-clone CI run on commit 23eb628
-(the datasheet's run C1, `.ci/run`, which runs `signoff run` on every configuration), and a
-`signoff run signoff/rxafe.toml -j 5` on the same sources gave the same value in every row. The
-TIA is extracted from its layout (capacitance only) and the other blocks are
-schematics with estimated wire loads, at the four locked corners: tt (1.8 V, 27 °C), ss_hot
-(1.71 V, 85 °C, R and C high), ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R
-and C low). signoff's own table labels each row of a configuration of kind models "on the
-schematic", although the netlists hold Magic's extraction of the TIA. Every locked row is read
-with RATE low. Rows marked model come from the real-number model in Icarus Verilog, with
-parameters from ngspice runs of the same chain at the same corner.
+below is its summary. Every transistor figure comes from the clean-clone CI run on commit b857ccd
+(the datasheet's run C2, `.ci/run`, which runs `signoff run` on every configuration). In every
+chain bench of that run the TIA, the four LA stages, the buffer and the bias tree are simulated
+from their layouts (Magic's extraction, capacitance only), and the offset loop, the detector and
+the rate selector are schematics with estimated wire loads, as are the routes between blocks.
+The corners are the four locked ones: tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, R and C high),
+ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R and C low). signoff's own
+table labels each row of a configuration of kind models "on the schematic", although the
+netlists hold the four extractions. Every locked row is read with RATE low. Rows marked model
+come from the real-number model in Icarus Verilog, with parameters from ngspice runs of the same
+chain at the same corner. The last column gives the run before (C1, commit 23eb628, the TIA
+alone extracted).
 
-| figure | limit | tt | worst, at | source |
-|---|---|---|---|---|
-| PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner | transistors |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 992 MHz | 856 MHz, ss_hot | transistors |
-| midband transimpedance | ≥ 80 dBΩ | 104.9 dBΩ | 98.8 dBΩ, ff_cold | transistors |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.380 µA | 0.405 µA, ff_cold | transistors |
-| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner | transistors |
-| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0003 UI | 0.0006 UI, ss_hot | transistors |
-| residual offset, mean + 3σ of 30 samples | ±10 mV | 2.49 mV (tt only) | | transistors |
-| power, running PRBS7 | ≤ 50 mW | 15.4 mW (tt only) | | transistors |
-| offset-loop phase margin | ≥ 60° | 88.0° | 81.7°, ss_cold | transistors |
-| TIA loop gain margin, broken at Vx | ≥ 6 dB | 41.6 dB | 38.3 dB, ff_cold | transistors |
-| bias start-up after EN | ≤ 1 µs | 0.46 µs | 0.63 µs, ss_cold | transistors |
-| eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 % | 100 %, every corner | transistors |
-| model's PRBS7 eye opening against the transistors' (`model_agreement`) | ≤ 10 % | 2.85 % (tt only) | | model and transistors |
-| model's PRBS31 eye opening, 100,000 bits with noise (`eye_long_model`) | ≥ 60 % | 99.2 % (tt only) | | model |
-| model's sensitivity at BER 1e-12 (stretch, no limit) | | 6.40 µA pp | 6.52 µA pp, ff_cold | model |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 92.8° | 80.6°, ss_cold | transistors |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.7°, ss_cold | transistors |
-| chain peaking over 1 kHz–20 GHz (own row) | ≤ 1 dB | 0.44 dB | 0.91 dB, ss_cold | transistors |
-| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | | 2.06 mV, ff_cold | transistors |
-| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | transistors |
-| model's output noise rms against the `noise` deck's (own row) | ≤ 10 % | 2.78 % (tt only) | | model and transistors |
-| model's opening at 1 µA pp against the transistors' (own row) | ≤ 10 % | 1.28 % (tt only) | | model and transistors |
-| model's DJ at 1 µA pp against the transistors' (own row) | ≤ 0.05 UI | 0.0021 UI (tt only) | | model and transistors |
-| supply current with EN low (own row) | ≤ 5 µA | 0.035 µA | 0.063 µA, ss_hot | transistors |
+| figure | limit | tt | worst, at | source | C1: tt, worst |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner | transistors | 0, 0 |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 885 MHz | 764 MHz, ss_hot | transistors | 992, 856 MHz |
+| midband transimpedance | ≥ 80 dBΩ | 103.6 dBΩ | 98.4 dBΩ, ff_cold | transistors | 104.9, 98.8 dBΩ |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.341 µA | 0.360 µA, ff_cold | transistors | 0.380, 0.405 µA |
+| vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner | transistors | 100, 100 % |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0005 UI | 0.0009 UI, ss_hot | transistors | 0.0003, 0.0006 UI |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.15 mV (tt only) | | transistors | 2.49 mV |
+| power, running PRBS7 | ≤ 50 mW | 15.4 mW (tt only) | | transistors | 15.4 mW |
+| offset-loop phase margin | ≥ 60° | 88.3° | 83.1°, ss_cold | transistors | 88.0°, 81.7° |
+| TIA loop gain margin, broken at Vx | ≥ 6 dB | 41.6 dB | 38.3 dB, ff_cold | transistors | 41.6, 38.3 dB |
+| bias start-up after EN | ≤ 1 µs | 0.47 µs | 0.65 µs, ss_cold | transistors | 0.46, 0.63 µs |
+| eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 % | 100 %, every corner | transistors | 100, 100 % |
+| model's PRBS7 eye opening against the transistors' (`model_agreement`) | ≤ 10 % | 3.35 % (tt only) | | model and transistors | 2.85 % |
+| model's PRBS31 eye opening, 100,000 bits with noise (`eye_long_model`) | ≥ 60 % | 98.9 % (tt only) | | model | 99.2 % |
+| model's sensitivity at BER 1e-12 (stretch, no limit) | | 5.93 µA pp | 6.03 µA pp, ff_cold | model | 6.40, 6.52 µA pp |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 95.9° | 84.9°, ss_cold | transistors | 92.8°, 80.6° |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.7°, ss_cold | transistors | 72.2°, 59.7° |
+| chain peaking over 1 kHz–20 GHz (own row) | ≤ 1 dB | 0.38 dB | 0.76 dB, ss_cold | transistors | 0.44, 0.91 dB |
+| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | | 3.10 mV, ff_cold | transistors | 2.06 mV |
+| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | transistors | 0 |
+| model's output noise rms against the `noise` deck's (own row) | ≤ 10 % | 1.58 % (tt only) | | model and transistors | 2.78 % |
+| model's opening at 1 µA pp against the transistors' (own row) | ≤ 10 % | 0.92 % (tt only) | | model and transistors | 1.28 % |
+| model's DJ at 1 µA pp against the transistors' (own row) | ≤ 0.05 UI | 0.0028 UI (tt only) | | model and transistors | 0.0021 UI |
+| supply current with EN low (own row) | ≤ 5 µA | 0.039 µA | 0.064 µA, ss_hot | transistors | 0.035, 0.063 µA |
+
+The drawn LA stages cost the chain 11 % of its bandwidth (885 against 999 MHz at tt with the
+schematic stage, `signoff sim`): each stage output carries 7.9 fF of wiring and each input 5.3 fF,
+against the 3 fF estimated before (design notes, LA stage, buffer and bias layout). Every row
+holds, with 9 % to spare on the bandwidth at ss_hot; the bandwidth budget of 850 MHz is no longer
+met there. The noise falls with the bandwidth.
 
 ### 1.25 Gb/s setting
 
-RATE high takes the noise-bandwidth capacitor off LA1's outputs. Own rows, C1, every locked
-corner, transistors:
+RATE high takes the noise-bandwidth capacitor off LA1's outputs. Own rows, C2, every locked
+corner, transistors with the four drawn blocks extracted:
 
-| figure | limit | tt | worst, at |
-|---|---|---|---|
-| chain −3 dB bandwidth | ≥ 875 MHz | 1171 MHz | 1059 MHz, ss_cold |
-| bandwidth over the 1 Gb/s setting's | ≥ 1.1 | 1.180 | 1.120, ff_cold |
-| chain peaking over 1 kHz–20 GHz | ≤ 1 dB | 0.44 dB | 0.91 dB, ss_cold |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA | 0.441 µA | 0.446 µA, ff_cold |
-| PRBS7 at 1.25 Gb/s, 20 µA pp: bit errors, opening, DJ | 0, ≥ 60 %, ≤ 0.2 UI | 0, 100 %, 0.0006 UI | 0, 100 %, 0.0012 UI (ss_hot) |
-| PRBS7 at 1 Gb/s with RATE toggled twice: errors outside 5 UI after each edge (tt, ff_cold) | 0 | 0 | 0 |
+| figure | limit | tt | worst, at | C1: tt, worst |
+|---|---|---|---|---|
+| chain −3 dB bandwidth | ≥ 875 MHz | 1024 MHz | 926 MHz, ss_cold | 1171, 1059 MHz |
+| bandwidth over the 1 Gb/s setting's | ≥ 1.1 | 1.158 | 1.115, ff_cold | 1.180, 1.120 |
+| chain peaking over 1 kHz–20 GHz | ≤ 1 dB | 0.38 dB | 0.76 dB, ss_cold | 0.44, 0.91 dB |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA | 0.392 µA | 0.397 µA, ff_cold | 0.441, 0.446 µA |
+| PRBS7 at 1.25 Gb/s, 20 µA pp: bit errors, opening, DJ | 0, ≥ 60 %, ≤ 0.2 UI | 0, 100 %, 0.0008 UI | 0, 100 %, 0.0008 UI (tt) | DJ 0.0006, 0.0012 UI |
+| PRBS7 at 1 Gb/s with RATE toggled twice: errors outside 5 UI after each edge (tt, ff_cold) | 0 | 0 | 0 | 0 |
 
-The sensitivity 2 · 7.03 · irn is 5.34 µA pp at tt (4.31–5.69 over the corners) at RATE low and
-6.19 µA pp (5.12–6.27) at RATE high. The rate selector leaves 6.9–9.2 fF a side on LA1's outputs
-when off, over the plan's 4 fF; that budget is on the pending list.
+The sensitivity 2 · 7.03 · irn is 4.79 µA pp at tt (3.91–5.06 over the corners) at RATE low and
+5.52 µA pp (4.60–5.59) at RATE high. The rate selector leaves 6.9–9.2 fF a side on LA1's outputs
+when off, over the plan's 4 fF; that budget is on the pending list. The RATE-high bandwidth keeps
+6 % over its row at ss_cold, and 878 MHz at the crossed corner ff_cold_rchigh (Corners, in `doc/`).
 
 ### Loss-of-signal detector
 
-Own rows, C1, every locked corner; the hysteresis and power rows are the detector alone on its
-block bench (schematic), the times come from one chain deck an event (transistors):
+Own rows, C2, every locked corner; the hysteresis and power rows are the detector alone on its
+block bench (schematic), the times come from one chain deck an event (transistors, four drawn
+blocks extracted):
 
 | figure | limit | tt | worst, at |
 |---|---|---|---|
-| deassert time at 5 µA pp, and no rise through a 31-bit run | ≤ 0.5 µs, 0 edges | 0.030 µs, 0 | 0.061 µs, ff_cold |
-| assert time, 20 to 1.2 µA pp | ≤ 0.5 µs | 0.045 µs | 0.051 µs, ss_hot |
-| assert time at light off | ≤ 0.5 µs | 0.162 µs | 0.195 µs, ss_cold |
+| deassert time at 5 µA pp, and no rise through a 31-bit run | ≤ 0.5 µs, 0 edges | 0.034 µs, 0 | 0.066 µs, ff_cold |
+| assert time, 20 to 1.2 µA pp | ≤ 0.5 µs | 0.046 µs | 0.051 µs, ss_hot |
+| assert time at light off | ≤ 0.5 µs | 0.162 µs | 0.194 µs, ss_cold |
 | LOS falling through the start-up at the 10 µA mean | 0 | 0 | 0, every corner |
 | hysteresis, block bench | 2–6 dB | 3.14 dB | 3.10 dB, ff_cold |
 | hysteresis, 30 mismatch samples at tt | 2–6 dB | | 2.96 dB, sample 23 |
 | power | ≤ 0.5 mW | 0.283 mW | 0.307 mW, ff_cold |
 
-Input-referred thresholds in the chain from slow PRBS7 ramps (`make los-thresholds`, L1): assert
-2.50 and deassert 3.35 µA pp at tt; 2.68/3.35 at ss_hot, 1.68/2.28 at ss_cold and 3.43/4.70 at
-ff_cold, every corner between 1.2 and 5 µA pp; under three mismatch samples at ss_cold and at
-ff_cold every sample asserts at 1.2 µA pp and deasserts at 5 µA pp within 0.08 µs (`make
-los-mismatch`). The hysteresis there is 1.9–2.8 dB, with the
-ramp's lag in it; at ss_hot it is under the block bench's 2 dB (datasheet, Loss-of-signal
-detector).
+Input-referred thresholds in the chain from slow PRBS7 ramps (`make los-thresholds`, L1, run on
+commit 23eb628 with the TIA alone extracted, not run again on the drawn blocks): assert 2.50 and
+deassert 3.35 µA pp at tt; 2.68/3.35 at ss_hot, 1.68/2.28 at ss_cold and 3.43/4.70 at ff_cold,
+every corner between 1.2 and 5 µA pp; under three mismatch samples at ss_cold and at ff_cold every
+sample asserted at 1.2 µA pp and deasserted at 5 µA pp within 0.08 µs (`make los-mismatch`, same
+commit). The hysteresis there is 1.9–2.8 dB, with the ramp's lag in it; at ss_hot it is under the
+block bench's 2 dB (datasheet, Loss-of-signal detector). The chain's event decks above, on the
+drawn blocks, still assert at 1.2 µA pp and deassert at 5 µA pp at every corner.
 
-### The drawn TIA
+### The drawn blocks
+
+Four leaf blocks are drawn, each by a short Magic Tcl script under `layout/` that places the kit's
+device generators and wires them by explicit rectangles, with the geometry they share in
+`layout/geom.tcl`. Each has its own configuration of kind analog with its locked limits, and
+each gives SIGNOFF PASS in CI (C2): zero DRC errors in the kit's KLayout deck and in Magic's
+full rules, an LVS match in netgen, and its one row on the extracted block alone at the four
+locked corners. Every cell keeps the TIA's outline: the signal axis at y = 0, VSS straps on
+metal1 at ±40.96 µm and VDD straps on metal2 at ±43.96 µm across the whole width, so that cells
+placed side by side join their supplies, inputs on the left edge and outputs on the right.
+
+| block | size | area | matching | locked row (extracted block alone) | limit | tt | worst, at |
+|---|---|---|---|---|---|---|---|
+| `tia` | 334 × 106.5 µm | 35,577 µm² | every P/N pair a cross-quad with dummies, resistor pairs cross-coupled over two rows | `tia_bandwidth`, with the photodiode model, into one LA stage | ≥ 700 MHz | 1671 MHz | 1585 MHz, ss_hot |
+| `la_stage` | 22.2 × 89.9 µm | 1,996 µm² | input pair a cross-quad with dummies, loads mirrored about the axis between dummies, tail units over them, OUTP/OUTN mirrored | `la_stage_bandwidth`, driven by a schematic stage, into one and 7 fF | ≥ 4000 MHz | 5075 MHz | 4153 MHz, ss_hot |
+| `cmlbuf` | 51.0 × 89.9 µm | 4,590 µm² | as `la_stage`, tail units beside the pair | `cmlbuf_swing`, a side, into the CDR input, driven by a switched schematic stage | ≥ 300 mV pp | 413.7 mV | 363.2 mV, ff_cold |
+| `bias` | 123.5 × 90.7 µm | 11,199 µm² | the nine mirror pfets interdigitated in one row with dummies (D A B … I I … B A D), cascodes above them likewise, the NMOS reference and its mirror interleaved | `bias_leg_error`, every leg into its 1.3 kΩ and a block's local diode | ≤ 3 % | 0.29 % | 0.78 %, ss_cold |
 
 ![TIA layout](doc/tia_layout.png)
+![LA stage layout](doc/la_stage_layout.png)
+![buffer layout](doc/cmlbuf_layout.png)
+![bias tree layout](doc/bias_layout.png)
 
-The TIA is drawn by `layout/tia.tcl` from the kit's device generators in Magic: 334 × 106.5 µm,
-35,577 µm². Each P/N transistor pair is a cross-quad with dummies, each resistor pair is two units
-a side cross-coupled over the two rows with dummies, and the halves mirror about the horizontal
-axis, so INP and INN see the same routes. `signoff run signoff/tia.toml` gives SIGNOFF PASS: zero
-DRC errors in the KLayout deck and in Magic, an LVS match, and the planted layout fault (the drains
-of one M4 and one M9 unit crossed) fails LVS.
+The TIA's planted layout fault (the drains of one M4 and one M9 unit crossed) fails LVS in C2.
+Its own table, the extracted TIA alone with the photodiode model into one schematic LA stage:
 
-| figure (extracted TIA alone, photodiode model, into one LA stage) | limit | tt | worst, at |
+| figure | limit | tt | worst, at |
 |---|---|---|---|
-| −3 dB bandwidth (`tia_bandwidth`) | ≥ 700 MHz | 1661 MHz | 1577 MHz, ss_hot |
-| transimpedance, differential | | 67.3 dBΩ | 65.9 dBΩ, ff_cold |
+| −3 dB bandwidth (`tia_bandwidth`) | ≥ 700 MHz | 1671 MHz | 1585 MHz, ss_hot |
 | wiring capacitance on INP and INN (own row `tia_cin_match`) | equal within 2 % | 57.95 and 58.34 fF, 0.67 % | |
 
 ### Corners and mismatch outside the locked set
 
 The crossed corners (fast and hot at 1.71 V with high passives, slow and cold at 1.71 V with low
 passives, fast and cold at 1.89 V with high passives, typical at 1.71 V and at 1.89 V) are run
-once by `make crossed`, outside CI, with the extracted TIA, and recorded in Corners (in `doc/`):
-every block budget and the eye hold there. The one crossed corner at which the offset loop failed
-before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which gives SIGNOFF PASS.
+once by `make crossed`, outside CI, with the four drawn blocks extracted, and recorded in Corners
+(in `doc/`, run X2 on commit 8565539): the eye and the offset loop hold at every crossing, and so
+do the chain's bandwidth in both settings and its peaking (a scratch run of `ac` and `rate_ac`
+there). Three block budgets that the schematics met are missed with the drawn blocks and stand on
+the pending list: the TIA's bandwidth into LA1 (1190 MHz against 1.3 GHz at ff_cold_rchigh), the
+four LA stages' bandwidth (1184–1386 MHz against 1.4 GHz) and one stage's gain at ss_cold_rclow
+(7.81 against 7.96 dB). The one crossed corner at which the offset loop failed before its mend
+(ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which gives SIGNOFF PASS.
 
 ## Commands
 
@@ -156,14 +186,20 @@ before its mend (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which 
 | `make eye` | the nominal PRBS7 eye at 1 Gb/s, typical corner, plot in `build/eye/eye_tt.png`; it builds what it uses (the venv, the pattern includes, the layouts) |
 | `make layout` | every drawn block from its script `layout/BLOCK.tcl`: `build/layout/BLOCK.gds`; `make layout-BLOCK` draws one |
 | `make layout-png` | the picture of every drawn block, `doc/BLOCK_layout.png`, with KLayout's Python module (`PYTHON_EXE`) |
-| `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, 4 cores, a few minutes) |
+| `make crossed` | each block's short bench and the PRBS7 eye at the crossed corners, outside CI (`corners/crossed.toml`, about 15 min on 4 cores) |
 | `make model CORNER=tt` | the `model` bench at one corner (`tt`, `ss_hot`, `ss_cold` or `ff_cold`), about 3 min on 3 cores: the model's parameters in `build/model/rxafe_params_CORNER.svh`, to include beside `model/rxafe.sv` (datasheet, Model) |
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
-| `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (extracted TIA), about 15 min on 3 cores; `make plot-eye`, `plot-ac`, `plot-rate`, `plot-los`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
+| `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (the four drawn blocks extracted; the committed curves are from runs with the TIA alone extracted), 16 min on 3 cores before the LA stages, the buffer and the bias tree were drawn; `make plot-eye`, `plot-ac`, `plot-rate`, `plot-los`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
 | `make overload-mismatch` | the same sweep around the limit under five fixed-seed mismatch samples at tt, outside CI, its section of `doc/input_range.md`, about 30 min on 3 cores |
 | `make los-mismatch` | the chain's 1.2 and 5 µA pp LOS decks under three fixed-seed mismatch samples at ss_cold and ff_cold, outside CI, table in `doc/los_mismatch.md` |
 | `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, outside CI, table in `doc/los_thresholds.md`, about 50 min on 3 cores |
+
+The times given for `make model`, `make overload`, `make overload-mismatch` and `make
+los-thresholds` were measured with the TIA alone extracted. With the four drawn blocks each chain
+transient runs about twice as long: the PRBS7 eye at tt took 4 min 56 s beside three more eye
+runs, against 2 min 31 s for the same deck with the TIA alone extracted (design notes, LA stage,
+buffer and bias layout).
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
 `signoff/rxafe.limits.toml` and in one file for each drawn block (`tia`, `la_stage`, `cmlbuf`,
@@ -177,15 +213,15 @@ Every make target runs Python from `build/venv`,
 which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
 `.ci/run` installs make, the venv module and Icarus Verilog where they are missing, then runs
 the main command, `make eye`, as a new user would on a clean clone, and then `make test`.
-On a clean clone of commit 23eb628 with an empty HOME and only the system's paths, `.ci/run`
-took 38 min 2 s on 8 cores, over the 30 min aimed at (its first 10 minutes ran beside other
-simulations on the same machine), and 34 min 19 s on the same sources with the eye measurement's
-shared parts factored out (commit fabbd1e, alone on the machine): `make eye`, then 373 tests passed, and `crossed`, `rxafe`
-(41 of 41 rows met, 4 of 4 planted faults caught) and `tia` each gave SIGNOFF PASS, with
-`signoff/pending` holding the rate selector's off-capacitance budget and the three blocks not
-drawn yet. The `rxafe` spec check took 29.6 min of it: the detector's block bench runs at four
-corners and 30 mismatch samples, and the three LOS event decks take about 2.5 min each alone at a
-corner.
+On a clean clone of commit b857ccd with an empty HOME and only the system's paths, `.ci/run`
+took 65 min 12 s on 8 cores, alone on the machine, against the 30 min aimed at (34 min 19 s
+before the LA stages, the buffer and the bias tree were drawn): `make eye`, then 379 tests passed,
+and `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (41 of 41 rows met, 4 of 4 planted faults
+caught) and `tia` each gave SIGNOFF PASS, with `signoff/pending` holding the rate selector's
+off-capacitance budget, the three blocks not drawn yet and the three crossed-corner budgets. The
+`rxafe` spec check took 51.5 min of it (29.6 min before): every chain transient is slower on the
+extracted netlists (the model bench timed the transistor eye at 0.22 bits/s, against 0.6–0.7
+before), and the detector's block bench still runs at four corners and 30 mismatch samples.
 
 ## Layout of the project
 

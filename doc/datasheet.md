@@ -12,11 +12,14 @@ has no logic beyond a few CMOS gates on its enable, rate and LOS paths. A real-n
 its parameters from ngspice runs of the chain at a corner, for the chip's own simulations.
 
 Every figure below names the run that made it and says whether it comes from transistors
-(ngspice) or from the model (Icarus Verilog). In
-every chain bench the TIA is simulated from its drawn layout (Magic extraction, capacitance
-only) and the other blocks are schematics with estimated wire loads. signoff's own table and
-`values.csv` label such rows "on the schematic", because the configuration is of kind models,
-although the runs' netlists hold the extracted TIA.
+(ngspice) or from the model (Icarus Verilog), and which blocks that run took from their layouts.
+In every chain bench of C2, the run behind the tables, the TIA, the four LA stages, the buffer
+and the bias tree are simulated from their drawn layouts (Magic extraction, capacitance only),
+and the offset loop, the detector and the rate selector are schematics with estimated wire loads,
+as are the routes between blocks ("four drawn blocks" below). Runs before C2 had the TIA alone
+extracted ("extracted TIA"). signoff's own table and `values.csv` label such rows "on the
+schematic", because the configuration is of kind models, although the runs' netlists hold the
+extractions.
 
 ## Block diagram
 
@@ -33,7 +36,7 @@ although the runs' netlists hold the extracted TIA.
 
 The offset loop senses the buffer outputs and sinks a differential correction current at the
 TIA outputs. It cancels the offsets of the chain and the mean photocurrent, and sets the chain's
-high-pass corner (63–146 kHz). A 40 fF capacitor across the first LA stage's outputs sets the
+high-pass corner (60–120 kHz in C2). A 40 fF capacitor across the first LA stage's outputs sets the
 chain's noise bandwidth for 1 Gb/s. It is made of two 80 fF MIM capacitors whose inner plates an
 nfet joins while RATE is low (`ratesel`); RATE high opens the switch for 1.25 Gb/s. The
 loss-of-signal detector (`los`) senses the second LA stage's outputs through a small cascoded
@@ -78,6 +81,8 @@ in Corners (in `doc/`).
 
 | run | command | commit | verdict |
 |---|---|---|---|
+| C2 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (65 min 12 s on 8 cores, alone on the machine); four drawn blocks | b857ccd | 379 tests passed; SIGNOFF PASS for `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (41 of 41 rows, 4 of 4 planted faults caught) and `tia` |
+| X2 | `make crossed` (Corners, in `doc/`); four drawn blocks | 8565539 | three block budgets missed, on the pending list; every chain row met |
 | C1 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (38 min 2 s on 8 cores) | 23eb628 | 373 tests passed; SIGNOFF PASS for `crossed`, `rxafe` (41 of 41 rows, 4 of 4 planted faults caught) and `tia` |
 | R1 | `signoff run signoff/rxafe.toml -j 5` | sources of 23eb628 but `rxmeas/loopbench.py` | 39 of 41 rows met; `tia_loop` and `ocl_cm` gave no value, since that file still instantiated the top level with its old ports; all four planted faults caught (faults 406 s); 55 min on 5 cores beside L1 |
 | R1b | `signoff sim signoff/rxafe.toml tia_loop` and `ocl_cm`, `--corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 23eb628 | both rows met |
@@ -91,101 +96,109 @@ in Corners (in `doc/`).
 | O1 | `make overload` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
 | O2 | `make overload-mismatch`: the same at 20–280 µA pp under five fixed-seed samples at tt (31.5 min on 3 cores), same file | sources of 23eb628 but two later changes inside the detector (its coupling resistor and its ACQ comparator), which leave its input and the data path as they are | 250 µA pp passes in every sample; sample 2 fails at 260 µA pp |
 
-R1 ran on 5 cores beside L1 on 3. C1 gives the figures of the tables below and the verdict; R1
-and R1b gave the same value in every row. Figures marked R0 were not run again on 23eb628: at RATE low the
+C2 gives the figures of the tables below and the verdict. C1, the run before the LA stages, the
+buffer and the bias tree were drawn, is kept in the last column of the main tables; R1 ran on 5
+cores beside L1 on 3, and R1 and R1b gave C1's value in every row. Figures marked R0 were not run again on 23eb628: at RATE low the
 chain differs from R0's by the switch and the split plates of the noise-bandwidth capacitor, the
 detector's 4.4 fF and 3 fF of branch route on each LA2 output and the bias tree's ninth leg, and the
 rows that both runs hold moved by at most 1.5 % (bandwidth 1007 to 992 MHz at tt, C1).
 
 ## Electrical characteristics
 
-Min and max are over the four locked corners, typical is tt. "Extracted TIA" means the chain
-with the TIA from its layout and the other blocks as schematics, with RATE low unless the row says
-otherwise. Every row comes from C1. The limits are the specification's, except those of the own rows, which the project set.
+Min and max are over the four locked corners, typical is tt. Every row comes from C2, with the
+four drawn blocks extracted and RATE low unless the row says otherwise; the last column is C1's
+typical and worst value (extracted TIA). The limits are the specification's, except those of the
+own rows, which the project set.
 
-| figure | limit | min | typ | max | worst at | source |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors, 1 Gb/s, 20 µA pp (`function_tt`, `function`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 856.3 | 992.3 | 1187.2 | ss_hot | extracted TIA |
-| midband transimpedance at 10 MHz | ≥ 80 dBΩ | 98.81 | 104.90 | 111.38 | ff_cold | extracted TIA |
-| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.306 | 0.380 | 0.405 | ff_cold | extracted TIA |
-| vertical eye opening, 1 Gb/s, 20 µA pp | ≥ 60 % | 100 | 100 | 100 | every corner | extracted TIA |
-| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00032 | 0.00032 | 0.00062 | ss_hot | extracted TIA |
-| residual offset, mean ± 3σ of 30 mismatch samples (tt) | ±10 mV | −1.18 | 0.66 (mean) | 2.49 | tt | extracted TIA |
-| power, running PRBS7 (row at tt) | ≤ 50 mW | 13.36 | 15.43 | 18.04 | ff_cold | extracted TIA |
-| offset-loop phase margin | ≥ 60° | 81.7 | 88.0 | 89.2 | ss_cold | extracted TIA |
-| TIA loop gain margin, broken at Vx | ≥ 6 dB | 38.3 | 41.6 | 46.4 | ff_cold | extracted TIA |
-| bias start-up after EN | ≤ 1 µs | 0.386 | 0.462 | 0.632 | ss_cold | extracted TIA |
-| eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 | 100 | 100 | every corner | extracted TIA |
-| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.306 | 0.380 | 0.405 | ff_cold | extracted TIA |
-| model against transistors, PRBS7 eye opening (`model_agreement`, row at tt) | ≤ 10 % | | 2.85 | | tt | model beside extracted TIA |
-| model, PRBS31 eye opening over 100,000 bits with noise (`eye_long_model`, row at tt) | ≥ 60 % | | 99.2 | | tt | model |
-| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | 5.27 µA | 6.40 µA | 6.52 µA | ff_cold | model |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 80.6 | 92.8 | 100.0 | ss_cold | extracted TIA |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 59.7 | 72.2 | 76.9 | ss_cold | extracted TIA |
-| chain peaking over 1 kHz–20 GHz (own row `chain_peaking`) | ≤ 1 dB | 0.24 | 0.44 | 0.91 | ss_cold | extracted TIA |
-| residual offset, mean ± 3σ of 10 samples a corner (own row) | ±10 mV | −1.11 | | 2.06 | ff_cold | extracted TIA |
-| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | 0 | | 0 | | extracted TIA |
-| model's output noise rms against the `noise` deck's (own row `model_noise`, at tt) | ≤ 10 % | | 2.78 | | tt | model beside extracted TIA |
-| model's opening at 1 µA pp against the transistors' (own row `model_linear`, at tt) | ≤ 10 % | | 1.28 | | tt | model beside extracted TIA |
-| model's DJ at 1 µA pp against the transistors' (own row `model_linear_dj`, at tt) | ≤ 0.05 UI | | 0.0021 | | tt | model beside extracted TIA |
-| supply current with EN low (own row `off_current`) | ≤ 5 µA | 0.029 | 0.035 | 0.063 | ss_hot | extracted TIA |
+| figure | limit | min | typ | max | worst at | source | C1: typ, worst |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors, 1 Gb/s, 20 µA pp (`function_tt`, `function`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks | 0, 0 |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 763.6 | 884.8 | 1039.0 | ss_hot | four drawn blocks | 992.3, 856.3 |
+| midband transimpedance at 10 MHz | ≥ 80 dBΩ | 98.35 | 103.64 | 109.69 | ff_cold | four drawn blocks | 104.90, 98.81 |
+| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.278 | 0.341 | 0.360 | ff_cold | four drawn blocks | 0.380, 0.405 |
+| vertical eye opening, 1 Gb/s, 20 µA pp | ≥ 60 % | 100 | 100 | 100 | every corner | four drawn blocks | 100, 100 |
+| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00047 | 0.00047 | 0.00094 | ss_hot | four drawn blocks | 0.00032, 0.00062 |
+| residual offset, mean ± 3σ of 30 mismatch samples (tt) | ±10 mV | −1.25 | 0.95 (mean) | 3.15 | tt | four drawn blocks | 0.66, 2.49 |
+| power, running PRBS7 (row at tt) | ≤ 50 mW | 13.29 | 15.40 | 18.05 | ff_cold | four drawn blocks | 15.43, 18.04 |
+| offset-loop phase margin | ≥ 60° | 83.1 | 88.3 | 89.2 | ss_cold | four drawn blocks | 88.0, 81.7 |
+| TIA loop gain margin, broken at Vx | ≥ 6 dB | 38.3 | 41.6 | 46.4 | ff_cold | four drawn blocks | 41.6, 38.3 |
+| bias start-up after EN | ≤ 1 µs | 0.392 | 0.468 | 0.652 | ss_cold | four drawn blocks | 0.462, 0.632 |
+| eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 | 100 | 100 | every corner | four drawn blocks | 100, 100 |
+| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.278 | 0.341 | 0.360 | ff_cold | four drawn blocks | 0.380, 0.405 |
+| model against transistors, PRBS7 eye opening (`model_agreement`, row at tt) | ≤ 10 % | | 3.35 | | tt | model beside four drawn blocks | 2.85 |
+| model, PRBS31 eye opening over 100,000 bits with noise (`eye_long_model`, row at tt) | ≥ 60 % | | 98.9 | | tt | model | 99.2 |
+| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | 4.92 µA | 5.93 µA | 6.03 µA | ff_cold | model | 6.40, 6.52 |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 84.9 | 95.9 | 100.1 | ss_cold | four drawn blocks | 92.8, 80.6 |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 59.7 | 72.2 | 76.9 | ss_cold | four drawn blocks | 72.2, 59.7 |
+| chain peaking over 1 kHz–20 GHz (own row `chain_peaking`) | ≤ 1 dB | 0.23 | 0.38 | 0.76 | ss_cold | four drawn blocks | 0.44, 0.91 |
+| residual offset, mean ± 3σ of 10 samples a corner (own row) | ±10 mV | −0.93 | | 3.10 | ff_cold | four drawn blocks | 2.06 |
+| PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | 0 | | 0 | | four drawn blocks | 0 |
+| model's output noise rms against the `noise` deck's (own row `model_noise`, at tt) | ≤ 10 % | | 1.58 | | tt | model beside four drawn blocks | 2.78 |
+| model's opening at 1 µA pp against the transistors' (own row `model_linear`, at tt) | ≤ 10 % | | 0.92 | | tt | model beside four drawn blocks | 1.28 |
+| model's DJ at 1 µA pp against the transistors' (own row `model_linear_dj`, at tt) | ≤ 0.05 UI | | 0.0028 | | tt | model beside four drawn blocks | 0.0021 |
+| supply current with EN low (own row `off_current`) | ≤ 5 µA | 0.032 | 0.039 | 0.064 | ss_hot | four drawn blocks | 0.035, 0.063 |
 
 The power row is judged at tt alone; min and max are the eye bench's `power_mw` at ss_cold and
-ff_cold in the same run. The 30 offset samples have a mean of 0.66 mV and σ of 0.61 mV. The
+ff_cold in the same run. The 30 offset samples have a mean of 0.95 mV and σ of 0.73 mV. The
 model rows are judged at tt, and the run has the `model` bench at tt for them; the stretch row of
-the model's sensitivity runs it at every corner.
+the model's sensitivity runs it at every corner. The drawn LA stages take 11 % of the chain's
+bandwidth (885 against 999 MHz at tt with the schematic stage, `signoff sim`), so the bandwidth
+row keeps 9 % at ss_hot and the noise falls with it (design notes, LA stage, buffer and bias
+layout).
 
 ### 1.25 Gb/s setting (RATE high)
 
-The own rows of the rate setting, from C1, at the four locked corners.
+The own rows of the rate setting, from C2, at the four locked corners.
 
-| figure | limit | min | typ | max | worst at | source |
-|---|---|---|---|---|---|---|
-| chain −3 dB bandwidth (`rate_bandwidth`) | ≥ 875 MHz | 1059.3 | 1171.2 | 1330.2 | ss_cold | extracted TIA |
-| bandwidth over that of the 1 Gb/s setting (`rate_ratio`) | ≥ 1.1 | 1.120 | 1.180 | 1.266 | ff_cold | extracted TIA |
-| chain peaking over 1 kHz–20 GHz (`rate_peaking`) | ≤ 1 dB | 0.24 | 0.44 | 0.91 | ss_cold | extracted TIA |
-| input-referred noise to 3 GHz (`rate_noise`) | ≤ 0.6 µA rms | 0.364 | 0.441 | 0.446 | ff_cold | extracted TIA |
-| PRBS7 bit errors, 1.25 Gb/s, 20 µA pp (`rate_function`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
-| vertical eye opening, 1.25 Gb/s (`rate_eye`) | ≥ 60 % | 100 | 100 | 100 | every corner | extracted TIA |
-| deterministic jitter, 1.25 Gb/s (`rate_jitter`) | ≤ 0.2 UI | 0.00029 | 0.00058 | 0.00125 | ss_hot | extracted TIA |
-| PRBS7 bit errors at 1 Gb/s with RATE toggled twice, outside 5 UI after each edge (`rate_toggle`, tt and ff_cold) | 0 | 0 | 0 | 0 | both | extracted TIA |
+| figure | limit | min | typ | max | worst at | source | C1: typ, worst |
+|---|---|---|---|---|---|---|---|
+| chain −3 dB bandwidth (`rate_bandwidth`) | ≥ 875 MHz | 925.7 | 1024.5 | 1158.8 | ss_cold | four drawn blocks | 1171.2, 1059.3 |
+| bandwidth over that of the 1 Gb/s setting (`rate_ratio`) | ≥ 1.1 | 1.115 | 1.158 | 1.222 | ff_cold | four drawn blocks | 1.180, 1.120 |
+| chain peaking over 1 kHz–20 GHz (`rate_peaking`) | ≤ 1 dB | 0.23 | 0.38 | 0.76 | ss_cold | four drawn blocks | 0.44, 0.91 |
+| input-referred noise to 3 GHz (`rate_noise`) | ≤ 0.6 µA rms | 0.327 | 0.392 | 0.397 | ff_cold | four drawn blocks | 0.441, 0.446 |
+| PRBS7 bit errors, 1.25 Gb/s, 20 µA pp (`rate_function`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks | 0, 0 |
+| vertical eye opening, 1.25 Gb/s (`rate_eye`) | ≥ 60 % | 100 | 100 | 100 | every corner | four drawn blocks | 100, 100 |
+| deterministic jitter, 1.25 Gb/s (`rate_jitter`) | ≤ 0.2 UI | 0.00062 | 0.00081 | 0.00081 | tt | four drawn blocks | 0.00058, 0.00125 |
+| PRBS7 bit errors at 1 Gb/s with RATE toggled twice, outside 5 UI after each edge (`rate_toggle`, tt and ff_cold) | 0 | 0 | 0 | 0 | both | four drawn blocks | 0, 0 |
 
 | corner | bandwidth, RATE low / high | ratio | noise, RATE low / high | sensitivity 2 · 7.03 · irn, RATE low / high |
 |---|---|---|---|---|
-| tt | 992.3 / 1171.2 MHz | 1.180 | 0.380 / 0.441 µA | 5.34 / 6.19 µA pp |
-| ss_hot | 856.3 / 1083.7 MHz | 1.266 | 0.367 / 0.439 µA | 5.16 / 6.17 µA pp |
-| ss_cold | 856.4 / 1059.3 MHz | 1.237 | 0.306 / 0.364 µA | 4.31 / 5.12 µA pp |
-| ff_cold | 1187.2 / 1330.2 MHz | 1.120 | 0.405 / 0.446 µA | 5.69 / 6.27 µA pp |
+| tt | 884.8 / 1024.5 MHz | 1.158 | 0.341 / 0.392 µA | 4.79 / 5.52 µA pp |
+| ss_hot | 763.6 / 933.0 MHz | 1.222 | 0.333 / 0.394 µA | 4.68 / 5.53 µA pp |
+| ss_cold | 771.1 / 925.7 MHz | 1.200 | 0.278 / 0.327 µA | 3.91 / 4.60 µA pp |
+| ff_cold | 1039.0 / 1158.8 MHz | 1.115 | 0.360 / 0.397 µA | 5.06 / 5.59 µA pp |
 
-The midband transimpedance is the same in both settings (104.90 dBΩ at tt). The rate selector
+The midband transimpedance is the same in both settings (103.64 dBΩ at tt). The rate selector
 alone (`bench/blocks/ratesel_ac.sp`, not in CI) has 71–123 Ω on and 73–97 fF a side in the 1 Gb/s
 setting, and leaves 6.9–9.2 fF a side in the 1.25 Gb/s setting, over the plan's 4 fF; that budget
 is on the pending list (design notes, Rate setting). In the mode-change bench the output is fully
-limited at 20 µA pp, so a RATE edge leaves no visible mark on the eye (406–410 mV of margin around
-both edges at tt).
+limited at 20 µA pp, so a RATE edge leaves no visible mark on the eye (C1: 406–410 mV of margin
+around both edges at tt; C2 prints an opening of 812 mV at tt and 713 mV at ff_cold outside the
+excluded bits).
 
 ### Loss-of-signal detector
 
 LOS is judged in the chain by one deck an event, each from its own operating point with PRBS7 at
-1 Gb/s about the 10 µA mean, and by the detector alone on its block bench. Every row is from C1.
+1 Gb/s about the 10 µA mean, and by the detector alone on its block bench. Every row is from C2;
+the chain decks have the four drawn blocks extracted, and the detector is a schematic.
 
 | figure | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
-| deassert time, PRBS7 at 5 µA pp from no modulation (`los_deassert_time`) | ≤ 0.5 µs | 0.023 | 0.030 | 0.061 | ff_cold | extracted TIA |
-| LOS rising again through a 31-bit run after it (`los_hold_run`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
-| assert time, 20 to 1.2 µA pp (`los_assert_time`) | ≤ 0.5 µs | 0.043 | 0.045 | 0.051 | ss_hot | extracted TIA |
-| assert time at light off, mean and modulation to zero (`los_light_off_time`) | ≤ 0.5 µs | 0.128 | 0.162 | 0.195 | ss_cold | extracted TIA |
-| LOS falling after either assert (`los_assert_hold`, `los_light_off_hold`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
-| LOS falling from the supply ramp through EN rising at the 10 µA mean (`los_startup`) | 0 | 0 | 0 | 0 | every corner | extracted TIA |
+| deassert time, PRBS7 at 5 µA pp from no modulation (`los_deassert_time`) | ≤ 0.5 µs | 0.024 | 0.034 | 0.066 | ff_cold | four drawn blocks |
+| LOS rising again through a 31-bit run after it (`los_hold_run`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks |
+| assert time, 20 to 1.2 µA pp (`los_assert_time`) | ≤ 0.5 µs | 0.043 | 0.046 | 0.051 | ss_hot | four drawn blocks |
+| assert time at light off, mean and modulation to zero (`los_light_off_time`) | ≤ 0.5 µs | 0.128 | 0.162 | 0.194 | ss_cold | four drawn blocks |
+| LOS falling after either assert (`los_assert_hold`, `los_light_off_hold`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks |
+| LOS falling from the supply ramp through EN rising at the 10 µA mean (`los_startup`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks |
 | hysteresis on the block bench, 1010 ramp (`los_hysteresis`) | 2–6 dB | 3.10 | 3.14 | 3.21 | ff_cold | schematic |
 | hysteresis in 30 mismatch samples at tt (`los_hysteresis_mismatch`) | 2–6 dB | 2.96 | | 3.35 | tt sample 23 | schematic |
 | detector power, its bias leg excluded (`los_power`) | ≤ 0.5 mW | 0.261 | 0.283 | 0.307 | ff_cold | schematic |
 
-Thresholds in the chain, input-referred, from slow PRBS7 ramps (L1; the table is LOS thresholds in
-the chain, in `doc/`). The detector's lag on the 6 dB/µs ramp moves each level by about
+Thresholds in the chain, input-referred, from slow PRBS7 ramps (L1, on commit 23eb628 with the
+TIA alone extracted; not run again on the drawn blocks; the table is LOS thresholds in the chain,
+in `doc/`). The detector's lag on the 6 dB/µs ramp moves each level by about
 0.2–0.3 dB, the deassert level up and the assert level down, so the hysteresis reads high by
-about twice that. On the block bench's 1010 pattern (C1) the detector's own levels at its input
+about twice that. On the block bench's 1010 pattern (C1, and the same in C2) the detector's own levels at its input
 are given beside them.
 
 | corner | assert | deassert | hysteresis | block bench, assert / deassert at its input |
@@ -196,73 +209,108 @@ are given beside them.
 | ff_cold | 3.43 µA pp | 4.70 µA pp | 2.75 dB | 44.0 / 62.9 mV pp |
 
 Every corner asserts above 1.2 µA pp and deasserts under 5 µA pp, which is under the sensitivity
-of the 1 Gb/s setting at every corner (4.31–5.69 µA pp), so a decodable signal is not reported
-lost. The hysteresis in the chain is smaller than on the block bench: the rectifier works in weak
+of the 1 Gb/s setting at every corner (4.31–5.69 µA pp in C1, 3.91–5.06 µA pp in C2), so a
+decodable signal is not reported lost. The hysteresis in the chain is smaller than on the block bench: the rectifier works in weak
 inversion, where its reading follows the mean of exp(v/nU_T) rather than of v², and a PRBS
 waveform with the chain's intersymbol interference maps the two replica levels onto amplitudes
 closer together than a square 1010 pattern does. At ss_hot it reads 1.92 dB with the lag
 included, under the 2 dB that the plan asks of the block bench (which holds there at 3.21 dB).
-ngspice's transient carries no noise: with the chain's 0.31–0.41 µA rms added in power, the
+ngspice's transient carries no noise: with the chain's 0.31–0.41 µA rms (C1) added in power, the
 tightest cases are 1.2 µA pp at ss_cold (about 0.8 dB under the assert level) and 5 µA pp at
 ff_cold (about 0.75 dB over the deassert level), from the detector's own PRBS thresholds (design
 notes, Loss-of-signal detector).
 
-Under mismatch (M1, three fixed-seed samples at ss_cold and at ff_cold, the corners of the
+Under mismatch (M1, on commit 23eb628 with the TIA alone extracted, three fixed-seed samples at ss_cold and at ff_cold, the corners of the
 highest and lowest gain to LA2) every sample asserts at 1.2 µA pp within 0.046 µs and deasserts at
 5 µA pp within 0.077 µs (ff_cold, sample 3), with no edge back.
 
 Each LOS deck sets a 20 ps step cap of its own and simulates 0.61 µs (deassert) or 0.71 µs (the
-two asserts). In C1 each took 175–253 s at a corner with the other benches beside it on 8 cores;
-alone at tt, with an earlier cut of the detector, they took 2 min 20 s to 2 min 34 s, two at a time.
+two asserts). In C1 each took 175–253 s at a corner with the other benches beside it on 8 cores,
+and alone at tt, with an earlier cut of the detector, 2 min 20 s to 2 min 34 s, two at a time. The
+four drawn blocks make every chain transient about twice as long, and C2's whole spec check took
+51.5 min against C1's 29.6 min.
 
 LOS is held high while EN is low and after EN rises until the offset loop's fast acquisition is
 over (ACQ above VDD − 0.35 V, 1.30–1.54 V). With EN low the detector draws 0.00006–0.002 µA
-(scratch deck of the detector alone) and the whole chip 0.029–0.063 µA (C1, `off_current`).
+(scratch deck of the detector alone) and the whole chip 0.032–0.064 µA (C2, `off_current`).
 
 ### Further figures of the same run
 
-These are printed by the benches of C1 and judged by no row.
+These are printed by the benches of C2 (four drawn blocks) and judged by no row.
 
 | figure | min | typ | max | at the extreme | budget |
 |---|---|---|---|---|---|
 | settled output swing, differential | 713 mV | 812 mV | 917 mV | ff_cold, ss_hot | 600 mV (300 mV a side) |
-| chain peaking from 10 MHz up | 0.0038 dB | 0.0154 dB | 0.0154 dB | ss_hot, tt | 1 dB |
-| offset-loop crossover, the chain's high-pass corner | 63.2 kHz | 88.1 kHz | 145.8 kHz | ff_cold, ss_cold | 50–150 kHz |
-| offset-loop DC gain | 60.9 dB | 67.2 dB | 75.3 dB | ff_cold, ss_cold | ≥ 54 dB |
-| TIA local loop phase margin | 52.1° | 53.9° | 60.9° | ss_cold, ff_cold | |
-| output within 10 mV of balance after EN | 1.35 µs | 2.54 µs | 5.46 µs | ff_cold, ss_cold | ≤ 20 µs |
-| TIA share of the input-referred noise | 0.287 µA | 0.354 µA | 0.371 µA | ss_cold, ff_cold | ≤ 0.45 µA |
-| LA share (the buffer's is under 0.003 µA) | 0.050 µA | 0.067 µA | 0.083 µA | ss_cold, ff_cold | ≤ 0.15 µA with the buffer |
-| offset-loop share | 0.038 µA | 0.044 µA | 0.050 µA | ss_cold, ff_cold | ≤ 0.1 µA |
-| photodiode series resistance share | 0.086 µA | 0.112 µA | 0.131 µA | ss_cold, ff_cold | |
-| correction range of the offset loop, over the mismatch samples | 73.6 µA | 75.8–83.1 µA | 83.8 µA | ss_cold, ff_cold | ≥ 40 µA |
-| largest share of the correction range used under mismatch | | 34.2 % (tt) | 36.7 % | ff_cold, one of 10 samples | |
-| power, running PRBS7 at 1.25 Gb/s with RATE high | 13.36 mW | 15.43 mW | 18.05 mW | ss_cold, ff_cold | |
+| chain peaking from 10 MHz up | 0.0032 dB | 0.0130 dB | 0.0130 dB | ss_hot, tt | 1 dB |
+| offset-loop crossover, the chain's high-pass corner | 59.9 kHz | 76.1 kHz | 120.3 kHz | ff_cold, ss_cold | 50–150 kHz |
+| offset-loop DC gain | 60.5 dB | 65.9 dB | 73.6 dB | ff_cold, ss_cold | ≥ 54 dB |
+| TIA local loop phase margin | 52.1° | 53.7° | 60.5° | ss_cold, ff_cold | |
+| output within 10 mV of balance after EN | 1.26 µs | 2.32 µs | 6.25 µs | ff_cold, ss_cold | ≤ 20 µs |
+| TIA share of the input-referred noise | 0.260 µA | 0.317 µA | 0.330 µA | ss_cold, ff_cold | ≤ 0.45 µA |
+| LA share (the buffer's is under 0.003 µA) | 0.048 µA | 0.062 µA | 0.072 µA | ss_cold, ff_cold | ≤ 0.15 µA with the buffer |
+| offset-loop share | 0.036 µA | 0.043 µA | 0.047 µA | ss_cold, ff_cold | ≤ 0.1 µA |
+| photodiode series resistance share | 0.077 µA | 0.098 µA | 0.113 µA | ss_cold, ff_cold | |
+| correction range of the offset loop, over the mismatch samples | 72.9 µA | 75.8–82.1 µA | 83.8 µA | ss_cold, ff_cold | ≥ 40 µA |
+| largest share of the correction range used under mismatch | | 38.0 % (tt) | 41.5 % | ff_cold, one of 10 samples | |
+| power, running PRBS7 at 1.25 Gb/s with RATE high | 13.30 mW | 15.40 mW | 18.05 mW | ss_cold, ff_cold | |
 
-### The drawn TIA
+### The drawn blocks
 
-R2 checks the drawn TIA alone: zero DRC errors in KLayout's deck and in Magic, an LVS match, and
-the planted layout fault (the drains of one M4 and one M9 unit crossed) fails LVS. The cell is
-334 × 106.5 µm (35,577 µm²).
+Four leaf blocks are drawn: the TIA, the LA stage (four instances), the CML buffer and the bias
+tree. Each is a Magic Tcl script under `layout/` that places the kit's device generators, with
+the geometry the scripts share in `layout/geom.tcl`, and each has a configuration of kind analog
+with its locked limits. In C2 each gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck
+and in Magic's full rules, an LVS match, and its row on the extracted block alone at the four
+locked corners; the TIA's planted layout fault (the drains of one M4 and one M9 unit crossed)
+fails LVS. Every cell keeps the TIA's outline for a later top level: the signal axis at y = 0,
+VSS straps on metal1 at ±40.96 µm and VDD straps on metal2 at ±43.96 µm across the whole width,
+inputs on the left edge and outputs on the right, the bias pins of the LA stage and the buffer
+on the bottom edge and the bias tree's eight legs on its top edge.
 
-| figure (extracted TIA alone, photodiode model, into one LA stage) | limit | min | typ | max | worst at | source |
+| block | size | area | matching |
+|---|---|---|---|
+| `tia` | 334 × 106.5 µm | 35,577 µm² | every P/N transistor pair a cross-quad with dummies over two rows mirrored about the axis; resistor pairs two units a side, cross-coupled, with dummies |
+| `la_stage` | 22.2 × 89.9 µm | 1,996 µm² | input pair a cross-quad with dummies; each load between two dummies, OUTP's above the axis and OUTN's mirrored below; the tail units in a row over the loads; OUTP/OUTN routes mirrored |
+| `cmlbuf` | 51.0 × 89.9 µm | 4,590 µm² | as the LA stage's first floorplan: pair cross-quad, loads between dummies over the pair, tail units beside it |
+| `bias` | 123.5 × 90.7 µm | 11,199 µm² | the nine mirror pfets interdigitated in one row with dummies (D A B … I I … B A D, I the reference), each cascode unit over its mirror unit, the NMOS reference diode and its mirror interleaved (D A B A B C B A B A D) |
+
+| row (extracted block alone) | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
-| −3 dB bandwidth (`tia_bandwidth`) | ≥ 700 MHz | 1576.9 | 1660.8 | 1667.7 | ss_hot | extracted TIA, R2 |
-| wiring capacitance mismatch of INP and INN (`tia_cin_match`) | ≤ 2 % | | 0.67 % | | | extracted TIA, R2 |
-| differential transimpedance | | 65.9 dBΩ | 67.3 dBΩ | 68.4 dBΩ | ff_cold | extracted TIA, R2 |
+| TIA −3 dB bandwidth with the photodiode model, into one schematic LA stage (`tia_bandwidth`) | ≥ 700 MHz | 1584.5 | 1671.3 | 1671.3 | ss_hot | extracted TIA, C2 |
+| wiring capacitance mismatch of INP and INN (`tia_cin_match`) | ≤ 2 % | | 0.67 % | | | extracted TIA, C2 |
+| LA stage −3 dB bandwidth, driven by a schematic stage, into one and 7 fF (`la_stage_bandwidth`) | ≥ 4000 MHz | 4152.6 | 5074.8 | 6305.9 | ss_hot | extracted stage, C2 |
+| LA stage gain in the same bench | | 2.51 | 2.75 | 3.12 | ff_cold | extracted stage, C2 |
+| buffer settled swing a side into the CDR input, driven by a switched schematic stage (`cmlbuf_swing`) | ≥ 300 mV pp | 363.2 | 413.7 | 466.9 | ff_cold | extracted buffer, C2 |
+| largest bias leg error against IREF, each leg into 1.3 kΩ and a local diode (`bias_leg_error`) | ≤ 3 % | 0.18 | 0.29 | 0.78 | ss_cold | extracted bias tree, C2 |
+| bias legs' settling to 2 % after EN | | 0.150 µs | 0.153 µs | 0.158 µs | ss_cold | extracted bias tree, C2 |
 
-The wiring capacitance is 57.95 fF on INP and 58.34 fF on INN.
+The TIA's wiring capacitance is 57.95 fF on INP and 58.34 fF on INN. Each LA stage output carries
+7.9 fF of extracted wiring (3.2 fF of it to VSS and 2.65 fF to the tail) and each input 5.3 fF,
+against the 3 fF that the schematic assumed before it was drawn; in the chain that costs about
+11 % of the bandwidth (design notes, LA stage, buffer and bias layout). The bias bench keeps a
+1 MΩ shunt on IREF from the block deck, which takes about 1.2 % of the reference; the legs are
+still judged against 50 µA.
 
 ![TIA layout](tia_layout.png)
 
 *The drawn TIA, from `make layout-png` (layout, `layout/tia.tcl`).*
+
+![LA stage layout](la_stage_layout.png) ![buffer layout](cmlbuf_layout.png)
+
+*The LA stage (left) and the buffer (right), from `make layout-png` (layouts, `layout/la_stage.tcl`, `layout/cmlbuf.tcl`).*
+
+![bias tree layout](bias_layout.png)
+
+*The bias tree, from `make layout-png` (layout, `layout/bias.tcl`).*
 
 ## Curves
 
 Each curve is drawn by `make plots` from its own `signoff sim` run, whose command is printed
 under the plot. The runs P1–P6 were made on 1958101, before the rate setting and the detector,
 and give the same figures as R0 at the same corners; P7 and P8 were made on 23eb628 and give the
-same figures as C1.
+same figures as C1. Every curve is from the extracted TIA with the other blocks schematic; none
+was drawn again on the four drawn blocks, whose figures are in the tables above (C2). With them
+the chain's curves lie about 11 % lower in bandwidth.
 
 ![Transimpedance in both rate settings](zt_rate.png)
 
@@ -347,12 +395,14 @@ model's linear signal before the first limiter, with its noise and ISI, from PRB
 bits. It is taken where the noise band is wider than the chain's and is the conservative figure
 (section Model). The model has no RATE pin yet, so its figure is for the 1 Gb/s setting.
 
-| corner | irn, RATE low / high (C1) | sensitivity, 2 · 7.03 · irn, RATE low / high | sensitivity, Q = 7.03 (model, C1) |
-|---|---|---|---|
-| tt | 0.380 / 0.441 µA | 5.34 / 6.19 µA pp | 6.40 µA pp |
-| ss_hot | 0.367 / 0.439 µA | 5.16 / 6.17 µA pp | 6.26 µA pp |
-| ss_cold | 0.306 / 0.364 µA | 4.31 / 5.12 µA pp | 5.27 µA pp |
-| ff_cold | 0.405 / 0.446 µA | 5.69 / 6.27 µA pp | 6.52 µA pp |
+| corner | irn, RATE low / high (C2) | sensitivity, 2 · 7.03 · irn, RATE low / high | sensitivity, Q = 7.03 (model, C2) | C1: 2 · 7.03 · irn, model |
+|---|---|---|---|---|
+| tt | 0.341 / 0.392 µA | 4.79 / 5.52 µA pp | 5.93 µA pp | 5.34, 6.40 µA pp |
+| ss_hot | 0.333 / 0.394 µA | 4.68 / 5.53 µA pp | 5.83 µA pp | 5.16, 6.26 µA pp |
+| ss_cold | 0.278 / 0.327 µA | 3.91 / 4.60 µA pp | 4.92 µA pp | 4.31, 5.27 µA pp |
+| ff_cold | 0.360 / 0.397 µA | 5.06 / 5.59 µA pp | 6.03 µA pp | 5.69, 6.52 µA pp |
+
+C2 has the four drawn blocks extracted; the lower noise comes with the lower bandwidth.
 
 The largest photocurrent comes from the overload sweep (O1, Input range: overload sweep, in `doc/`): PRBS7 at
 1 Gb/s on transistors at tt, a zero at 0 µA and a one at the amplitude, judged by zero bit
@@ -386,8 +436,10 @@ limit under five fixed-seed mismatch samples at tt (O2). Every sample passes up 
 260 µA pp sample 2 fails on jitter, and at 270 µA pp samples 2 and 4 do (DJ 0.205 UI, with the
 correction saturated at 79.4 µA and 205.6 mV left at the TIA output). **The overload is 250 µA pp
 at tt**, the largest amplitude at which every sample passes. With the sensitivity of 5.3 µA pp
-at tt (6.4 µA pp from the model), the input range at 1 Gb/s spans a ratio of 39–47 (32–33 dB in
-photocurrent). The overload at the other corners was not run.
+at tt (6.4 µA pp from the model, both C1), the input range at 1 Gb/s spans a ratio of 39–47 (32–33
+dB in photocurrent). The overload sweeps O1 and O2 ran with the TIA alone extracted and were not
+run again on the four drawn blocks; with C2's sensitivity (4.8 µA pp, 5.9 µA pp from the model)
+the same 250 µA pp would span 42–52. The overload at the other corners was not run.
 
 ## Model
 
@@ -517,7 +569,14 @@ its model runs, takes 2 min 58 s on 3 cores.
   Electrical characteristics.
 - The model has no RATE or LOS pin yet: it describes the 1 Gb/s setting and has no detector.
 - LOS with RATE high: every LOS deck and the thresholds run with RATE low.
-- The chain's peaking over its whole sweep at the crossed corners: `make crossed` runs block
-  benches and the eye, not the chain's `ac`. `make crossed` was not run again after the rate
-  setting and the detector; `signoff/crossed.toml`, run by CI, still holds its crossed corner.
-- The curves P1–P6 and the model's tables were not drawn again on 23eb628.
+- The chain's peaking over its whole sweep at the crossed corners is not part of `make crossed`,
+  which runs block benches and the eye; on the four drawn blocks `ac` and `rate_ac` were run once
+  at the crossings by a scratch configuration (Corners, in `doc/`), and every figure held.
+- The curves P1–P6 and the model's tables were not drawn again on 23eb628, nor any curve on the
+  four drawn blocks (b857ccd).
+- On the four drawn blocks (C2 and X2), these were not run again: `make los-thresholds` (L1),
+  `make los-mismatch` (M1), `make overload` (O1), `make overload-mismatch` (O2) and the plots. Their
+  figures are from the runs named with them, with the TIA alone extracted.
+- The drawn blocks' rows are simulated without mismatch: each block's configuration runs its row
+  at the four locked corners; the chain's mismatch rows (offset, function) do run on the
+  extractions in C2.

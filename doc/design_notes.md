@@ -360,6 +360,20 @@ bench, and closed before the full runs.
   load or wider fingers would cost the stage's own 4 GHz row, which holds at 4153 MHz at ss_hot.
   The chain holds its rows at every crossing (748–1081 MHz, RATE high 878–1236 MHz against the
   locked corners' 875 MHz), so the three budgets stand on the pending list.
+- **CI time.** The clean-clone CI run C2 took 65 min on 8 cores against 34 min before the
+  three blocks were drawn, 51.5 min of it the chain's spec check. Each extracted cell brings its
+  fingers as separate devices (32 transistors in an LA stage against 13 in its schematic, 85 in
+  the bias tree) and its coupling capacitors. The `eye` deck at tt took 4 min 56 s with the four
+  drawn blocks, 4 min 16 s with the LA stages schematic, 4 min 34 s with the buffer schematic and
+  4 min 38 s with the bias tree schematic, the four side by side (`signoff sim`, scratch
+  configurations), and 2 min 31 s with the TIA alone extracted, mostly alone. No one block carries
+  the time; the CI target of 30 minutes is not met and is recorded as such.
+- **The narrower fingers also cost gain in the chain.** The chain's midband transimpedance fell
+  from 104.9 to 103.6 dB at tt. Changing one schematic at a time back to its state before the
+  layouts (`signoff sim ... ac --corner tt`, scratch tree) puts 1.2 dB of it on the LA stage's
+  pair with 4.5 µm fingers, about 0.3 dB a stage, and under 0.05 dB on each of the buffer, the
+  bias tree and the moved sense route. The offset loop's gain falls with it, so its crossover, the
+  chain's high-pass corner, moved from 63–146 kHz to 60–120 kHz (C2), still inside 50–150 kHz.
 
 ## Model
 
