@@ -145,12 +145,12 @@ locked corners. Every cell keeps the TIA's outline: the signal axis at y = 0, VS
 metal1 at ±40.96 µm and VDD straps on metal2 at ±43.96 µm across the whole width, so that cells
 placed side by side join their supplies, inputs on the left edge and outputs on the right.
 
-| block | size | area | matching | locked row (extracted block alone) | limit | tt | worst, at |
-|---|---|---|---|---|---|---|---|
-| `tia` | 334 × 106.5 µm | 35,577 µm² | every P/N pair a cross-quad with dummies, resistor pairs cross-coupled over two rows | `tia_bandwidth`, with the photodiode model, into one LA stage | ≥ 700 MHz | 1671 MHz | 1585 MHz, ss_hot |
-| `la_stage` | 22.2 × 89.9 µm | 1,996 µm² | input pair a cross-quad with dummies, loads mirrored about the axis between dummies, tail units over them, OUTP/OUTN mirrored | `la_stage_bandwidth`, driven by a schematic stage, into one and 7 fF | ≥ 4000 MHz | 5075 MHz | 4153 MHz, ss_hot |
-| `cmlbuf` | 51.0 × 89.9 µm | 4,590 µm² | as `la_stage`, tail units beside the pair | `cmlbuf_swing`, a side, into the CDR input, driven by a switched schematic stage | ≥ 300 mV pp | 413.7 mV | 363.2 mV, ff_cold |
-| `bias` | 123.5 × 90.7 µm | 11,199 µm² | the nine mirror pfets interdigitated in one row with dummies (D A B … I I … B A D), cascodes above them likewise, the NMOS reference and its mirror interleaved | `bias_leg_error`, every leg into its 1.3 kΩ and a block's local diode | ≤ 3 % | 0.29 % | 0.78 %, ss_cold |
+| block | size | area | DRC errors (KLayout, Magic) | LVS | matching | locked row (extracted block alone) | limit | tt | worst, at |
+|---|---|---|---|---|---|---|---|---|---|
+| `tia` | 334 × 106.5 µm | 35,577 µm² | 0, 0 | match | every P/N pair a cross-quad with dummies, resistor pairs cross-coupled over two rows | `tia_bandwidth`, with the photodiode model, into one LA stage | ≥ 700 MHz | 1671 MHz | 1585 MHz, ss_hot |
+| `la_stage` | 22.2 × 89.9 µm | 1,996 µm² | 0, 0 | match | input pair a cross-quad with dummies, loads mirrored about the axis between dummies, tail units over them, OUTP/OUTN mirrored | `la_stage_bandwidth`, driven by a schematic stage, into one and 7 fF | ≥ 4000 MHz | 5075 MHz | 4153 MHz, ss_hot |
+| `cmlbuf` | 51.0 × 89.9 µm | 4,590 µm² | 0, 0 | match | as `la_stage`, tail units beside the pair | `cmlbuf_swing`, a side, into the CDR input, driven by a switched schematic stage | ≥ 300 mV pp | 413.7 mV | 363.2 mV, ff_cold |
+| `bias` | 123.5 × 90.7 µm | 11,199 µm² | 0, 0 | match | the nine mirror pfets interdigitated in one row with dummies (D A B … I I … B A D), cascodes above them likewise, the NMOS reference and its mirror interleaved | `bias_leg_error`, every leg into its 1.3 kΩ and a block's local diode | ≤ 3 % | 0.29 % | 0.78 %, ss_cold |
 
 ![TIA layout](doc/tia_layout.png)
 ![LA stage layout](doc/la_stage_layout.png)

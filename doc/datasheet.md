@@ -267,12 +267,12 @@ VSS straps on metal1 at ±40.96 µm and VDD straps on metal2 at ±43.96 µm acro
 inputs on the left edge and outputs on the right, the bias pins of the LA stage and the buffer
 on the bottom edge and the bias tree's eight legs on its top edge.
 
-| block | size | area | matching |
-|---|---|---|---|
-| `tia` | 334 × 106.5 µm | 35,577 µm² | every P/N transistor pair a cross-quad with dummies over two rows mirrored about the axis; resistor pairs two units a side, cross-coupled, with dummies |
-| `la_stage` | 22.2 × 89.9 µm | 1,996 µm² | input pair a cross-quad with dummies; each load between two dummies, OUTP's above the axis and OUTN's mirrored below; the tail units in a row over the loads; OUTP/OUTN routes mirrored |
-| `cmlbuf` | 51.0 × 89.9 µm | 4,590 µm² | as the LA stage's first floorplan: pair cross-quad, loads between dummies over the pair, tail units beside it |
-| `bias` | 123.5 × 90.7 µm | 11,199 µm² | the nine mirror pfets interdigitated in one row with dummies (D A B … I I … B A D, I the reference), each cascode unit over its mirror unit, the NMOS reference diode and its mirror interleaved (D A B A B C B A B A D) |
+| block | size | area | DRC errors (KLayout, Magic) | LVS | matching |
+|---|---|---|---|---|---|
+| `tia` | 334 × 106.5 µm | 35,577 µm² | 0, 0 | match | every P/N transistor pair a cross-quad with dummies over two rows mirrored about the axis; resistor pairs two units a side, cross-coupled, with dummies |
+| `la_stage` | 22.2 × 89.9 µm | 1,996 µm² | 0, 0 | match | input pair a cross-quad with dummies; each load between two dummies, OUTP's above the axis and OUTN's mirrored below; the tail units in a row over the loads; OUTP/OUTN routes mirrored |
+| `cmlbuf` | 51.0 × 89.9 µm | 4,590 µm² | 0, 0 | match | as the LA stage's first floorplan: pair cross-quad, loads between dummies over the pair, tail units beside it |
+| `bias` | 123.5 × 90.7 µm | 11,199 µm² | 0, 0 | match | the nine mirror pfets interdigitated in one row with dummies (D A B … I I … B A D, I the reference), each cascode unit over its mirror unit, the NMOS reference diode and its mirror interleaved (D A B A B C B A B A D) |
 
 | row (extracted block alone) | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
