@@ -1,9 +1,9 @@
 .subckt la_stage INP INN OUTP OUTN IB VDD VSS
 * INPUT PAIR
-XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=4 ad=2.97 as=5.94 pd=19.32 ps=38.64 ; gm/Id 12 at 0.47 mA (tt), min L for speed, 18 um balances gain 2.9 against 4.5 GHz at ss_hot; two nf=2 units of a cross-quad, drains in the middle strips
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=4 ad=2.97 as=5.94 pd=19.32 ps=38.64 ; gm/Id 12 at 0.47 mA (tt), min L for speed, 18 um balances gain 2.86 against the drawn stage's 4.15 GHz at ss_hot; two nf=2 units of a cross-quad, drains in the middle strips
 XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=4 ad=2.97 as=5.94 pd=19.32 ps=38.64 ; matched half of the pair, drain on OUTP so OUTP follows INP
 * LOADS
-XR1 VDD OUTN VSS sky130_fd_pr__res_high_po_2p85 l=4.49 ; 655 ohm at tt: 0.6 V pp per side, output CM VDD-0.3; 2.85 um, the drawable width nearest the former 2 um, one unit for the least capacitance on the output
+XR1 VDD OUTN VSS sky130_fd_pr__res_high_po_2p85 l=4.49 ; 655 ohm at tt: 0.6 V pp per side, output CM VDD-0.3; 2.85 um, a width the kit's generator draws, one unit for the least capacitance on the output
 XR2 VDD OUTP VSS sky130_fd_pr__res_high_po_2p85 l=4.49 ; matched load
 * TAIL MIRROR
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; local diode of the 50 uA leg, L 0.5 for mirror accuracy, IB 0.65 V at tt
