@@ -222,6 +222,9 @@ off-capacitance budget, the three blocks not drawn yet and the three crossed-cor
 `rxafe` spec check took 51.5 min of it (29.6 min before): every chain transient is slower on the
 extracted netlists (the model bench timed the transistor eye at 0.22 bits/s, against 0.6–0.7
 before), and the detector's block bench still runs at four corners and 30 mismatch samples.
+A second clean-clone run on commit d1511a7, whose changes since b857ccd are documents and device
+comments only, ended the same way in 69 min 45 s and gave the same value in every row of every
+configuration.
 
 ## Layout of the project
 

@@ -82,6 +82,7 @@ in Corners (in `doc/`).
 | run | command | commit | verdict |
 |---|---|---|---|
 | C2 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (65 min 12 s on 8 cores, alone on the machine); four drawn blocks | b857ccd | 379 tests passed; SIGNOFF PASS for `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (41 of 41 rows, 4 of 4 planted faults caught) and `tia` |
+| C2b | `.ci/run` on a clean clone, as C2 (69 min 45 s on 8 cores) | d1511a7 (documents and device comments changed since b857ccd) | as C2, with the same value in every row of every configuration |
 | X2 | `make crossed` (Corners, in `doc/`); four drawn blocks | 8565539 | three block budgets missed, on the pending list; every chain row met |
 | C1 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (38 min 2 s on 8 cores) | 23eb628 | 373 tests passed; SIGNOFF PASS for `crossed`, `rxafe` (41 of 41 rows, 4 of 4 planted faults caught) and `tia` |
 | R1 | `signoff run signoff/rxafe.toml -j 5` | sources of 23eb628 but `rxmeas/loopbench.py` | 39 of 41 rows met; `tia_loop` and `ocl_cm` gave no value, since that file still instantiated the top level with its old ports; all four planted faults caught (faults 406 s); 55 min on 5 cores beside L1 |
