@@ -27,10 +27,10 @@ xlogic los vddc 0 logic_load
 
 * REPLICA OF THE CORRECTION PAIR'S DEGENERATION RESISTOR
 * as in the offset bench: four units of its size read at 40 uA give its value at this corner
-XRR1 rrep rmid 0 sky130_fd_pr__res_high_po w=1 l=17
-XRR2 rrep rmid 0 sky130_fd_pr__res_high_po w=1 l=17
-XRR3 rmid 0 0 sky130_fd_pr__res_high_po w=1 l=17
-XRR4 rmid 0 0 sky130_fd_pr__res_high_po w=1 l=17
+XRR1 rrep rmid 0 sky130_fd_pr__res_high_po_2p85 l=25.1
+XRR2 rrep rmid 0 sky130_fd_pr__res_high_po_2p85 l=25.1
+XRR3 rmid 0 0 sky130_fd_pr__res_high_po_2p85 l=25.1
+XRR4 rmid 0 0 sky130_fd_pr__res_high_po_2p85 l=25.1
 Irep 0 rrep dc 40u
 
 .control

@@ -29,10 +29,10 @@ xlogic los vddc 0 logic_load
 * REPLICA OF THE CORRECTION PAIR'S DEGENERATION RESISTOR
 * four units of its size, two in parallel twice in series, read at 40 uA: its value at this corner,
 * with half a unit's mismatch
-XRR1 rrep rmid 0 sky130_fd_pr__res_high_po w=1 l=17
-XRR2 rrep rmid 0 sky130_fd_pr__res_high_po w=1 l=17
-XRR3 rmid 0 0 sky130_fd_pr__res_high_po w=1 l=17
-XRR4 rmid 0 0 sky130_fd_pr__res_high_po w=1 l=17
+XRR1 rrep rmid 0 sky130_fd_pr__res_high_po_2p85 l=25.1
+XRR2 rrep rmid 0 sky130_fd_pr__res_high_po_2p85 l=25.1
+XRR3 rmid 0 0 sky130_fd_pr__res_high_po_2p85 l=25.1
+XRR4 rmid 0 0 sky130_fd_pr__res_high_po_2p85 l=25.1
 Irep 0 rrep dc 40u
 
 .control
@@ -59,14 +59,14 @@ echo "icorr_ua = $&icorr_ua"
 echo "icorr_tail_ua = $&icorr_tail_ua"
 
 * CORRECTION RANGE
-* the same sample with 80 uA more and then 80 uA less mean photocurrent, about 1.7 times the
-* tail's worth at the TIA outputs: the loop runs into its limit, wherever it lies (integrator,
-* driver or pair), and the pair's current there is the range on that side
-alter @ipd[dc] = 90u
+* the same sample with 170 uA more and then 170 uA less mean photocurrent, about 1.7 times the
+* 170 uA tail's worth at the TIA outputs: the loop runs into its limit, wherever it lies
+* (integrator, driver or pair), and the pair's current there is the range on that side
+alter @ipd[dc] = 180u
 op
 let sat_a_ua = 1e6 * (v(xdut.xcore.xocl.dgp) - v(xdut.xcore.xocl.dgn)) / tran1.rdeg
 let sat_a_mv = 1e3 * (v(outp) - v(outn))
-alter @ipd[dc] = -70u
+alter @ipd[dc] = -160u
 op
 let sat_b_ua = 1e6 * (v(xdut.xcore.xocl.dgp) - v(xdut.xcore.xocl.dgn)) / tran1.rdeg
 let sat_b_mv = 1e3 * (v(outp) - v(outn))

@@ -10,10 +10,10 @@ Ren ensrc en 1k
 * each block's 50 uA leg through its 1.3 kohm poly resistor; a bench source stands in for the mirror
 Ileg_tia vdd leg_tia 50u
 Rleg_tia vdd leg_tia 1meg
-XRLTIA leg_tia ib_tia 0 sky130_fd_pr__res_high_po w=1 l=3
+XRLTIA leg_tia ib_tia 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 Ileg_la vdd leg_la 50u
 Rleg_la vdd leg_la 1meg
-XRLLA leg_la ib_la 0 sky130_fd_pr__res_high_po w=1 l=3
+XRLLA leg_la ib_la 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 
 * PHOTODIODE AT ITS MEAN CURRENT
 xpd pdp pdn inp inn 0 pd_model

@@ -10,14 +10,14 @@ xcore VDD VSS INP INN OUTP OUTN OUTP OUTN IREF EN RATE LOS rxafe_core
 * Each leg reaches its block through a 1.3 kohm poly resistor, which with the route forms a low-pass
 * against coupling between blocks and lets a bench read the leg current from the drop.
 xbias IREF EN LEG_TIA LEG_LA1 LEG_LA2 LEG_LA3 LEG_LA4 LEG_BUF LEG_OCL LEG_LOS VDD VSS bias
-XRLTIA LEG_TIA IB_TIA VSS sky130_fd_pr__res_high_po w=1 l=3 ; 1.3 kohm, 65 mV at 50 uA
-XRLLA1 LEG_LA1 IB_LA1 VSS sky130_fd_pr__res_high_po w=1 l=3 ; as XRLTIA
-XRLLA2 LEG_LA2 IB_LA2 VSS sky130_fd_pr__res_high_po w=1 l=3 ; as XRLTIA
-XRLLA3 LEG_LA3 IB_LA3 VSS sky130_fd_pr__res_high_po w=1 l=3 ; as XRLTIA
-XRLLA4 LEG_LA4 IB_LA4 VSS sky130_fd_pr__res_high_po w=1 l=3 ; as XRLTIA
-XRLBUF LEG_BUF IB_BUF VSS sky130_fd_pr__res_high_po w=1 l=3 ; as XRLTIA
-XRLOCL LEG_OCL IB_OCL VSS sky130_fd_pr__res_high_po w=1 l=3 ; as XRLTIA
-XRLLOS LEG_LOS IB_LOS VSS sky130_fd_pr__res_high_po w=1 l=3 ; as XRLTIA
+XRLTIA LEG_TIA IB_TIA VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; 1.3 kohm, 65 mV at 50 uA; at one of the generator's widths, and wide enough to carry no sidewall estimate
+XRLLA1 LEG_LA1 IB_LA1 VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; as XRLTIA
+XRLLA2 LEG_LA2 IB_LA2 VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; as XRLTIA
+XRLLA3 LEG_LA3 IB_LA3 VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; as XRLTIA
+XRLLA4 LEG_LA4 IB_LA4 VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; as XRLTIA
+XRLBUF LEG_BUF IB_BUF VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; as XRLTIA
+XRLOCL LEG_OCL IB_OCL VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; as XRLTIA
+XRLLOS LEG_LOS IB_LOS VSS sky130_fd_pr__res_high_po_2p85 l=10.6 ; as XRLTIA
 
 * SIGNAL PATH
 xtia INP INN TOP TON IB_TIA EN VDD VSS tia

@@ -13,7 +13,7 @@ xdut iref en leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 vdd 0 bias
 
 * EACH LEG into its series resistor and a block's local diode, with its route
 .subckt legload LEG VSS
-XR LEG IB VSS sky130_fd_pr__res_high_po w=1 l=3
+XR LEG IB VSS sky130_fd_pr__res_high_po_2p85 l=10.6
 XM IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cw IB VSS 20f
 .ends legload

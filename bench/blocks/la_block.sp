@@ -10,15 +10,15 @@ Vcdr vddc 0 {vdd}
 
 * BIAS LEGS: 50 uA into each IB pin through the leg's series resistor
 Ib1 vdd ibl1 50u
-XRL1 ibl1 ib1 0 sky130_fd_pr__res_high_po w=1 l=3
+XRL1 ibl1 ib1 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 Ib2 vdd ibl2 50u
-XRL2 ibl2 ib2 0 sky130_fd_pr__res_high_po w=1 l=3
+XRL2 ibl2 ib2 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 Ib3 vdd ibl3 50u
-XRL3 ibl3 ib3 0 sky130_fd_pr__res_high_po w=1 l=3
+XRL3 ibl3 ib3 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 Ib4 vdd ibl4 50u
-XRL4 ibl4 ib4 0 sky130_fd_pr__res_high_po w=1 l=3
+XRL4 ibl4 ib4 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 Ib5 vdd ibl5 50u
-XRL5 ibl5 ib5 0 sky130_fd_pr__res_high_po w=1 l=3
+XRL5 ibl5 ib5 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 
 * SOURCE: like the TIA output, 1 kohm a side at the TIA's output level 0.4 V below VDD; AC 1 V
 * differential; a 0.4 V pp differential square of 20 ns period

@@ -11,7 +11,7 @@ Ven ensrc 0 {vdd}
 Ren ensrc en 1k
 * its bias leg, 50 uA through the leg's series resistor as in the top level
 Ib vdd ibl 50u
-XRL ibl ib 0 sky130_fd_pr__res_high_po w=1 l=3
+XRL ibl ib 0 sky130_fd_pr__res_high_po_2p85 l=10.6
 
 * PHOTODIODE AT ITS MEAN CURRENT
 xpd pdp pdn pinp pinn 0 pd_model
