@@ -130,19 +130,33 @@ overload: patterns layout venv
 	$(RUN_OVERLOAD) || echo "overload: some amplitudes failed, see doc/input_range.md"
 	$(DRAW) overload doc/input_range.md --run build/overload --command "$(RUN_OVERLOAD)"
 
-# The same sweep at tt under fixed-seed mismatch samples, around the nominal limit, outside CI: a
-# sample's own offset takes part of the offset loop's correction range. The run also holds the
-# nominal eye at each amplitude. Its section of doc/input_range.md lists every amplitude and sample,
-# failures too; about 30 min on 3 cores.
-OVERLOAD_MISMATCH_AMPLITUDES ?= 20u,200u,240u,250u,260u,270u,280u
+# The input range at every locked corner under fixed-seed mismatch samples, outside CI: the sweep at
+# each corner with its samples and the nominal run (a sample's own offset takes part of the offset
+# loop's correction range), and the noise bench at the same corners for the sensitivity,
+# 2 * 7.03 * irn. Every run is recorded, failures too; doc/input_range.md gets the table of each
+# corner, its overload, sensitivity and input range, 20*log10(overload / sensitivity). The amplitudes
+# bracket overloads of 250-600 uA pp (a correction range of 150 uA or more). Cost with the defaults:
+# 4 corners x (5 samples + nominal) x 7 amplitudes = 168 eye runs of about 5 CPU min at tt on the
+# four drawn blocks and more at ss, some 16-18 CPU hours, about 6 h on 3 cores; the noise runs take
+# minutes. OVERLOAD_CORNERS, OVERLOAD_MISMATCH_AMPLITUDES and OVERLOAD_SAMPLES narrow it.
+OVERLOAD_CORNERS ?= $(LOCKED)
+OVERLOAD_MISMATCH_AMPLITUDES ?= 20u,250u,300u,350u,400u,500u,600u
 OVERLOAD_SAMPLES ?= 5
-RUN_OVERLOAD_MISMATCH = $(SIGNOFF) sim sweeps/levels.toml eye_levels --corner tt --samples $(OVERLOAD_SAMPLES) \
-	--at ilow=0 --at ihigh=$(OVERLOAD_MISMATCH_AMPLITUDES) --out build/overload_mismatch -j $(PLOT_JOBS)
+comma := ,
+overload_corners = $(subst $(comma), ,$(OVERLOAD_CORNERS))
+RUN_OVERLOAD_NOISE = $(SIM) noise --corner $(OVERLOAD_CORNERS) --samples 0 --out build/overload_mismatch/noise \
+	-j $(PLOT_JOBS)
+run_overload_corner = $(SIGNOFF) sim sweeps/levels.toml eye_levels --corner $(1) --samples $(OVERLOAD_SAMPLES) \
+	--at ilow=0 --at ihigh=$(OVERLOAD_MISMATCH_AMPLITUDES) --out build/overload_mismatch/$(1) -j $(PLOT_JOBS)
 
 overload-mismatch: patterns layout venv
-	$(RUN_OVERLOAD_MISMATCH) || echo "overload-mismatch: some runs failed, see doc/input_range.md"
-	$(DRAW) overload-mismatch doc/input_range.md --run build/overload_mismatch \
-		--command "$(RUN_OVERLOAD_MISMATCH)"
+	$(RUN_OVERLOAD_NOISE) || echo "overload-mismatch: the noise bench failed somewhere, see doc/input_range.md"
+	$(foreach corner,$(overload_corners),$(call run_overload_corner,$(corner)) \
+		|| echo "overload-mismatch: some runs at $(corner) failed, see doc/input_range.md";)
+	$(DRAW) overload-mismatch doc/input_range.md --corners $(OVERLOAD_CORNERS) \
+		--noise build/overload_mismatch/noise --noise-command "$(RUN_OVERLOAD_NOISE)" \
+		$(foreach corner,$(overload_corners),--run build/overload_mismatch/$(corner) \
+		--command "$(call run_overload_corner,$(corner))")
 
 # The real-number model's parameters at one corner, from the model bench of signoff/rxafe.toml:
 # build/model/rxafe_params_$(CORNER).svh, to include beside model/rxafe.sv in a chip simulation.

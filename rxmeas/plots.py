@@ -12,7 +12,7 @@ import numpy as np
 from rxmeas import eye, pattern, wavefile
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SOURCE = "extracted TIA, rest schematic"
+SOURCE = "extracted TIA, LA stages, buffer and bias, rest schematic"
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 FIGURE = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)\s*")
 
@@ -589,7 +589,7 @@ def overload_table(run, command):
     points.sort(key=lambda point: point["amplitude"])
     best, first_fail = largest_passing(points)
     lines = [
-        "PRBS7 at 1 Gb/s on transistors at tt, extracted TIA, rest schematic, without mismatch.",
+        f"PRBS7 at 1 Gb/s on transistors at tt, {SOURCE}, without mismatch.",
         *LEVELS_TEXT,
         "",
         f"Run: `{command}`",
@@ -679,17 +679,23 @@ def failing_sentence(row):
 
 
 def overload_mismatch_table(run, command):
-    """The sweep under mismatch from its run folder."""
+    """The sweep under mismatch at tt from its run folder."""
     return mismatch_section(run_points(run), command)
 
 
-def mismatch_section(points, command):
-    """The sweep under mismatch: every amplitude and sample, and the overload where all of them pass."""
+def mismatch_section(points, command, corner="tt"):
+    """The sweep under mismatch at one corner: every amplitude and sample, and the overload where all of
+    them pass."""
     samples, rows = by_amplitude(points)
+    return rows_section(samples, rows, command, corner)
+
+
+def rows_section(samples, rows, command, corner):
+    """mismatch_section of the runs grouped by by_amplitude."""
     best, first_fail = largest_passing(rows, amplitude_passes)
     nominal = any(point["sample"] is None for row in rows for point in row["runs"])
     lines = [
-        f"PRBS7 at 1 Gb/s on transistors at tt, extracted TIA, rest schematic, under {len(samples)} "
+        f"PRBS7 at 1 Gb/s on transistors at {corner}, {SOURCE}, under {len(samples)} "
         f"fixed-seed mismatch samples",
         f"(samples {', '.join(map(str, samples))})"
         + (" and in the same run without mismatch (nominal)." if nominal else "."),
@@ -732,6 +738,198 @@ def mismatch_section(points, command):
         lines.append(f"Overload under mismatch, the largest amplitude at which every sample passes with every "
                      f"smaller amplitude passing in every sample: {1e6 * best:g} uA pp{tail}.")
     return "\n".join(lines) + "\n", best, first_fail
+
+
+# INPUT RANGE AT EACH CORNER
+# The sensitivity from the noise bench at the same corner, the overload from the sweep under mismatch
+# at that corner, and the ratio of the two.
+
+Q_BER = 7.03              # Q of a bit-error ratio of 1e-12 with Gaussian noise
+RANGE_REQUIRED_DB = 34.0  # at every locked corner: 17 dB optical
+RANGE_AIM_DB = 40.0       # at tt
+AIM_CORNER = "tt"
+
+
+def sensitivity_uapp(irn_ua):
+    """Sensitivity in uA pp, 2 * Q * irn, from the input-referred noise current in uA rms."""
+    if not math.isfinite(irn_ua) or irn_ua <= 0:
+        raise PlotError(f"input-referred noise {irn_ua!r} uA is not a positive number")
+    return 2 * Q_BER * irn_ua
+
+
+def input_range_db(overload_uapp, sensitivity):
+    """Input range in dB of photocurrent, 20*log10(overload / sensitivity), both in uA pp."""
+    for name, value in (("overload", overload_uapp), ("sensitivity", sensitivity)):
+        if not math.isfinite(value) or value <= 0:
+            raise PlotError(f"{name} {value!r} uA pp is not a positive number")
+    return 20 * math.log10(overload_uapp / sensitivity)
+
+
+def corner_of(name, corners=LOCKED):
+    """The corner of a run folder that signoff named CORNER or CORNER_...; exactly one must fit."""
+    found = [corner for corner in corners if name == corner or name.startswith(corner + "_")]
+    if len(found) != 1:
+        raise PlotError(f"{name}: the run folder names {len(found)} corners of {', '.join(corners)}")
+    return found[0]
+
+
+def corner_noise(run, corners):
+    """{corner: irn in uA rms}, each from the noise bench's nominal run folder at that corner."""
+    return {corner: read_figures(folder, ["irn_ua"])["irn_ua"]
+            for corner, folder in corner_folders(run, "noise", corners).items()}
+
+
+def sweep_at(run):
+    """The corner of a sweep's output folder and its runs; every run must be at that one corner."""
+    points = run_points(run)
+    corners = {corner_of(point["folder"]) for point in points}
+    if len(corners) != 1:
+        raise PlotError(f"{run}: runs at {', '.join(sorted(corners))}; a sweep is at one corner")
+    return corners.pop(), points
+
+
+def run_failure(point):
+    """Why a run fails, in words."""
+    if "errors" not in point or "dj_ui" not in point:
+        return f"no eye ({point.get('note', 'no figures')})"
+    reasons = []
+    if point["errors"] != 0:
+        reasons.append(f"{point['errors']} bit error{'s' * (point['errors'] != 1)}")
+    if point["dj_ui"] > DJ_LIMIT:
+        reasons.append(f"DJ {point['dj_ui']:.4f} UI over {DJ_LIMIT} UI")
+    if "note" in point:
+        reasons.append(f"figures missing ({point['note']})")
+    return " and ".join(reasons)
+
+
+def failures_text(row):
+    """Every failing run of an amplitude and why: 'DJ 0.2056 UI over 0.2 UI in sample 2; ...'."""
+    parts = []
+    for point in row["runs"]:
+        if not passes(point):
+            where = "the nominal run" if point["sample"] is None else f"sample {point['sample']}"
+            parts.append(f"{run_failure(point)} in {where}")
+    parts += [f"sample {sample} not run" for sample in row["missing"]]
+    return "; ".join(parts)
+
+
+def verdict_db(target_db, sensitivity, best_uapp, fail_uapp):
+    """Whether the range meets target_db: 'yes', 'no', or 'not shown: ...' when the sweep cannot tell.
+
+    The overload lies between the largest passing amplitude (None: none passes) and the first failing
+    one (None: none fails), so the range is decided only when the target's amplitude falls outside.
+    """
+    need = sensitivity * 10 ** (target_db / 20)
+    if best_uapp is not None and best_uapp >= need:
+        return "yes"
+    if fail_uapp is not None and fail_uapp <= need:
+        return "no"
+    if fail_uapp is None:
+        return f"not shown: the sweep ends at {best_uapp:g} uA pp, {target_db:g} dB needs {need:.0f}"
+    if best_uapp is None:
+        return f"not shown: {target_db:g} dB needs {need:.0f} uA pp, below the sweep's first amplitude"
+    return (f"not shown: {target_db:g} dB needs {need:.0f} uA pp, between {best_uapp:g} (passes) "
+            f"and {fail_uapp:g} (fails)")
+
+
+def corner_range(corner, rows, irn_ua):
+    """The input range at one corner from its sweep's rows (by_amplitude) and its noise figure."""
+    best, first_fail = largest_passing(rows, amplitude_passes)
+    sensitivity = sensitivity_uapp(irn_ua)
+    best_uapp = None if best is None else 1e6 * best
+    fail_uapp = None if first_fail is None else 1e6 * first_fail
+    result = {"corner": corner, "irn_ua": irn_ua, "sensitivity": sensitivity, "overload": best_uapp,
+              "first_fail": fail_uapp}
+    if best_uapp is None:
+        # nothing passes: the overload lies below the first amplitude, and so does the range
+        result["range_db"] = input_range_db(fail_uapp, sensitivity)
+        result["overload_text"] = f"< {fail_uapp:g}"
+        result["range_text"] = f"< {result['range_db']:.1f}"
+    else:
+        result["range_db"] = input_range_db(best_uapp, sensitivity)
+        bound = ">= " if fail_uapp is None else ""
+        result["overload_text"] = f"{bound}{best_uapp:g}"
+        result["range_text"] = f"{bound}{result['range_db']:.1f}"
+    if fail_uapp is None:
+        result["limit"] = (f"every amplitude of the sweep passes, up to {best_uapp:g} uA pp: "
+                           f"the range is at least {result['range_db']:.1f} dB")
+    else:
+        failed = next(row for row in rows if amplitude_key(row["amplitude"]) == amplitude_key(first_fail))
+        result["limit"] = f"{fail_uapp:g} uA pp fails: {failures_text(failed)}"
+    result["required"] = verdict_db(RANGE_REQUIRED_DB, sensitivity, best_uapp, fail_uapp)
+    result["aim"] = (verdict_db(RANGE_AIM_DB, sensitivity, best_uapp, fail_uapp) if corner == AIM_CORNER
+                     else "-")
+    return result
+
+
+def range_sentence(found):
+    """The corner's sensitivity and range with their arithmetic."""
+    text = (f"Sensitivity at {found['corner']}: 2 * {Q_BER} * {found['irn_ua']:.4g} uA = "
+            f"{found['sensitivity']:.2f} uA pp. ")
+    if found["overload"] is None:
+        return text + (f"No amplitude passes, so the input range is below 20*log10({found['first_fail']:g} / "
+                       f"{found['sensitivity']:.2f}) = {found['range_db']:.1f} dB.")
+    bound = "at least " if found["first_fail"] is None else ""
+    return text + (f"Input range: {bound}20*log10({found['overload']:g} / {found['sensitivity']:.2f}) = "
+                   f"{found['range_db']:.1f} dB.")
+
+
+def corners_section(runs, commands, corners, noise_run, noise_command):
+    """The section of the sweep under mismatch at each corner: the summary of the input ranges, then
+    each corner's sweep. Every corner needs its sweep and its noise figure, or nothing is written."""
+    corners = list(corners)
+    if not corners:
+        raise PlotError("no corner to tabulate")
+    unknown = [corner for corner in corners if corner not in LOCKED]
+    if unknown or len(set(corners)) != len(corners):
+        raise PlotError(f"corners {', '.join(corners)}: each a locked corner, once")
+    if len(runs) != len(commands):
+        raise PlotError("one command for each run")
+    irn = corner_noise(noise_run, corners)
+    swept = {}
+    for run, command in zip(runs, commands):
+        corner, points = sweep_at(run)
+        if corner in swept:
+            raise PlotError(f"{run}: a second sweep at {corner}")
+        swept[corner] = (points, command)
+    extra = [corner for corner in swept if corner not in corners]
+    missing = [corner for corner in corners if corner not in swept]
+    if extra or missing:
+        raise PlotError("the sweeps do not match the corners: "
+                        + "; ".join(filter(None, [extra and f"not asked for {', '.join(extra)}",
+                                                  missing and f"no sweep at {', '.join(missing)}"])))
+    found, parts = [], []
+    for corner in corners:
+        points, command = swept[corner]
+        samples, rows = by_amplitude(points)
+        text, _, _ = rows_section(samples, rows, command, corner)
+        result = corner_range(corner, rows, irn[corner])
+        found.append(result)
+        parts += ["", f"### {corner}", "", text.strip(), "", range_sentence(result)]
+    not_run = [corner for corner in LOCKED if corner not in corners]
+    lines = [
+        "The input range at each corner run: the overload from the PRBS7 sweep at 1 Gb/s under fixed-seed",
+        "mismatch samples and without mismatch (nominal), the sensitivity from the noise bench at the",
+        f"same corner, both on transistors, {SOURCE}. The overload is the largest",
+        "amplitude at which every sample and the nominal run pass, with every smaller amplitude passing",
+        f"in every run. The sensitivity is 2 * {Q_BER} * irn (a bit-error ratio of 1e-12 with Gaussian",
+        "noise), irn the noise bench's input-referred noise current rms (`noise.irn_ua`), and the input",
+        "range 20*log10(overload / sensitivity), both in uA pp. It must be at least "
+        f"{RANGE_REQUIRED_DB:g} dB at every locked",
+        f"corner; {RANGE_AIM_DB:g} dB is the aim at {AIM_CORNER}. A figure with >= or < is a bound: the sweep "
+        "does not reach the overload.",
+        "",
+        f"Noise run: `{noise_command}`",
+        "",
+        f"| corner | irn (uA rms) | sensitivity (uA pp) | overload (uA pp) | input range (dB) | what limits it "
+        f"| {RANGE_REQUIRED_DB:g} dB, required | {RANGE_AIM_DB:g} dB, aim at {AIM_CORNER} |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    lines += [f"| {result['corner']} | {result['irn_ua']:.3f} | {result['sensitivity']:.2f} "
+              f"| {result['overload_text']} | {result['range_text']} | {result['limit']} | {result['required']} "
+              f"| {result['aim']} |" for result in found]
+    lines += ["", f"Not run at {', '.join(not_run)}." if not_run else "Run at every locked corner."]
+    return "\n".join(lines + parts) + "\n", found
 
 
 # THE TABLE FILE
@@ -803,11 +1001,11 @@ def write_overload(run, path, command):
     return best, first_fail
 
 
-def write_overload_mismatch(run, path, command):
-    text, best, first_fail = overload_mismatch_table(run, command)
+def write_overload_mismatch(runs, commands, corners, noise_run, noise_command, path):
+    text, found = corners_section(runs, commands, corners, noise_run, noise_command)
     write_section(path, "mismatch", text)
     print(text)
-    return best, first_fail
+    return found
 
 
 def main(argv=None):
@@ -818,16 +1016,24 @@ def main(argv=None):
     parser.add_argument("--run", action="append", required=True, help="output folder of a run")
     parser.add_argument("--command", action="append", required=True, help="the command of that run")
     parser.add_argument("--label", action="append", default=[], help="label of each run (levels)")
+    parser.add_argument("--corners", default=",".join(LOCKED),
+                        help="overload-mismatch: the corners, comma-separated, each with one run")
+    parser.add_argument("--noise", help="overload-mismatch: output folder of the noise run at those corners")
+    parser.add_argument("--noise-command", help="overload-mismatch: the command of the noise run")
     args = parser.parse_args(argv)
     try:
         if args.kind == "levels":
             plot_levels(args.run, args.label, args.output, args.command)
+        elif args.kind == "overload-mismatch":
+            if not args.noise or not args.noise_command:
+                raise PlotError("overload-mismatch needs --noise and --noise-command")
+            write_overload_mismatch(args.run, args.command, args.corners.split(","), args.noise,
+                                    args.noise_command, args.output)
         else:
             if len(args.run) != 1 or len(args.command) != 1:
                 raise PlotError("one run and one command")
             {"eye": plot_eye, "ac": plot_ac, "rate": plot_rate, "los": plot_los, "noise": plot_noise, "offset": plot_offset,
-             "startup": plot_startup, "overload": write_overload,
-             "overload-mismatch": write_overload_mismatch}[args.kind](
+             "startup": plot_startup, "overload": write_overload}[args.kind](
                 args.run[0], args.output, args.command[0])
     except (PlotError, wavefile.WaveError, eye.EyeError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -391,6 +391,210 @@ def test_the_mismatch_table_of_a_run(tmp_path):
         plots.overload_table(tmp_path, "signoff sim y")
 
 
+# INPUT RANGE AT EACH CORNER
+
+def test_sensitivity_and_range_known_answers():
+    # 2 * 7.03 * irn: irn = 1/14.06 uA gives 1 uA pp, so 100 uA pp is 40 dB and 10 uA pp 20 dB;
+    # a lost factor 2 would read 34 or 46 dB, 10*log10 20 dB
+    assert plots.sensitivity_uapp(1 / 14.06) == pytest.approx(1.0)
+    assert plots.sensitivity_uapp(0.341) == pytest.approx(4.79446)
+    assert plots.input_range_db(100.0, 1.0) == pytest.approx(40.0)
+    assert plots.input_range_db(10.0, 1.0) == pytest.approx(20.0)
+    assert plots.input_range_db(250.0, plots.sensitivity_uapp(0.341)) == pytest.approx(34.3438, abs=1e-3)
+    # overload below the sensitivity is a negative range, not an error
+    assert plots.input_range_db(1.0, 2.0) == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("irn", [0.0, -0.3, math.nan, math.inf])
+def test_a_noise_figure_that_is_not_a_positive_number_fails(irn):
+    with pytest.raises(plots.PlotError):
+        plots.sensitivity_uapp(irn)
+
+
+@pytest.mark.parametrize("overload, sensitivity", [(0.0, 5.0), (250.0, 0.0), (math.nan, 5.0), (-250.0, 5.0)])
+def test_a_range_of_no_positive_numbers_fails(overload, sensitivity):
+    with pytest.raises(plots.PlotError):
+        plots.input_range_db(overload, sensitivity)
+
+
+@pytest.mark.parametrize("name, corner", [("tt", "tt"), ("tt_ihigh_20u_ilow_0.0_sample_3", "tt"),
+                                          ("ss_hot_ihigh_300u_ilow_0.0", "ss_hot"),
+                                          ("ss_cold_ihigh_300u_ilow_0.0_sample_1", "ss_cold"),
+                                          ("ff_cold_sample_2", "ff_cold")])
+def test_corner_of_a_run_folder(name, corner):
+    assert plots.corner_of(name) == corner
+
+
+@pytest.mark.parametrize("name", ["ss_ihigh_20u", "ttx_ihigh_20u", "ff_hot_sample_1", "", "sample_1"])
+def test_a_run_folder_of_no_locked_corner_fails(name):
+    with pytest.raises(plots.PlotError):
+        plots.corner_of(name)
+
+
+def test_a_run_folder_of_two_corners_fails():
+    with pytest.raises(plots.PlotError):
+        plots.corner_of("ss_hot_ihigh_20u", ("ss", "ss_hot"))
+
+
+def noise_folders(base, values, log="post.log"):
+    """The noise bench's nominal run folders, one a corner, created in the order given."""
+    for corner, value in values.items():
+        folder = base / "spec" / "noise" / corner
+        folder.mkdir(parents=True)
+        (folder / log).write_text(f"irn_ua = {value}\ntia_irn_ua = 0.3\n")
+    return base
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_each_corner_takes_its_own_noise_figure(tmp_path, order):
+    values = {"tt": "0.341", "ss_hot": "0.52"}
+    run = noise_folders(tmp_path, {corner: values[corner] for corner in order})
+    # a sample's folder beside them is not the corner's figure
+    noise_folders(tmp_path, {"tt_sample_1": "0.9"})
+    assert plots.corner_noise(run, ["tt", "ss_hot"]) == {"tt": 0.341, "ss_hot": 0.52}
+    assert plots.corner_noise(run, ["ss_hot"]) == {"ss_hot": 0.52}
+
+
+@pytest.mark.parametrize("broken", ["corner", "figure", "garbled"])
+def test_a_missing_or_garbled_noise_figure_fails(tmp_path, broken):
+    if broken == "corner":
+        noise_folders(tmp_path, {"tt": "0.341"})
+    elif broken == "figure":
+        noise_folders(tmp_path, {"tt": "0.341", "ss_hot": "0.52"})
+        (tmp_path / "spec" / "noise" / "ss_hot" / "post.log").write_text("tia_irn_ua = 0.3\n")
+    else:
+        noise_folders(tmp_path, {"tt": "0.341", "ss_hot": "0.5x"})
+    with pytest.raises(plots.PlotError):
+        plots.corner_noise(tmp_path, ["tt", "ss_hot"])
+
+
+def rows_of(points):
+    return plots.by_amplitude(points)[1]
+
+
+def test_range_at_a_corner_known_answer():
+    # every run passes to 300 uA pp; at 350 uA pp sample 2 has DJ 0.21 UI and the nominal run 2 bit errors
+    points = sweep([20, 250, 300, 350, 400], a350_s2={"dj_ui": 0.21}, a350_sNone={"errors": 2},
+                   a400_s1={"dj_ui": 0.3})
+    found = plots.corner_range("tt", rows_of(points), 0.35)
+    assert found["sensitivity"] == pytest.approx(4.921)
+    assert found["overload"] == pytest.approx(300) and found["first_fail"] == pytest.approx(350)
+    assert found["range_db"] == pytest.approx(35.70, abs=0.01)
+    assert found["limit"] == "350 uA pp fails: 2 bit errors in the nominal run; DJ 0.2100 UI over 0.2 UI in sample 2"
+    # 34 dB needs 247 uA pp, which passes; 40 dB needs 492 uA pp, above the first failing 350
+    assert found["required"] == "yes"
+    assert found["aim"] == "no"
+    # the aim belongs to tt alone
+    assert plots.corner_range("ss_hot", rows_of(points), 0.35)["aim"] == "-"
+    # twice the noise halves the margin by 6 dB: 29.68 dB, and 34 dB needs 494 uA pp, past 350
+    doubled = plots.corner_range("tt", rows_of(points), 0.70)
+    assert doubled["range_db"] == pytest.approx(29.68, abs=0.01)
+    assert doubled["required"] == "no"
+
+
+def test_a_sweep_that_passes_everywhere_gives_a_bound():
+    points = sweep([20, 250, 300])
+    found = plots.corner_range("tt", rows_of(points), 0.35)
+    assert (found["overload_text"], found["range_text"]) == (">= 300", ">= 35.7")
+    assert found["limit"].startswith("every amplitude of the sweep passes, up to 300 uA pp")
+    assert found["required"] == "yes"
+    # 40 dB needs 492 uA pp, beyond the sweep: undecided, and not a pass
+    assert found["aim"] == "not shown: the sweep ends at 300 uA pp, 40 dB needs 492"
+
+
+def test_a_sweep_that_passes_nowhere_gives_a_bound():
+    points = sweep([20, 250], a20_s1={"errors": 1})
+    found = plots.corner_range("tt", rows_of(points), 0.35)
+    assert found["overload"] is None
+    assert (found["overload_text"], found["range_text"]) == ("< 20", "< 12.2")
+    assert found["limit"] == "20 uA pp fails: 1 bit error in sample 1"
+    assert (found["required"], found["aim"]) == ("no", "no")
+
+
+def test_a_target_between_the_last_pass_and_the_first_fail_is_not_shown():
+    # 34 dB needs 247 uA pp: between 200 (passes) and 300 (fails)
+    points = sweep([20, 200, 300], a300_s3={"dj_ui": 0.25})
+    found = plots.corner_range("tt", rows_of(points), 0.35)
+    assert found["required"] == "not shown: 34 dB needs 247 uA pp, between 200 (passes) and 300 (fails)"
+    assert plots.verdict_db(34, 4.921, 300, None) == "yes"
+    assert plots.verdict_db(34, 4.921, 200, 240) == "no"
+    assert plots.verdict_db(34, 4.921, None, 300).startswith("not shown")
+
+
+def corner_sweep(base, corner, amplitudes, samples=(1, 2), nominal=True, wrong=()):
+    """A sweep's output folder at one corner; wrong lists (amplitude, sample) runs with a bit error."""
+    run = base / corner
+    for amplitude in amplitudes:
+        for sample in ([None] if nominal else []) + list(samples):
+            name = f"{corner}_ihigh_{amplitude}u_ilow_0.0" + ("" if sample is None else f"_sample_{sample}")
+            eye_folder(run, name, f"{amplitude}u", wrong_bit=60 if (amplitude, sample) in wrong else None)
+    return run
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_corners_section_does_not_mix_corners(tmp_path, order):
+    # tt passes to 300 uA pp with 0.341 uA noise, ss_cold to 20 uA pp with 0.52 uA, its sample 2 failing at 300
+    noise = noise_folders(tmp_path / "noise", {corner: {"tt": "0.341", "ss_cold": "0.52"}[corner] for corner in order})
+    runs = {"tt": corner_sweep(tmp_path, "tt", [20, 300]),
+            "ss_cold": corner_sweep(tmp_path, "ss_cold", [20, 300], wrong={(300, 2)})}
+    text, found = plots.corners_section([runs[corner] for corner in order], [f"run {corner}" for corner in order],
+                                        order, noise, "noise run")
+    by_corner = {result["corner"]: result for result in found}
+    assert by_corner["tt"]["sensitivity"] == pytest.approx(4.79446)
+    assert by_corner["ss_cold"]["sensitivity"] == pytest.approx(7.3112)
+    assert (by_corner["tt"]["overload_text"], by_corner["ss_cold"]["overload"]) == (">= 300", pytest.approx(20))
+    assert "| tt | 0.341 | 4.79 | >= 300 | >= 35.9 |" in text
+    assert "| ss_cold | 0.520 | 7.31 | 20 | 8.7 | 300 uA pp fails: 1 bit error in sample 2 | no | - |" in text
+    assert "Not run at ss_hot, ff_cold." in text
+    assert "Noise run: `noise run`" in text
+    # each corner's own sweep under its own heading, with its own command
+    tt_part = text[text.index("### tt"):]
+    tt_part = tt_part[:tt_part.index("### ss_cold")] if "### ss_cold" in tt_part else tt_part
+    assert "Run: `run tt`" in tt_part and "run ss_cold" not in tt_part
+    assert "on transistors at tt," in tt_part
+    assert "Sensitivity at tt: 2 * 7.03 * 0.341 uA = 4.79 uA pp" in tt_part
+
+
+@pytest.mark.parametrize("broken", ["no sweep", "no noise", "extra sweep", "two sweeps", "mixed sweep"])
+def test_a_missing_or_stray_corner_fails(tmp_path, broken):
+    noise = noise_folders(tmp_path / "noise", {"tt": "0.341", "ss_cold": "0.52"})
+    runs = [corner_sweep(tmp_path, "tt", [20, 300]), corner_sweep(tmp_path, "ss_cold", [20, 300])]
+    corners = ["tt", "ss_cold"]
+    if broken == "no sweep":
+        runs = runs[:1]
+    elif broken == "no noise":
+        corners.append("ff_cold")
+        runs.append(corner_sweep(tmp_path, "ff_cold", [20, 300]))
+    elif broken == "extra sweep":
+        corners = ["tt"]
+    elif broken == "two sweeps":
+        runs = [runs[0], runs[0]]
+    else:
+        eye_folder(runs[0], "ss_cold_ihigh_20u_ilow_0.0_sample_3", "20u")
+    with pytest.raises(plots.PlotError):
+        plots.corners_section(runs, [f"run {index}" for index in range(len(runs))], corners, noise, "noise run")
+
+
+def test_the_target_writes_its_section_or_fails_without_writing(tmp_path):
+    noise = noise_folders(tmp_path / "noise", {"tt": "0.341"})
+    run = corner_sweep(tmp_path, "tt", [20, 300], wrong={(300, 1)})
+    path = tmp_path / "input_range.md"
+    plots.write_section(path, "nominal", "Nominal table.\n")
+    argv = ["overload-mismatch", str(path), "--corners", "tt", "--run", str(run), "--command", "run tt",
+            "--noise", str(noise), "--noise-command", "noise run"]
+    assert plots.main(argv) == 0
+    sections = plots.read_sections(path)
+    assert sections["nominal"] == "Nominal table.\n"
+    # 34 dB needs 240 uA pp, between the passing 20 and the failing 300; 40 dB needs 479, past 300
+    assert ("| tt | 0.341 | 4.79 | 20 | 12.4 | 300 uA pp fails: 1 bit error in sample 1 | not shown: 34 dB needs "
+            "240 uA pp, between 20 (passes) and 300 (fails) | no |") in sections["mismatch"]
+    before = path.read_text()
+    # a corner asked for without its runs, or no noise run named: exit 1, the file as it was
+    assert plots.main(argv[:3] + ["tt,ss_hot"] + argv[4:]) == 1
+    assert plots.main(argv[:-4]) == 1
+    assert path.read_text() == before
+
+
 # THE TABLE FILE
 
 def test_each_sweep_keeps_the_others_section(tmp_path):
