@@ -136,9 +136,9 @@ overload: patterns layout venv
 # 2 * 7.03 * irn. Every run is recorded, failures too; doc/input_range.md gets the table of each
 # corner, its overload, sensitivity and input range, 20*log10(overload / sensitivity). The amplitudes
 # bracket overloads of 250-600 uA pp (a correction range of 150 uA or more). Cost with the defaults:
-# 4 corners x (5 samples + nominal) x 7 amplitudes = 168 eye runs of about 5 CPU min at tt on the
-# four drawn blocks and more at ss, some 16-18 CPU hours, about 6 h on 3 cores; the noise runs take
-# minutes. OVERLOAD_CORNERS, OVERLOAD_MISMATCH_AMPLITUDES and OVERLOAD_SAMPLES narrow it.
+# 4 corners x (5 samples + nominal) x 7 amplitudes = 168 eye runs of 5-6 CPU min at tt on the four
+# drawn blocks and an estimated 8-9 at ss, some 20 CPU hours, about 7 h on 3 cores; the noise runs
+# take minutes. OVERLOAD_CORNERS, OVERLOAD_MISMATCH_AMPLITUDES and OVERLOAD_SAMPLES narrow it.
 OVERLOAD_CORNERS ?= $(LOCKED)
 OVERLOAD_MISMATCH_AMPLITUDES ?= 20u,250u,300u,350u,400u,500u,600u
 OVERLOAD_SAMPLES ?= 5

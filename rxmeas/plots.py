@@ -5,6 +5,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -907,17 +908,19 @@ def corners_section(runs, commands, corners, noise_run, noise_command):
         found.append(result)
         parts += ["", f"### {corner}", "", text.strip(), "", range_sentence(result)]
     not_run = [corner for corner in LOCKED if corner not in corners]
+    about = (
+        "The input range at each corner run: the overload from the PRBS7 sweep at 1 Gb/s under fixed-seed "
+        "mismatch samples and without mismatch (nominal), the sensitivity from the noise bench at the same "
+        f"corner, both on transistors, {SOURCE}. The overload is the largest amplitude at which every "
+        "sample and the nominal run pass, with every smaller amplitude passing in every run. The "
+        f"sensitivity is 2 * {Q_BER} * irn (a bit-error ratio of 1e-12 with Gaussian noise), irn the noise "
+        "bench's input-referred noise current rms (`noise.irn_ua`), and the input range "
+        "20*log10(overload / sensitivity), both in uA pp. It must be at least "
+        f"{RANGE_REQUIRED_DB:g} dB at every locked corner; {RANGE_AIM_DB:g} dB is the aim at {AIM_CORNER}. "
+        "A figure with >= or < is a bound: the sweep does not reach the overload there. A verdict 'not "
+        "shown' is not a pass: the sweep cannot tell.")
     lines = [
-        "The input range at each corner run: the overload from the PRBS7 sweep at 1 Gb/s under fixed-seed",
-        "mismatch samples and without mismatch (nominal), the sensitivity from the noise bench at the",
-        f"same corner, both on transistors, {SOURCE}. The overload is the largest",
-        "amplitude at which every sample and the nominal run pass, with every smaller amplitude passing",
-        f"in every run. The sensitivity is 2 * {Q_BER} * irn (a bit-error ratio of 1e-12 with Gaussian",
-        "noise), irn the noise bench's input-referred noise current rms (`noise.irn_ua`), and the input",
-        "range 20*log10(overload / sensitivity), both in uA pp. It must be at least "
-        f"{RANGE_REQUIRED_DB:g} dB at every locked",
-        f"corner; {RANGE_AIM_DB:g} dB is the aim at {AIM_CORNER}. A figure with >= or < is a bound: the sweep "
-        "does not reach the overload.",
+        *textwrap.wrap(about, 100),
         "",
         f"Noise run: `{noise_command}`",
         "",
