@@ -595,6 +595,18 @@ def test_the_target_writes_its_section_or_fails_without_writing(tmp_path):
     assert path.read_text() == before
 
 
+def test_the_nominal_target_keeps_the_corners_section(tmp_path):
+    # make overload: its own section from a sweep without samples, the corners' section as it was
+    path = tmp_path / "input_range.md"
+    plots.write_section(path, "mismatch", "Corners table.\n")
+    run = corner_sweep(tmp_path, "tt", [20, 300, 500], samples=(), wrong={(500, None)})
+    assert plots.main(["overload", str(path), "--run", str(run), "--command", "run nominal"]) == 0
+    sections = plots.read_sections(path)
+    assert sections["mismatch"] == "Corners table.\n"
+    assert "Largest amplitude with every smaller one passing: 300 uA pp; the next amplitude run, 500 uA pp, " \
+           "fails." in sections["nominal"]
+
+
 # THE TABLE FILE
 
 def test_each_sweep_keeps_the_others_section(tmp_path):
