@@ -135,13 +135,14 @@ overload: patterns layout venv
 # loop's correction range), and the noise bench at the same corners for the sensitivity,
 # 2 * 7.03 * irn. Every run is recorded, failures too; doc/input_range.md gets the table of each
 # corner, its overload, sensitivity and input range, 20*log10(overload / sensitivity). The amplitudes
-# bracket overloads of 250-600 uA pp (a correction range of 150 uA or more). Cost with the defaults:
-# 4 corners x (5 samples + nominal) x 7 amplitudes = 168 eye runs of 5-6 CPU min at tt on the four
-# drawn blocks and an estimated 8-9 at ss, some 20 CPU hours, about 7 h on 3 cores; the noise runs
-# take minutes. OVERLOAD_CORNERS, OVERLOAD_MISMATCH_AMPLITUDES and OVERLOAD_SAMPLES narrow it.
+# are 260 uA pp, over 34 dB above the sensitivity at every locked corner (198-258 uA pp for 34 dB), and
+# two above it towards the 40 dB aimed at tt; the 20 uA pp point under mismatch is the function rows'
+# in CI. Cost with the defaults: 4 corners x (3 samples + nominal) x 3 amplitudes = 48 eye runs of
+# 5-9 CPU min on the four drawn blocks, some 6 CPU hours, about 1 h on 6 cores; the noise runs take
+# minutes. OVERLOAD_CORNERS, OVERLOAD_MISMATCH_AMPLITUDES and OVERLOAD_SAMPLES change it.
 OVERLOAD_CORNERS ?= $(LOCKED)
-OVERLOAD_MISMATCH_AMPLITUDES ?= 20u,250u,300u,350u,400u,500u,600u
-OVERLOAD_SAMPLES ?= 5
+OVERLOAD_MISMATCH_AMPLITUDES ?= 260u,350u,450u
+OVERLOAD_SAMPLES ?= 3
 comma := ,
 overload_corners = $(subst $(comma), ,$(OVERLOAD_CORNERS))
 RUN_OVERLOAD_NOISE = $(SIM) noise --corner $(OVERLOAD_CORNERS) --samples 0 --out build/overload_mismatch/noise \

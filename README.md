@@ -191,7 +191,7 @@ four LA stages' bandwidth (1184–1386 MHz against 1.4 GHz) and one stage's gain
 | `make tia-ac` | the TIA alone with the photodiode at typical: Z_T, R_in, the paper's damping figures and a fitted one |
 | `make plots` | the datasheet's curves in `doc/`, each drawn by `rxmeas/plots.py` from its own `signoff sim` run in `build/plots/` (the four drawn blocks extracted; the committed curves are from runs with the TIA alone extracted), 16 min on 3 cores before the LA stages, the buffer and the bias tree were drawn; `make plot-eye`, `plot-ac`, `plot-rate`, `plot-los`, `plot-noise`, `plot-offset`, `plot-startup` and `plot-levels` make one each |
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
-| `make overload-mismatch` | the input range at every locked corner, outside CI: the sweep at 20 and 250–600 µA pp under five fixed-seed mismatch samples and without mismatch, and the noise bench, at each corner; its section of `doc/input_range.md` gives each corner's sweep, overload, sensitivity (2 · 7.03 · irn) and input range against 34 dB (40 dB aimed at tt). 168 eye runs of 5–6 CPU min at tt and an estimated 8–9 at ss, some 20 CPU hours, about 7 h on 3 cores; `OVERLOAD_CORNERS`, `OVERLOAD_MISMATCH_AMPLITUDES` and `OVERLOAD_SAMPLES` narrow it |
+| `make overload-mismatch` | the input range at every locked corner, outside CI: the sweep at 260, 350 and 450 µA pp under three fixed-seed mismatch samples and without mismatch, and the noise bench, at each corner; its section of `doc/input_range.md` gives each corner's sweep, overload, sensitivity (2 · 7.03 · irn) and input range against 34 dB (40 dB aimed at tt). 48 eye runs of 5–9 CPU min, some 6 CPU hours, about 1 h on 6 cores; `OVERLOAD_CORNERS`, `OVERLOAD_MISMATCH_AMPLITUDES` and `OVERLOAD_SAMPLES` change it |
 | `make los-mismatch` | the chain's 1.2 and 5 µA pp LOS decks under three fixed-seed mismatch samples at ss_cold and ff_cold, outside CI, table in `doc/los_mismatch.md` |
 | `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, outside CI, table in `doc/los_thresholds.md`, about 50 min on 3 cores |
 
