@@ -375,6 +375,72 @@ bench, and closed before the full runs.
   bias tree and the moved sense route. The offset loop's gain falls with it, so its crossover, the
   chain's high-pass corner, moved from 63–146 kHz to 60–120 kHz (C2), still inside 50–150 kHz.
 
+## Offset loop: sidewall, correction range and drawable sizes
+
+Figures from `signoff sim signoff/rxafe.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`, four drawn
+blocks extracted (TIA, LA stages, buffer, bias) and the offset loop, detector and selector
+schematic: "before" on 0fbc20c, "sidewall" on 0fbc20c with the estimate below added to the loop's
+old sizes (a scratch copy), "re-sized" on this design.
+
+- **R_f had no sidewall in any bench.** The kit's combined `res_high_po` model carries the body's
+  capacitance by area only and Magic extracts no resistor body, while the kit's discrete model adds
+  5.04e-11 F/m an edge (4.67e-11 at cap low). Every resistor of width 1.41 µm or less in the
+  schematics now carries (l + w) · csw at each terminal of each unit, csw following the kit's
+  cap-corner factor `sw_fox_poly_cap` onto 4.67–5.41e-11 F/m. On the old R_f (six 775 µm units
+  of 0.35 µm a side) that is about 0.47 pF a side beside the model's 0.17 pF of area. The
+  offset loop fell from 83.1° to 66.4° at ss_cold and the chain peaked by 2.54 dB there and by
+  1.26 dB at tt against the 1 dB budget of `chain_peaking`:
+
+  | figure | corner | before | sidewall | re-sized |
+  |---|---|---|---|---|
+  | `ocl_loop.pm_deg` | tt / ss_hot / ss_cold / ff_cold | 88.3 / 87.1 / 83.1 / 89.2 | 78.8 / 76.4 / 66.4 / 83.1 | 87.5 / 86.9 / 84.5 / 88.3 |
+  | `ocl_loop.fc_khz` | same | 76.1 / 71.0 / 120.3 / 59.9 | 75.3 / 70.0 / 116.2 / 59.7 | 75.2 / 70.0 / 119.2 / 58.7 |
+  | `ocl_fast.pm_deg` | same | 95.9 / 92.5 / 84.9 / 100.1 | 98.1 / 94.4 / 85.7 / 100.0 | 91.6 / 88.5 / 80.8 / 91.3 |
+  | `ac.peak_all_db` | same | 0.38 / 0.47 / 0.76 / 0.23 | 1.26 / 1.51 / 2.54 / 0.81 | 0.41 / 0.47 / 0.77 / 0.27 |
+  | `ac.bw_mhz` | same | 884.8 / 763.6 / 771.1 / 1039.0 | 871.7 / 751.7 / 759.2 / 1026.0 | 885.0 / 761.1 / 769.4 / 1044.5 |
+  | `rate_ac.peak_all_high_db` | same | 0.38 / 0.47 / 0.76 / 0.23 | 1.26 / 1.51 / 2.54 / 0.81 | 0.41 / 0.47 / 0.77 / 0.27 |
+  | `rate_ac.bw_high_mhz` | same | 1024.5 / 933.0 / 925.7 / 1158.8 | 1004.8 / 911.5 / 905.4 / 1141.6 | 1026.4 / 931.4 / 924.8 / 1167.1 |
+  | `ocl_cm.pm_deg` | same | 72.2 / 69.4 / 59.7 / 76.9 | not run | 77.3 / 74.5 / 65.0 / 81.7 |
+
+  The sidewall lag grows with R_f times the line's own capacitance, so with the square of the
+  string's length. R_f is now 2.32 MΩ, 24 units of 96 µm a side: a quarter of the line's RC. The
+  first unit's terminal share on the buffer output fell from about 42 fF to 5 fF, which gave the
+  bandwidth back. The chain's peaking returned to its level before the sidewall, 0.77 dB at ss_cold.
+- **Halving R_f alone was not enough once the correction range was widened.** The wider correction
+  pair (below) has about 1.6 times the transconductance, and with C_f at 20 pF the crossover read
+  171.5 kHz at ss_cold against the 50–150 kHz budget, with 1.28 dB of peaking (scratch run). Taking
+  the gain back in the driver (degeneration 29 and 52 kΩ) starved the driver's tail at full
+  steering: at 52 kΩ its tail node fell to 75 mV at ss_cold and the range to 138 µA. Lengthening
+  R_f to 36 units with C_f at 23.6 pF brought the sidewall lag back: 74.9° and 1.73 dB at ss_cold.
+  C_f is now 34.2 pF a side (19 MIM units of 29.85 µm, the generator's largest), which puts the
+  crossover back at 59–119 kHz. Its zero resistor keeps the zero near 1 MHz (8.5 kΩ, less the
+  pair's 1/gm of about 3.6 kΩ). C_f covers about 17,000 µm² a side, on metal 3 and 4 above the
+  block's devices once drawn.
+- **The correction range was 79 µA, 76 µA at ss_cold.** That set the overload at 270 µA pp at tt
+  and 0.22 UI of DJ at 200 µA pp at ss_cold. The tail is now 170 µA, with 3 kΩ of degeneration: the
+  same 0.25 V across it at balance, so the tail keeps its headroom. The new bench
+  `bench/blocks/ocl_range.sp` (the loop on a tia's outputs, sense inputs 100 mV apart in each
+  polarity) reads a correction range of 166.8 / 155.0 / 160.2 / 171.0 µA at tt / ss_hot / ss_cold /
+  ff_cold. The own row `offset_correction_budget` holds it to 150 µA. On the way, a 160 µA tail
+  behind a W 6 µm pair read 118 µA at ss_hot: the driver was only partly steered (0.65 V between
+  its outputs), and the pair's 0.85 V of gate-source voltage left the tail in triode at 0.13 V. A
+  12/0.25 µm pair steered fully, but its drain capacitance on the TIA outputs cost the chain 20 MHz
+  (864 MHz at tt, 743 MHz at ss_hot). The pair is now 8/0.15 µm, which gives the same
+  gate-source voltage with two thirds of the drain and bandwidth as before, at 0.1 dB less Z_T from
+  its output resistance. The extra 45 µA a side lowers the TIA outputs by about 60 mV (1.374 V at
+  tt in the chain's operating point).
+- **Sizes the generators can draw.** Every resistor is now at one of the five widths, and every
+  resistor over 100 µm is split into series units of one length: R_f into 24 × 96 µm, its
+  fast-acquisition resistor into 2 × 67.5 µm (R_f/17 as before). The 1 µm resistors moved to
+  0.69 µm: reference, zero, common-mode degeneration, driver and its loads. The correction
+  degeneration is 2.85 µm, with no sidewall term. The bias legs' 1.3 kΩ series resistors in
+  `rxafe.spice` (and the benches that copy them) are 2.85 µm too, at 10.6 µm long. C_f is in MIM
+  units of 29.85 µm. The benches' replicas of the correction degeneration follow it.
+- Noise: the offset loop's share of the input-referred noise is 0.053–0.070 µA over the corners,
+  and the total is 0.281–0.366 µA (`noise`, re-sized). Offset under 30 mismatch samples at tt and at
+  ss_hot (scratch `offset` runs, stopped before the other corners): every sample within ±2.5 mV,
+  with 1.6–18.9 % of the range used.
+
 ## Model
 
 The real-number model (`model/rxafe.sv`) takes every parameter from ngspice runs made by the
