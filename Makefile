@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's interpreter comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test unit signoff layout layout-png $(addprefix layout-,$(LAYOUTS)) crossed eye tia-ac model patterns venv clean los-mismatch los-thresholds \
+.PHONY: all test unit signoff layout layout-png $(addprefix layout-,$(LAYOUTS)) crossed eye tia-ac model patterns venv clean los-mismatch los-thresholds light-on \
 	plots plot-eye plot-ac plot-rate plot-los plot-noise plot-offset plot-startup plot-levels overload \
 	overload-mismatch
 
@@ -173,11 +173,23 @@ los-thresholds: patterns layout venv
 	$(RUN_LOS_THRESHOLDS)
 	$(PYTHON) -m rxmeas.losthreshold doc/los_thresholds.md --run build/los_thresholds --command "$(RUN_LOS_THRESHOLDS)"
 
+# Light returning after dark at typical and at the slowest corner, outside CI: LOS fall time and
+# the time until the data are right for good, with their cause, in doc/light_on.md. Each corner is
+# one ngspice run of about 2 us of the chain; a failed run is listed as failed.
+LIGHT_ON_CORNERS := tt,ss_cold
+RUN_LIGHT_ON = $(SIGNOFF) sim sweeps/levels.toml los_light_on --corner $(LIGHT_ON_CORNERS) --samples 0 --out build/light_on -j 2
+
+light-on: patterns layout venv
+	$(RUN_LIGHT_ON) || echo "light-on: the run failed somewhere, see doc/light_on.md"
+	$(PYTHON) -m rxmeas.lighttable doc/light_on.md --run build/light_on --command "$(RUN_LIGHT_ON)" \
+		--corners $(LIGHT_ON_CORNERS)
+
 # The pattern includes are committed; this remakes them and fails if they differ.
 patterns: venv
 	$(PYTHON) bench/make_patterns.py >/dev/null
 	git diff --exit-code -- bench/prbs7_1g00.inc bench/prbs7_1g25.inc bench/prbs7_1g00_levels.inc \
-		bench/los_deassert.inc bench/los_assert.inc bench/los_light_off.inc bench/rate_toggle.inc \
+		bench/los_deassert.inc bench/los_assert.inc bench/los_light_off.inc bench/los_light_on.inc \
+		bench/rate_toggle.inc \
 		bench/prbs7_unit.inc
 
 clean:

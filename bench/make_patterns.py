@@ -27,6 +27,10 @@ for name in lospattern.EVENTS:
     path.write_text(lospattern.include_text(name))
     print(path.name)
 
+path = here / "los_light_on.inc"
+path.write_text(lospattern.light_on_text())
+print(path.name)
+
 path = here / "rate_toggle.inc"
 path.write_text(ratetoggle.include_text())
 print(path.name)
