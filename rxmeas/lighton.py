@@ -46,6 +46,8 @@ class LightOn:
     clean_us: float
     delay: float            # sampling instant after each bit's start, seconds
     bits: int               # bits compared
+    ones_min: float = 0.0   # lowest one and highest zero of the settled part at that instant, volts
+    zeros_max: float = 0.0
 
 
 def los_figures(time, los, vdd, t_event):
@@ -90,17 +92,19 @@ def measure(time, los, vdd, outd, t_event, t_bit):
     except eye.EyeError as error:
         raise LightOnError(f"no eye on the settled part of the record: {error}") from None
     when = t_event + np.arange(count) * t_bit + settled.delay
-    wrong = (np.interp(when, time, outd) > 0) != (bits == 1)
+    sample = np.interp(when, time, outd)
+    wrong = (sample > 0) != (bits == 1)
+    levels = (float(sample[first:][bits[first:] == 1].min()), float(sample[first:][bits[first:] == 0].max()))
     if wrong[first:].any():
         return LightOn(los_fall_us, los_rises, FAIL_US, int(np.count_nonzero(wrong[first:])), 0.0,
-                       settled.delay, count)
+                       settled.delay, count, *levels)
     wrong_index = np.nonzero(wrong)[0]
     clean_from = int(wrong_index[-1]) + 1 if wrong_index.size else 0
     return LightOn(los_fall_us, los_rises, 1e6 * clean_from * t_bit, 0,
-                   1e6 * (count - clean_from) * t_bit, settled.delay, count)
+                   1e6 * (count - clean_from) * t_bit, settled.delay, count, *levels)
 
 
-def figures(folder):
+def measured(folder):
     folder = Path(folder)
     time, columns = wavefile.read(folder / "lighton.dat")
     los = wavefile.column(columns, "los", "lighton.dat")
@@ -113,7 +117,14 @@ def figures(folder):
     for name in ("t_event", "t_bit"):
         if name not in values:
             raise LightOnError(f"event.txt has no {name}")
-    result = measure(time, los, vdd, outd, values["t_event"], values["t_bit"])
+    return measure(time, los, vdd, outd, values["t_event"], values["t_bit"])
+
+
+def figures(folder):
+    return as_figures(measured(folder))
+
+
+def as_figures(result):
     return {
         "los_fall_us": result.los_fall_us,
         "los_rises": result.los_rises,

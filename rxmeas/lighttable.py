@@ -32,44 +32,48 @@ def running_mean(time, value, span):
 
 def cause(time, tiad, acq, vdd, t_event, t_bit, error_free_us):
     """One line on what sets the error-free time, from the TIA outputs' difference averaged over a
-    PRBS7 period (the mean photocurrent's offset there), its signal swing at the end, and ACQ."""
+    PRBS7 period (the mean photocurrent's offset there, which the offset loop takes away), its signal
+    half swing at the end of the record, and ACQ (the loop's fast-acquisition flag)."""
     time = np.asarray(time, dtype=float)
     tiad = np.asarray(tiad, dtype=float)
     after = time >= t_event
     acq_low = bool(np.any(np.asarray(acq)[after] < np.asarray(vdd)[after] / 2))
-    path = ("ACQ fell, so the fast-acquisition path took part" if acq_low else
-            "ACQ stayed high, so the fast-acquisition path stayed off and the main loop through R_f alone took it")
+    path = ("ACQ fell, so the loop's fast-acquisition path took part" if acq_low else
+            "ACQ stayed high, so the loop's fast-acquisition path stayed off and its main path through R_f "
+            "alone took the offset")
     span = PERIOD_BITS * t_bit
-    mean = running_mean(time - t_event, tiad, span)
+    mean = running_mean(time, tiad, span)
     valid = after & np.isfinite(mean)
     if not valid.any():
         raise TableError("the record is shorter than one PRBS7 period after the light comes on")
-    final = float(mean[valid][-1])
-    peak_index = int(np.argmax(np.abs(mean[valid] - final)))
-    peak = float(mean[valid][peak_index])
-    last = time[-1]
-    tail = time >= last - span
+    step = float(mean[valid][np.argmax(np.abs(mean[valid]))])
+    end = float(mean[valid][-1])
+    tail = time >= time[-1] - span
     half = float(np.percentile(tiad[tail], 98) - np.percentile(tiad[tail], 2)) / 2
-    text = (f"the mean photocurrent pulled the TIA outputs {1e3 * peak:.1f} mV apart (mean over a PRBS7 period, "
-            f"{1e3 * final:.1f} mV at the end) against a {1e3 * half:.1f} mV signal half swing there; {path}")
+    where = ("so the zeros sat at the decision threshold" if abs(abs(step) - half) <= 0.1 * half else
+             f"{100 * abs(step) / half:.0f} % of it")
+    text = (f"the mean photocurrent put the TIA outputs {1e3 * step:.1f} mV apart (mean over a PRBS7 period) "
+            f"against a {1e3 * half:.1f} mV signal half swing, {where}; {path}")
     if error_free_us == lighton.FAIL_US:
-        return text + "; the data never became error-free in the record"
+        return text + f"; {1e3 * end:.1f} mV was left at the end and the data never became error-free in the record"
     if error_free_us == 0.0:
         return text + "; no bit was wrong from the first"
     at = t_event + 1e-6 * error_free_us
-    if at - t_event < span:
-        return text + f"; the errors stopped within the first PRBS7 period, before a period's mean is defined"
-    left = float(np.interp(at - t_event, time[valid] - t_event, mean[valid]))
-    taken = 100.0 * (peak - left) / (peak - final) if peak != final else float("nan")
-    return text + (f"; the errors stopped with {1e3 * left:.1f} mV of it left ({taken:.0f} % of the step "
-                   f"taken by the loop)")
+    if at < t_event + span:
+        return text + "; the errors stopped within the first PRBS7 period, before a period's mean is defined"
+    left = float(np.interp(at, time[valid], mean[valid]))
+    rate = (left - end) / (time[-1] - at) * 1e-6 if time[-1] > at else float("nan")
+    return text + (f"; the zeros were right for good once the loop had taken {1e3 * (step - left):.1f} mV "
+                   f"({100 * (step - left) / step:.0f} %) of it, and it was still {1e3 * end:.1f} mV at the end "
+                   f"of the record, falling by {1e3 * rate:.1f} mV/us")
 
 
 def corner_point(folder):
     """Figures and cause of one corner's run, or the reason it gives none."""
     point = {"corner": folder.name}
     try:
-        figures = lighton.figures(folder)
+        result = lighton.measured(folder)
+        figures = lighton.as_figures(result)
         time, columns = wavefile.read(folder / "lighton.dat")
         values = startup.read_values(folder / "event.txt")
         reason = cause(time, wavefile.column(columns, "tiad", "lighton.dat"),
@@ -80,7 +84,8 @@ def corner_point(folder):
             KeyError) as error:
         point.update(figures=None, reason="", note=str(error))
     else:
-        point.update(figures=figures, reason=reason, note="")
+        point.update(figures=figures, reason=reason, note="",
+                     levels=(1e3 * result.ones_min, 1e3 * result.zeros_max))
     return point
 
 
@@ -109,15 +114,17 @@ def table(points, command, expected=()):
         "detector and rate selector; no mismatch. LOS fall: from the light coming on to LOS falling through",
         "half the supply for good. Error-free: from the light coming on to the first transmitted bit from",
         "which every bit, sampled at the eye centre of the record's last two PRBS7 periods, is right through",
-        "the end of the record; clean record: the part after it. The cause is read from the same run's",
-        "TIA outputs and ACQ by rxmeas/lighttable.py.",
+        "the end of the record; clean record: the part after it. The decision is the sign of the",
+        "differential output, so the last column gives the margins the settled part leaves at that phase.",
+        "The cause is read from the same run's TIA outputs and ACQ by rxmeas/lighttable.py.",
         "",
         "Run:",
         "",
         f"- `{command}`",
         "",
-        "| corner | LOS fall (us) | LOS rises | error-free (us) | errors after | clean record (us) | result |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | LOS fall (us) | LOS rises | error-free (us) | errors after | clean record (us) | "
+        "settled lowest one / highest zero (mV) | result |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     seen = {point["corner"] for point in points}
     rows = list(points) + [{"corner": corner, "figures": None, "reason": "", "note": "no run folder"}
@@ -125,7 +132,7 @@ def table(points, command, expected=()):
     for point in rows:
         figures = point["figures"]
         if figures is None:
-            lines.append(f"| {point['corner']} | - | - | - | - | - | fail: {point['note']} |")
+            lines.append(f"| {point['corner']} | - | - | - | - | - | - | fail: {point['note']} |")
             continue
 
         def time(value):
@@ -133,7 +140,8 @@ def table(points, command, expected=()):
 
         lines.append(f"| {point['corner']} | {time(figures['los_fall_us'])} | {figures['los_rises']:g} | "
                      f"{time(figures['error_free_us'])} | {figures['errors_after']:g} | "
-                     f"{figures['clean_us']:.3f} | {'pass' if passes(point) else 'fail'} |")
+                     f"{figures['clean_us']:.3f} | {point['levels'][0]:.0f} / {point['levels'][1]:.0f} | "
+                     f"{'pass' if passes(point) else 'fail'} |")
     lines += ["", "Cause of the error-free time:", ""]
     for point in rows:
         reason = point["reason"] or f"no result ({point['note']})"

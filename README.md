@@ -193,6 +193,7 @@ four LA stages' bandwidth (1184–1386 MHz against 1.4 GHz) and one stage's gain
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
 | `make overload-mismatch` | the same sweep around the limit under five fixed-seed mismatch samples at tt, outside CI, its section of `doc/input_range.md`, about 30 min on 3 cores |
 | `make los-mismatch` | the chain's 1.2 and 5 µA pp LOS decks under three fixed-seed mismatch samples at ss_cold and ff_cold, outside CI, table in `doc/los_mismatch.md` |
+| `make light-on` | the chain from its dark operating point as the light comes on (PRBS7 at 20 µA pp about the 10 µA mean) at tt and ss_cold, outside CI: LOS fall time, the time until the data are right for good and its cause, table in `doc/light_on.md` |
 | `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, outside CI, table in `doc/los_thresholds.md`, about 50 min on 3 cores |
 
 The times given for `make model`, `make overload`, `make overload-mismatch` and `make

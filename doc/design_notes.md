@@ -236,6 +236,12 @@ decks built while sizing and are not kept in the project; their figures are mark
   `onoise_total_<device>` and BSIM4 ones `onoise_total.<device>`, with partial sources after `_` or
   `.`; the first split counted only the first kind and its sum fell short of the total by 30 %. The
   split now reads both, and fails when the blocks do not add up to the total within 2 %.
+- **The first light-on deck ran past signoff's time-out.** `bench/los_light_on.sp` first recorded
+  3 µs after the light came on, at the LOS decks' 20 ps step cap; at tt and ss_cold side by side
+  neither run had finished after signoff's 30 minutes (59 min of CPU for the two together), and the
+  run left no waveform. The chain with the four drawn blocks extracted costs more than 0.6 s of CPU a
+  simulated ns there. The record is now 2 µs and the bench allows 60 minutes (`minutes = 60` in
+  `sweeps/levels.toml`); see `doc/light_on.md` for what one run costs.
 - **Hand reruns need signoff's `.spiceinit`.** A mismatch sample that locked saturated under signoff
   settled normally when its deck was rerun without that file, which sets `ngbehavior=hsa`; with the
   file beside the deck the run reproduces.
