@@ -94,6 +94,7 @@ in Corners (in `doc/`).
 | P7, P8 | `make plot-rate`, `make plot-los` | 23eb628 | both curves drawn, figures as C1 |
 | L1 | `make los-thresholds`: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 -j 3` (48 min), table in LOS thresholds in the chain (in `doc/`) | 23eb628 | every corner asserts above 1.2 µA pp and deasserts under 5 µA pp |
 | M1 | `make los-mismatch`: `los_assert` and `los_deassert` under three fixed-seed samples at ss_cold and ff_cold (12 min on 6 cores), table in LOS under mismatch in the chain (in `doc/`) | 23eb628 | 12 of 12 samples pass: assert in 0.043–0.046 µs, deassert in 0.022–0.077 µs |
+| N1 | `make light-on`: `signoff sim sweeps/levels.toml los_light_on --corner tt,ss_cold --samples 0 --out build/light_on -j 2` (19–24 min of CPU a corner, two at a time on a shared machine), table in Light returning after dark (in `doc/`); four drawn blocks | caf7334 | LOS falls in 0.023 (tt) and 0.027 µs (ss_cold); every bit right from 0.228 and 0.469 µs through the end of the 2 µs record |
 | O1 | `make overload` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
 | O2 | `make overload-mismatch`: the same at 20–280 µA pp under five fixed-seed samples at tt (31.5 min on 3 cores), same file | sources of 23eb628 but two later changes inside the detector (its coupling resistor and its ACQ comparator), which leave its input and the data path as they are | 250 µA pp passes in every sample; sample 2 fails at 260 µA pp |
 
@@ -224,6 +225,19 @@ notes, Loss-of-signal detector).
 Under mismatch (M1, on commit 23eb628 with the TIA alone extracted, three fixed-seed samples at ss_cold and at ff_cold, the corners of the
 highest and lowest gain to LA2) every sample asserts at 1.2 µA pp within 0.046 µs and deasserts at
 5 µA pp within 0.077 µs (ff_cold, sample 3), with no edge back.
+
+Light returning after dark (N1, outside CI, `doc/light_on.md`): from the dark operating point
+(EN high, the offset loop settled without light), PRBS7 at 20 µA pp about the 10 µA mean comes on
+at once. LOS falls for good in 0.023 µs at tt and 0.027 µs at ss_cold, and every bit is right
+from 0.228 and 0.469 µs on through the end of the 2 µs record (sign of the differential output at
+the eye centre of the record's last two PRBS7 periods). The offset loop's fast acquisition follows
+EN only, so ACQ stays high and the main path through R_f takes the mean photocurrent's offset
+alone: at the TIA outputs it is 23.3 mV at tt and 25.6 mV at ss_cold, about the signal's half
+swing, so the zeros start at the decision threshold and become right once the loop has moved
+0.1–0.5 mV. It falls by only 1.5–1.6 mV/µs and is still 20.3 and 22.8 mV at the end of the record:
+the buffer output's zeros reach −153 and −213 mV against +406 and +437 mV for the ones, so the
+eye stays one-sided for well over the 2 µs simulated. Each corner costs 19–24 min of CPU for 2 µs of
+the chain at the LOS decks' 20 ps step cap.
 
 Each LOS deck sets a 20 ps step cap of its own and simulates 0.61 µs (deassert) or 0.71 µs (the
 two asserts). In C1 each took 175–253 s at a corner with the other benches beside it on 8 cores,
@@ -570,6 +584,9 @@ its model runs, takes 2 min 58 s on 3 cores.
   Electrical characteristics.
 - The model has no RATE or LOS pin yet: it describes the 1 Gb/s setting and has no detector.
 - LOS with RATE high: every LOS deck and the thresholds run with RATE low.
+- Light returning after dark (N1) at ss_hot and ff_cold, under mismatch, and beyond 2 µs after the
+  light comes on: the time until the offset loop has taken the mean photocurrent's offset, and the
+  jitter while it does, were not measured.
 - The chain's peaking over its whole sweep at the crossed corners is not part of `make crossed`,
   which runs block benches and the eye; on the four drawn blocks `ac` and `rate_ac` were run once
   at the crossings by a scratch configuration (Corners, in `doc/`), and every figure held.
