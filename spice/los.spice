@@ -17,8 +17,8 @@ XMA1 KN SENP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.
 XMA2 KP SENN SA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to XMA1
 XMK1 PAN VDD KN VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cascode, gate at VDD, leaves 0.28 V on the input device at ss_cold
 XMK2 PAP VDD KP VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to XMK1
-XRA1 VDD PAN VSS sky130_fd_pr__res_high_po w=0.69 l=40 ; 20 kohm load, 0.5 V drop, gain 7.4 at tt with no degeneration, whose short poly would add its mismatch to the gain
-XRA2 VDD PAP VSS sky130_fd_pr__res_high_po w=0.69 l=40 ; matched to XRA1
+XRA1 VDD PAN VSS sky130_fd_pr__res_high_po w=0.35 l=18.51 ; 19.4 kohm load, 0.5 V drop, gain 7.4 at tt with no degeneration, whose short poly would add its mismatch to the gain; the narrowest poly, as its sidewall and area on PAN set the pole that the 1010 pattern's 500 MHz meets
+XRA2 VDD PAP VSS sky130_fd_pr__res_high_po w=0.35 l=18.51 ; matched to XRA1
 XMTA SA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; 50 uA tail
 * FOLLOWERS
 XMF1 VDD PAP FP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the coupling capacitor and the rectifier gate, about 1.3 kohm out
@@ -30,8 +30,13 @@ XMTF2 FN NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=8 ad=2.32 as=2.32 pd=
 * photocurrent and the preamplifier's own offset; a 31-bit run droops by a third at tt.
 XCC1 RP FP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF, bottom plate on the follower, 0.85 of the signal over the rectifier gate
 XCC2 RN FN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; matched to XCC1
-XRH1 RP VB VSS sky130_fd_pr__res_high_po w=0.35 l=140 ; 140 kohm to the rectifier bias, no DC through it
-XRH2 RN VB VSS sky130_fd_pr__res_high_po w=0.35 l=140 ; matched to XRH1
+* 140 kohm to the rectifier bias, no DC through it, as two drawable units of 69.52 um a side: the kit's
+* generator draws straight bodies and each unit carries a head, so two units of half of 140 um would
+* read 963 ohm high; 69.52 um keeps 140.26 kohm at tt (op deck), as one body of 140 um.
+XRH1_1 RP RHP VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; first unit, P side
+XRH1_2 RHP VB VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; second unit, P side
+XRH2_1 RN RHN VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; matched to XRH1_1
+XRH2_2 RHN VB VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; matched to XRH1_2
 * HYSTERESIS: the replica's taps follow LOS
 XMSP2 QP LOS IB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; outer tap while LOS is high: the signal must reach the deassert level
 XMSP1 QP LOSB T1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inner tap while LOS is low: the signal must fall under the assert level
@@ -47,9 +52,13 @@ XMR3 DR QP RS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps
 XMR4 DR QN RS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to XMR1
 XMTR RS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA shared tail
 * FILTER
-XRL1 VDD DS VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm, 0.5 V at balance
-XRL2 VDD DR VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; matched to XRL1
-XMCF1 VSS DS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.15 pF inverted gate, 30 ns with XRL1
+* 200 kohm, 0.5 V at balance, as two units of 99.52 um a side (199.96 kohm at tt, as one body of
+* 200 um), each under the generator's 100 um
+XRL1_1 VDD DSM VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; first unit, signal side
+XRL1_2 DSM DS VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; second unit, signal side
+XRL2_1 VDD DRM VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; matched to XRL1_1
+XRL2_2 DRM DR VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; matched to XRL1_2
+XMCF1 VSS DS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.15 pF inverted gate, 30 ns with XRL1_1 and XRL1_2
 XMCF2 VSS DR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to XMCF1
 * COMPARATOR
 XMC1 CD DS CT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair
@@ -86,6 +95,33 @@ XMO5 NO1 ACQOK NO2 VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.43
 XMO6 NO2 SIG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NAND stack
 XMI1 LOSB LOS VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; the other phase for the tap switches, logic only
 XMI2 LOSB LOS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic only
+* RESISTOR SIDEWALL (estimated): the kit's combined res_high_po model carries the body's capacitance by
+* area only and Magic extracts no resistor body; the kit's discrete model adds 5.04e-11 F/m an edge at
+* typical, 4.67e-11 at cap low. csw follows the kit's cap-corner factor sw_fox_poly_cap (1, 0.81 at cap
+* low, 1.19 at cap high) onto 4.67-5.41e-11 F/m; each unit of length L carries L x csw at each terminal.
+.param csw = {5.04e-11 + 1.95e-11 * (sw_fox_poly_cap - 1)}
+Csw_RA1A VDD VSS {csw * 18.51u} ; XRA1, first terminal
+Csw_RA1B PAN VSS {csw * 18.51u} ; XRA1, second terminal
+Csw_RA2A VDD VSS {csw * 18.51u} ; XRA2, first terminal
+Csw_RA2B PAP VSS {csw * 18.51u} ; XRA2, second terminal
+Csw_RH1_1A RP VSS {csw * 69.52u} ; XRH1 unit 1, first terminal
+Csw_RH1_1B RHP VSS {csw * 69.52u} ; XRH1 unit 1, second terminal
+Csw_RH1_2A RHP VSS {csw * 69.52u} ; XRH1 unit 2, first terminal
+Csw_RH1_2B VB VSS {csw * 69.52u} ; XRH1 unit 2, second terminal
+Csw_RH2_1A RN VSS {csw * 69.52u} ; XRH2 unit 1, first terminal
+Csw_RH2_1B RHN VSS {csw * 69.52u} ; XRH2 unit 1, second terminal
+Csw_RH2_2A RHN VSS {csw * 69.52u} ; XRH2 unit 2, first terminal
+Csw_RH2_2B VB VSS {csw * 69.52u} ; XRH2 unit 2, second terminal
+Csw_RL1_1A VDD VSS {csw * 99.52u} ; XRL1 unit 1, first terminal
+Csw_RL1_1B DSM VSS {csw * 99.52u} ; XRL1 unit 1, second terminal
+Csw_RL1_2A DSM VSS {csw * 99.52u} ; XRL1 unit 2, first terminal
+Csw_RL1_2B DS VSS {csw * 99.52u} ; XRL1 unit 2, second terminal
+Csw_RL2_1A VDD VSS {csw * 99.52u} ; XRL2 unit 1, first terminal
+Csw_RL2_1B DRM VSS {csw * 99.52u} ; XRL2 unit 1, second terminal
+Csw_RL2_2A DRM VSS {csw * 99.52u} ; XRL2 unit 2, first terminal
+Csw_RL2_2B DR VSS {csw * 99.52u} ; XRL2 unit 2, second terminal
+Csw_RQA VDD VSS {csw * 70u} ; XRQ, first terminal
+Csw_RQB QREF VSS {csw * 70u} ; XRQ, second terminal
 * WIRE LOADS
 Cw_fp FP VSS 10f ; coupling capacitor's bottom plate and the follower route
 Cw_fn FN VSS 10f ; coupling capacitor's bottom plate and the follower route
