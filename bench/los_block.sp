@@ -6,7 +6,13 @@ rxafe los block: assert and deassert levels on a 1010 pattern ramped in amplitud
 * on each ramp it prints hyst_db = -100, which fails the hysteresis rows. The filter's lag moves each
 * level by about RATE_DB times its time constant, 0.15 dB here, the deassert level up and the assert
 * level down.
-.param ppl=20m span_db=16 rate_db=0.005 t0=0.1u hold=0.1u
+* The span covers the levels and no more, as the ramp's rate is fixed by its lag: the weak-inversion
+* rectifier's levels at its input scale with the absolute temperature (62.0 and 48.0 mV pp at ss_hot
+* and ss_cold, 1.29 times, against 358/273 K = 1.31), so the amplitude is scaled by T/300.15 K. So
+* scaled, the assert levels at the locked corners read 48.3-52.8 mV pp and the deassert levels
+* 69.1-76.0 mV pp; PPL 40.5 mV and SPAN_DB 7 (to 90.4 mV) leave 1.5 dB beyond both, five times the
+* assert level's spread under mismatch (0.31 dB, 1 sigma at tt), and halve the bench from 16 dB.
+.param ppl=41m span_db=7 rate_db=0.005 t0=0.1u hold=0.1u
 .param tr={span_db / rate_db * 1n}
 .param tstop={t0 + 2 * tr + hold + 0.1u}
 
@@ -29,9 +35,10 @@ Vacq acqsrc 0 pwl(0 0 20n 0 20.1n {vdd})
 Racq acqsrc acq 1k
 
 * SOURCE: LA2's outputs, 650 ohm a side at VDD - 0.3 V with 7 fF of route; a 1 Gb/s 1010 pattern
-* (500 MHz square, 90 ps edges) times the amplitude env, in volts pp differential
+* (500 MHz square, 90 ps edges) times the amplitude env, in volts pp differential, scaled by the
+* absolute temperature (temper, in C)
 Vpat pat 0 pulse(-1 1 0 90p 90p 910p 2n)
-Benv env 0 v = {ppl} * pow(10, ({rate_db} / 20) * (min(max(time - {t0}, 0), {tr}) - min(max(time - {t0} - {tr} - {hold}, 0), {tr})) / 1n)
+Benv env 0 v = {ppl} * (temper + 273.15) / 300.15 * pow(10, ({rate_db} / 20) * (min(max(time - {t0}, 0), {tr}) - min(max(time - {t0} - {tr} - {hold}, 0), {tr})) / 1n)
 Bsp sp 0 v = {vdd} - 0.3 + 0.25 * v(env) * v(pat)
 Bsn sn 0 v = {vdd} - 0.3 - 0.25 * v(env) * v(pat)
 Rsp sp senp 650
