@@ -163,15 +163,20 @@ los-mismatch: patterns layout venv
 	$(PYTHON) -m rxmeas.lostable doc/los_mismatch.md --run build/los_mismatch/assert --command "$(RUN_LOS_ASSERT)" \
 		--run build/los_mismatch/deassert --command "$(RUN_LOS_DEASSERT)"
 
-# The chain's LOS thresholds at the locked corners from slow amplitude ramps up and down, outside CI,
-# table in doc/los_thresholds.md; about 20 min on 8 cores.
+# The chain's LOS thresholds at the locked corners from slow amplitude ramps up and down, and the
+# chain's noise at N2 at the same corners, outside CI; table in doc/los_thresholds.md, each level with
+# and without the noise added in power; about 20 min on 8 cores.
 RUN_LOS_THRESHOLDS = $(SIGNOFF) sim sweeps/levels.toml los_ramp --corner $(LOCKED) --samples 0 --at ramp=1,-1 \
 	--out build/los_thresholds -j $(THRESHOLD_JOBS)
+RUN_LOS_NOISE = $(SIGNOFF) sim sweeps/levels.toml noise_n2 --corner $(LOCKED) --samples 0 \
+	--out build/los_thresholds_noise -j $(THRESHOLD_JOBS)
 THRESHOLD_JOBS ?= 8
 
 los-thresholds: patterns layout venv
 	$(RUN_LOS_THRESHOLDS)
-	$(PYTHON) -m rxmeas.losthreshold doc/los_thresholds.md --run build/los_thresholds --command "$(RUN_LOS_THRESHOLDS)"
+	$(RUN_LOS_NOISE)
+	$(PYTHON) -m rxmeas.losthreshold doc/los_thresholds.md --run build/los_thresholds --command "$(RUN_LOS_THRESHOLDS)" \
+		--noise-run build/los_thresholds_noise --noise-command "$(RUN_LOS_NOISE)"
 
 # The pattern includes are committed; this remakes them and fails if they differ.
 patterns: venv
