@@ -7,14 +7,16 @@ rxafe los block: assert and deassert levels on a 1010 pattern ramped in amplitud
 * level by about RATE_DB times its time constant, 0.15 dB here, the deassert level up and the assert
 * level down.
 * The span covers the levels and no more, as the ramp's rate is fixed by its lag: the weak-inversion
-* rectifier's levels at its input scale with the absolute temperature (62.0 and 48.0 mV pp at ss_hot
+* rectifier's levels at its input scale with the absolute temperature (63.3 and 49.1 mV pp at ss_hot
 * and ss_cold, 1.29 times, against 358/273 K = 1.31), so the amplitude is scaled by T/300.15 K. So
-* scaled, the assert levels at the locked corners read 48.3-52.8 mV pp and the deassert levels
-* 69.1-76.0 mV pp; PPL 40.5 mV and SPAN_DB 7 (to 90.4 mV) leave 1.5 dB beyond both, five times the
-* assert level's spread under mismatch (0.31 dB, 1 sigma at tt), and halve the bench from 16 dB.
-.param ppl=41m span_db=7 rate_db=0.005 t0=0.1u hold=0.1u
+* scaled, the assert levels at the locked corners read 48.2-54.0 mV pp and the deassert levels
+* 69.1-78.1 mV pp; PPL 41 mV and SPAN_DB 6.8 (to 89.7 mV) leave at least 1.4 dB under the assert
+* level (ff_cold) and 1.2 dB over the deassert level (ss_cold) at every corner, and 0.8 dB under the
+* lowest assert and 1.3 dB over the highest deassert level of the 30 mismatch samples at tt. The flat top (HOLD) and the tail after the falling ramp only need LOS to
+* settle, 20 and 30 ns.
+.param ppl=41m span_db=6.8 rate_db=0.005 t0=0.1u hold=20n tail=30n
 .param tr={span_db / rate_db * 1n}
-.param tstop={t0 + 2 * tr + hold + 0.1u}
+.param tstop={t0 + 2 * tr + hold + tail}
 
 * SUPPLIES
 * the bias leg and the logic load have a supply of their own, so that the power is the block's
