@@ -4,8 +4,8 @@ rxafe los block: assert and deassert levels on a 1010 pattern ramped in amplitud
 * at the same rate. LOS falls on the way up (deassert) and rises on the way down (assert);
 * rxmeas.losramp reads the levels from losramp.dat; unless LOS crosses half the supply exactly once
 * on each ramp it prints hyst_db = -100, which fails the hysteresis rows. The filter's lag moves each
-* level by about RATE_DB times its time constant, 0.15 dB here, the deassert level up and the assert
-* level down.
+* level by about RATE_DB times its time constant, the deassert level up and the assert level down: at
+* most 0.1 dB here, against a ramp four times slower at tt and ss_hot (design notes).
 * The span covers the levels and no more, as the ramp's rate is fixed by its lag: the weak-inversion
 * rectifier's levels at its input scale with the absolute temperature (63.3 and 49.1 mV pp at ss_hot
 * and ss_cold, 1.29 times, against 358/273 K = 1.31), so the amplitude is scaled by T/300.15 K. So

@@ -17,7 +17,7 @@ XMA1 KN SENP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.
 XMA2 KP SENN SA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to XMA1
 XMK1 PAN VDD KN VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cascode, gate at VDD, leaves 0.28 V on the input device at ss_cold
 XMK2 PAP VDD KP VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to XMK1
-XRA1 VDD PAN VSS sky130_fd_pr__res_high_po w=0.35 l=18.51 ; 19.4 kohm load, 0.5 V drop, gain 7.4 at tt with no degeneration, whose short poly would add its mismatch to the gain; the narrowest poly, as its sidewall and area on PAN set the pole that the 1010 pattern's 500 MHz meets
+XRA1 VDD PAN VSS sky130_fd_pr__res_high_po w=0.35 l=18.51 ; 19.4 kohm load, 0.5 V drop, gain 7.4 at tt with no degeneration, whose short poly would add its mismatch to the gain; the narrowest poly, whose area and sidewall put 1.3 fF on PAN, under the 1.5 fF of a w 0.69 body's area alone, as PAN's pole meets the 1010 pattern's 500 MHz
 XRA2 VDD PAP VSS sky130_fd_pr__res_high_po w=0.35 l=18.51 ; matched to XRA1
 XMTA SA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; 50 uA tail
 * FOLLOWERS

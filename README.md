@@ -193,7 +193,7 @@ four LA stages' bandwidth (1184–1386 MHz against 1.4 GHz) and one stage's gain
 | `make overload` | the largest PRBS7 amplitude at 1 Gb/s at tt, outside CI (`sweeps/levels.toml`), table in `doc/input_range.md`, about 15 min on 3 cores |
 | `make overload-mismatch` | the same sweep around the limit under five fixed-seed mismatch samples at tt, outside CI, its section of `doc/input_range.md`, about 30 min on 3 cores |
 | `make los-mismatch` | the chain's 1.2 and 5 µA pp LOS decks under three fixed-seed mismatch samples at ss_cold and ff_cold, outside CI, table in `doc/los_mismatch.md` |
-| `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, outside CI, table in `doc/los_thresholds.md`, about 50 min on 3 cores |
+| `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, and the chain's noise at N2 (`noise_n2`) at the same corners, outside CI; table in `doc/los_thresholds.md` with each level and both margins with and without the noise; about 50 min on 3 cores |
 
 The times given for `make model`, `make overload`, `make overload-mismatch` and `make
 los-thresholds` were measured with the TIA alone extracted. With the four drawn blocks each chain

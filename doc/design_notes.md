@@ -536,3 +536,95 @@ operating-point deck and an EN and ACQ deck. Figures are from those runs, schema
   the chain is slowest. The block rows hold at every corner and in every mismatch sample; the chain
   figure is reported in the datasheet and was not mended here. Widening the tap step would move the
   deassert level at ff_cold towards 5 µA pp, where the margin is already the tightest.
+- **Resistors the kit can draw, with their sidewall (review F1, F5).** XRH (140 µm) and XRL (200 µm)
+  were single bodies longer than the generator's straight 100 µm; each is now two units, 69.52 and
+  99.52 µm, as every unit carries its own head and two halves of the length would read 963 Ω high
+  (op deck at tt: 140.26 and 199.96 kΩ, as the single bodies). Every width is one the generator
+  draws, and the two MIM units are 15 × 15 µm. Each unit of 1.41 µm or narrower carries the sidewall
+  estimate at both terminals (`Csw_*`, L × csw with csw = 4.67–5.41e-11 F/m after the cap corner),
+  22 capacitors, which reach the run's `cells.spice`; an op deck on that file at ss_hot reads
+  3.76 fF on each terminal of a 69.52 µm unit (5.41e-11 × 69.52 µm).
+- **The sidewall on the preamplifier's loads raised the levels.** With XRA at w 0.69, l 40 µm, the
+  sidewall put 2.0 fF more on PAN and PAP, where the 20 kΩ loads set the pole that the 1010
+  pattern's 500 MHz meets, and the block bench's levels rose by 0.35–0.70 dB (assert 48.35 → 51.11
+  mV pp at tt, 62.03 → 67.23 at ss_hot; deassert 69.36 → 73.33 and 89.80 → 97.25), which would have
+  taken the chain's deassert level at ff_cold, 4.70 µA pp, to about 4.9 µA pp. The loads are now the
+  narrowest poly, w 0.35, l 18.51 µm (19.38 kΩ at tt against 19.36 kΩ), whose area and sidewall on
+  PAN (0.37 + 0.93 fF) are less than the old body's area term alone (1.46 fF). The levels are now
+  within 0.2 dB of where they were (`signoff sim signoff/rxafe.toml los_block --corner
+  tt,ss_hot,ss_cold,ff_cold -j 2`, schematic; before on 0fbc20c with the 16 dB bench, after with
+  the 6.8 dB bench below, which leaves the levels as they are: 40.5 and 41 mV starts gave the same
+  levels to 5 digits):
+
+  | corner | assert, mV pp | deassert, mV pp | hysteresis, dB | power, mW |
+  |---|---|---|---|---|
+  | tt | 48.35 → 48.91 | 69.36 → 70.40 | 3.135 → 3.163 | 0.283 → 0.284 |
+  | ss_hot | 62.03 → 63.30 | 89.80 → 91.93 | 3.214 → 3.241 | 0.262 → 0.263 |
+  | ss_cold | 48.03 → 49.11 | 69.20 → 71.10 | 3.172 → 3.215 | 0.261 → 0.261 |
+  | ff_cold | 44.03 → 43.89 | 62.90 → 62.84 | 3.098 → 3.117 | 0.307 → 0.308 |
+
+  The chain's event decks at tt (`signoff sim signoff/rxafe.toml los_assert --corner tt`, and
+  `los_deassert`, `los_light_off`; the four drawn blocks extracted, ocl, los and ratesel schematic)
+  read 0.0455 → 0.0462 µs (assert), 0.0337 → 0.0353 µs (deassert) and 0.1616 → 0.1628 µs (light
+  off), with no edge back in any. No figure moved by more than 5 %, so the worst corners were not
+  run again.
+- **The block bench cost 3,380 s of CPU in every CI run (review F4).** Its 16 dB ramp from 20 mV pp
+  spent most of its 6.7 µs away from the levels. The ramp now starts at 41 mV pp times T/300.15 K,
+  as the weak-inversion rectifier's levels follow the absolute temperature (ss_hot over ss_cold
+  1.29, 358/273 K = 1.31), rises 6.8 dB at the same 0.005 dB/ns, holds 20 ns, falls back and ends
+  30 ns later: 2.87 µs. It starts at least 1.4 dB under the assert level at every corner (ff_cold)
+  and ends its rise at least 1.2 dB over the deassert level (ss_cold). An undecided ramp still
+  prints `hyst_db = -100`; the planted fault (`tests/faults/los_hysteresis_phase.patch`, rewritten
+  by its script for the new netlist) still reads -100 at tt.
+  CPU, from `/usr/bin/time` on `signoff sim signoff/rxafe.toml los_block --corner tt --samples 0
+  -j 1`, the old bench (0fbc20c) and the new one started together, one core each, on this 8-core
+  machine beside other jobs: 119.4 → 53.0 s a run, and 113.3 → 54.0 s for the fault applied to a
+  copy. Alone, runs of the same deck moved by up to 40 % with the other jobs' load (the old four
+  corners read 131.8 s a run earlier), so only runs started together are compared. CI runs the
+  bench 38 times: 4 corners, 30 samples at tt, and the fault's row at 4 corners. Estimate: 3,380 s
+  × (34 × 53.0 + 4 × 54.0) / (34 × 119.4 + 4 × 113.3) = 3,380 s × 0.447 = about 1,510 s. The
+  simulated time fell to 0.43 of the old; each run's fixed cost (loading, operating point, post
+  script) of a few seconds makes the rest.
+  The 30 samples at tt on the new bench (`signoff sim signoff/rxafe.toml los_block --corner tt
+  --samples 30 -j 2`, schematic): every sample decided both crossings, hysteresis 2.89–3.38 dB
+  (sample 19 lowest), assert levels 45.08–54.06 mV pp and deassert levels 65.74–76.76 mV pp, so the
+  ramp starts 0.8 dB under the lowest assert level and its top is 1.3 dB over the highest deassert
+  level. The 31 runs took 1,740 s of CPU on 2 cores beside other jobs, 56 s a run.
+- **The ramp's lag, checked once.** The same bench four times slower (`signoff sim
+  signoff/rxafe.toml los_block --corner tt --samples 0 --at rate_db=0.00125`, and `--corner ss_hot`;
+  schematic) against the 0.005 dB/ns ramp:
+
+  | corner | assert, mV pp, 0.005 / 0.00125 dB/ns | deassert, mV pp | hysteresis, dB |
+  |---|---|---|---|
+  | tt | 48.913 / 49.299 (−0.068 dB) | 70.397 / 70.096 (+0.037 dB) | 3.163 / 3.057 |
+  | ss_hot | 63.296 / 63.202 (+0.013 dB) | 91.927 / 92.546 (−0.058 dB) | 3.241 / 3.313 |
+
+  At tt the levels move the lag's way, the assert level down and the deassert level up on the fast
+  ramp; as the slow ramp keeps a quarter of the lag, the fast ramp's lag is 4/3 of the difference,
+  0.09 dB (assert) and 0.05 dB (deassert). At ss_hot both differences have the other sign, so they
+  are not lag but the reading's own scatter, under 0.06 dB. Every level is within 0.15 dB; the
+  hysteresis on the fast ramp reads 0.11 dB high at tt and 0.07 dB low at ss_hot.
+- **Thresholds judged with the chain's noise (review F3).** `make los-thresholds` now also runs the
+  bench `noise_n2` (`sweeps/levels.toml`, `bench/noise_n2.sp`) at every locked corner: `.noise` on the
+  chain at the 10 µA mean with the output at N2P − N2N, and on the same frequencies the
+  transimpedance to N2 and the detector's transfer from N2 to its rectifier's gates (RP − RN).
+  `rxmeas/noisen2.py` integrates the density at N2 weighted by that transfer squared, which is the
+  band the detector sees (its coupling high-pass near 2 MHz; its preamplifier and followers, 3 dB
+  down near 900 MHz), and refers it to the input through the power gain of a 1 Gb/s NRZ signal to
+  the same point (a sinc² spectrum, as the ramps' PRBS7): the gain at one frequency would not do, as
+  the gain to N2 falls from 17.2 kΩ at 10 MHz to 11.9 kΩ at 1 GHz, where the signal still has power.
+  At tt (`signoff sim sweeps/levels.toml noise_n2 --corner tt --samples 0`; the four drawn blocks
+  extracted, ocl, los and ratesel schematic): 4.05 mV rms at N2 over the detector's band (6.59 mV
+  unweighted to 3 GHz), 15.76 kΩ of signal gain to N2, 5.08 of detector gain: 0.257 µA rms at the
+  input, against 0.38 µA for the same N2 noise to 3 GHz over the midband gain. The detector's band
+  leaves out the offset loop's noise under 1 MHz and most of the LA's above 1 GHz.
+  A square or PRBS signal of A pp has power (A/2)²; the detector reads (A/2)² + σ², so a level A_th
+  from a noiseless ramp is reached with noise at A_n = 2√((A_th/2)² − σ²), lower, which cuts the
+  margin at 1.2 µA pp and widens the one at 5 µA pp. Where σ ≥ A_th/2 the noise alone reaches the
+  level and no input stays under it: the table prints "noise alone" and the corner fails. The levels
+  were not moved. Only tt was run here; on the last table's tt levels (run L1 on 23eb628, before the
+  sidewall), σ = 0.257 µA takes the assert level from 2.50 to 2.45 µA pp (6.38 → 6.19 dB over
+  1.2 µA pp) and the deassert level from 3.35 to 3.31 µA pp (3.48 → 3.58 dB under 5 µA pp). The
+  corners of the tightest margins, ss_cold at 1.2 µA pp and ff_cold at 5 µA pp (0.54 dB there
+  without noise in L1), wait for the four-corner run, `make los-thresholds`, whose table names any
+  margin with noise under 0.5 dB; none was judged here.
