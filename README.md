@@ -194,7 +194,7 @@ four LA stages' bandwidth (1184–1386 MHz against 1.4 GHz) and one stage's gain
 | `make overload-mismatch` | the input range at every locked corner, outside CI: the sweep at 260, 350 and 450 µA pp under three fixed-seed mismatch samples and without mismatch, and the noise bench, at each corner; its section of `doc/input_range.md` gives each corner's sweep, overload, sensitivity (2 · 7.03 · irn) and input range against 34 dB (40 dB aimed at tt). 48 eye runs of 5–9 CPU min, some 6 CPU hours, about 1 h on 6 cores; `OVERLOAD_CORNERS`, `OVERLOAD_MISMATCH_AMPLITUDES` and `OVERLOAD_SAMPLES` change it |
 | `make los-mismatch` | the chain's 1.2 and 5 µA pp LOS decks under three fixed-seed mismatch samples at ss_cold and ff_cold, outside CI, table in `doc/los_mismatch.md` |
 | `make light-on` | the chain from its dark operating point as the light comes on (PRBS7 at 20 µA pp about the 10 µA mean) at tt and ss_cold, outside CI: LOS fall time, the time until the data are right for good and its cause, table in `doc/light_on.md` |
-| `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, outside CI, table in `doc/los_thresholds.md`, about 50 min on 3 cores |
+| `make los-thresholds` | the chain's LOS assert and deassert levels at the four locked corners from slow PRBS7 amplitude ramps, and the chain's noise at N2 (`noise_n2`) at the same corners, outside CI; table in `doc/los_thresholds.md` with each level and both margins with and without the noise; about 50 min on 3 cores |
 
 The times given for `make model`, `make overload` and `make los-thresholds` were measured with
 the TIA alone extracted; that of `make overload-mismatch` is estimated from the eye time below.
