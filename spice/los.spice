@@ -6,10 +6,10 @@ XMENN DISABLE EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=
 * The 50 uA leg flows through the string into the diode, so the replica's inputs are the leg current
 * times poly with no mirror between: no mirror's mismatch enters the levels, and they follow the
 * chain's load resistors. The IB pin sits 0.14 V above the diode, 0.79-0.88 V over the corners.
-XRT2 IB T1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9 ; hysteresis step, 0.35 of XRT1: deassert level 1.34 times the assert level (2.6 dB), 3.1-3.2 dB in the block bench with its ramp
-XRT1 T1 VB VSS sky130_fd_pr__res_high_po w=2.85 l=7.9 ; 1 kohm, 52 mV above the rectifier bias: assert level near 42 mV pp of PRBS at the input at tt and the cold corners
-XRB1 VB B1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.9 ; matched to XRT1, so the replica sits at the rectifier's own bias
-XRB2 B1 NB VSS sky130_fd_pr__res_high_po w=2.85 l=1.9 ; matched to XRT2
+XRT2 IB T1 VSS sky130_fd_pr__res_high_po_2p85 l=1.9 ; hysteresis step, 0.35 of XRT1: deassert level 1.34 times the assert level (2.6 dB), 3.1-3.2 dB in the block bench with its ramp
+XRT1 T1 VB VSS sky130_fd_pr__res_high_po_2p85 l=7.9 ; 1 kohm, 52 mV above the rectifier bias: assert level near 42 mV pp of PRBS at the input at tt and the cold corners
+XRB1 VB B1 VSS sky130_fd_pr__res_high_po_2p85 l=7.9 ; matched to XRT1, so the replica sits at the rectifier's own bias
+XRB2 B1 NB VSS sky130_fd_pr__res_high_po_2p85 l=1.9 ; matched to XRT2
 XMB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; local diode of the 50 uA leg, 1 um fingers as in every tail, 5 uA a finger
 * PREAMPLIFIER
 * Cascoded so that the Miller capacitance stays off LA2's outputs: 4.4 fF a side, gate and Miller.
@@ -17,8 +17,8 @@ XMA1 KN SENP SA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.
 XMA2 KP SENN SA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to XMA1
 XMK1 PAN VDD KN VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cascode, gate at VDD, leaves 0.28 V on the input device at ss_cold
 XMK2 PAP VDD KP VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to XMK1
-XRA1 VDD PAN VSS sky130_fd_pr__res_high_po w=0.35 l=18.51 ; 19.4 kohm load, 0.5 V drop, gain 7.4 at tt with no degeneration, whose short poly would add its mismatch to the gain; the narrowest poly, whose area and sidewall put 1.3 fF on PAN, under the 1.5 fF of a w 0.69 body's area alone, as PAN's pole meets the 1010 pattern's 500 MHz
-XRA2 VDD PAP VSS sky130_fd_pr__res_high_po w=0.35 l=18.51 ; matched to XRA1
+XRA1 VDD PAN VSS sky130_fd_pr__res_high_po_0p35 l=18.51 ; 19.4 kohm load, 0.5 V drop, gain 7.4 at tt with no degeneration, whose short poly would add its mismatch to the gain; the narrowest poly, whose area and sidewall put 1.3 fF on PAN, under the 1.5 fF of a w 0.69 body's area alone, as PAN's pole meets the 1010 pattern's 500 MHz
+XRA2 VDD PAP VSS sky130_fd_pr__res_high_po_0p35 l=18.51 ; matched to XRA1
 XMTA SA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; 50 uA tail
 * FOLLOWERS
 XMF1 VDD PAP FP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the coupling capacitor and the rectifier gate, about 1.3 kohm out
@@ -33,10 +33,10 @@ XCC2 RN FN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; matched to XCC1
 * 140 kohm to the rectifier bias, no DC through it, as two drawable units of 69.52 um a side: the kit's
 * generator draws straight bodies and each unit carries a head, so two units of half of 140 um would
 * read 963 ohm high; 69.52 um keeps 140.26 kohm at tt (op deck), as one body of 140 um.
-XRH1_1 RP RHP VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; first unit, P side
-XRH1_2 RHP VB VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; second unit, P side
-XRH2_1 RN RHN VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; matched to XRH1_1
-XRH2_2 RHN VB VSS sky130_fd_pr__res_high_po w=0.35 l=69.52 ; matched to XRH1_2
+XRH1_1 RP RHP VSS sky130_fd_pr__res_high_po_0p35 l=69.52 ; first unit, P side
+XRH1_2 RHP VB VSS sky130_fd_pr__res_high_po_0p35 l=69.52 ; second unit, P side
+XRH2_1 RN RHN VSS sky130_fd_pr__res_high_po_0p35 l=69.52 ; matched to XRH1_1
+XRH2_2 RHN VB VSS sky130_fd_pr__res_high_po_0p35 l=69.52 ; matched to XRH1_2
 * HYSTERESIS: the replica's taps follow LOS
 XMSP2 QP LOS IB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; outer tap while LOS is high: the signal must reach the deassert level
 XMSP1 QP LOSB T1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inner tap while LOS is low: the signal must fall under the assert level
@@ -54,10 +54,10 @@ XMTR RS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 * FILTER
 * 200 kohm, 0.5 V at balance, as two units of 99.52 um a side (199.96 kohm at tt, as one body of
 * 200 um), each under the generator's 100 um
-XRL1_1 VDD DSM VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; first unit, signal side
-XRL1_2 DSM DS VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; second unit, signal side
-XRL2_1 VDD DRM VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; matched to XRL1_1
-XRL2_2 DRM DR VSS sky130_fd_pr__res_high_po w=0.35 l=99.52 ; matched to XRL1_2
+XRL1_1 VDD DSM VSS sky130_fd_pr__res_high_po_0p35 l=99.52 ; first unit, signal side
+XRL1_2 DSM DS VSS sky130_fd_pr__res_high_po_0p35 l=99.52 ; second unit, signal side
+XRL2_1 VDD DRM VSS sky130_fd_pr__res_high_po_0p35 l=99.52 ; matched to XRL1_1
+XRL2_2 DRM DR VSS sky130_fd_pr__res_high_po_0p35 l=99.52 ; matched to XRL1_2
 XMCF1 VSS DS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.15 pF inverted gate, 30 ns with XRL1_1 and XRL1_2
 XMCF2 VSS DR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to XMCF1
 * COMPARATOR
@@ -73,7 +73,7 @@ XMSD SIG DISABLE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=
 * ACQUISITION FLAG
 * ACQ is compared with VDD - 0.35 V: the offset loop's bypass switches (gate ACQ, source near
 * VDD - 0.2 V) are off before it at every corner, and ACQ ends at VDD.
-XRQ VDD QREF VSS sky130_fd_pr__res_high_po w=0.35 l=70 ; 70 kohm, with XMQS sets the flag's level 0.35 V under VDD
+XRQ VDD QREF VSS sky130_fd_pr__res_high_po_0p35 l=70 ; 70 kohm, with XMQS sets the flag's level 0.35 V under VDD
 XMQS QREF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA
 XMQ1 QD ACQ QT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the one gate on ACQ, minimum size; its 30 mV offset is nothing beside the margin
 XMQ2 QO QREF QT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XMQ1
@@ -98,30 +98,31 @@ XMI2 LOSB LOS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1
 * RESISTOR SIDEWALL (estimated): the kit's combined res_high_po model carries the body's capacitance by
 * area only and Magic extracts no resistor body; the kit's discrete model adds 5.04e-11 F/m an edge at
 * typical, 4.67e-11 at cap low. csw follows the kit's cap-corner factor sw_fox_poly_cap (1, 0.81 at cap
-* low, 1.19 at cap high) onto 4.67-5.41e-11 F/m; each unit of length L carries L x csw at each terminal.
+* low, 1.19 at cap high) onto 4.67-5.41e-11 F/m; each unit of length l and width w carries (l + w) x csw
+* at each terminal.
 .param csw = {5.04e-11 + 1.95e-11 * (sw_fox_poly_cap - 1)}
-Csw_RA1A VDD VSS {csw * 18.51u} ; XRA1, first terminal
-Csw_RA1B PAN VSS {csw * 18.51u} ; XRA1, second terminal
-Csw_RA2A VDD VSS {csw * 18.51u} ; XRA2, first terminal
-Csw_RA2B PAP VSS {csw * 18.51u} ; XRA2, second terminal
-Csw_RH1_1A RP VSS {csw * 69.52u} ; XRH1 unit 1, first terminal
-Csw_RH1_1B RHP VSS {csw * 69.52u} ; XRH1 unit 1, second terminal
-Csw_RH1_2A RHP VSS {csw * 69.52u} ; XRH1 unit 2, first terminal
-Csw_RH1_2B VB VSS {csw * 69.52u} ; XRH1 unit 2, second terminal
-Csw_RH2_1A RN VSS {csw * 69.52u} ; XRH2 unit 1, first terminal
-Csw_RH2_1B RHN VSS {csw * 69.52u} ; XRH2 unit 1, second terminal
-Csw_RH2_2A RHN VSS {csw * 69.52u} ; XRH2 unit 2, first terminal
-Csw_RH2_2B VB VSS {csw * 69.52u} ; XRH2 unit 2, second terminal
-Csw_RL1_1A VDD VSS {csw * 99.52u} ; XRL1 unit 1, first terminal
-Csw_RL1_1B DSM VSS {csw * 99.52u} ; XRL1 unit 1, second terminal
-Csw_RL1_2A DSM VSS {csw * 99.52u} ; XRL1 unit 2, first terminal
-Csw_RL1_2B DS VSS {csw * 99.52u} ; XRL1 unit 2, second terminal
-Csw_RL2_1A VDD VSS {csw * 99.52u} ; XRL2 unit 1, first terminal
-Csw_RL2_1B DRM VSS {csw * 99.52u} ; XRL2 unit 1, second terminal
-Csw_RL2_2A DRM VSS {csw * 99.52u} ; XRL2 unit 2, first terminal
-Csw_RL2_2B DR VSS {csw * 99.52u} ; XRL2 unit 2, second terminal
-Csw_RQA VDD VSS {csw * 70u} ; XRQ, first terminal
-Csw_RQB QREF VSS {csw * 70u} ; XRQ, second terminal
+Csw_RA1A VDD VSS {csw * 18.86u} ; XRA1, first terminal
+Csw_RA1B PAN VSS {csw * 18.86u} ; XRA1, second terminal
+Csw_RA2A VDD VSS {csw * 18.86u} ; XRA2, first terminal
+Csw_RA2B PAP VSS {csw * 18.86u} ; XRA2, second terminal
+Csw_RH1_1A RP VSS {csw * 69.87u} ; XRH1 unit 1, first terminal
+Csw_RH1_1B RHP VSS {csw * 69.87u} ; XRH1 unit 1, second terminal
+Csw_RH1_2A RHP VSS {csw * 69.87u} ; XRH1 unit 2, first terminal
+Csw_RH1_2B VB VSS {csw * 69.87u} ; XRH1 unit 2, second terminal
+Csw_RH2_1A RN VSS {csw * 69.87u} ; XRH2 unit 1, first terminal
+Csw_RH2_1B RHN VSS {csw * 69.87u} ; XRH2 unit 1, second terminal
+Csw_RH2_2A RHN VSS {csw * 69.87u} ; XRH2 unit 2, first terminal
+Csw_RH2_2B VB VSS {csw * 69.87u} ; XRH2 unit 2, second terminal
+Csw_RL1_1A VDD VSS {csw * 99.87u} ; XRL1 unit 1, first terminal
+Csw_RL1_1B DSM VSS {csw * 99.87u} ; XRL1 unit 1, second terminal
+Csw_RL1_2A DSM VSS {csw * 99.87u} ; XRL1 unit 2, first terminal
+Csw_RL1_2B DS VSS {csw * 99.87u} ; XRL1 unit 2, second terminal
+Csw_RL2_1A VDD VSS {csw * 99.87u} ; XRL2 unit 1, first terminal
+Csw_RL2_1B DRM VSS {csw * 99.87u} ; XRL2 unit 1, second terminal
+Csw_RL2_2A DRM VSS {csw * 99.87u} ; XRL2 unit 2, first terminal
+Csw_RL2_2B DR VSS {csw * 99.87u} ; XRL2 unit 2, second terminal
+Csw_RQA VDD VSS {csw * 70.35u} ; XRQ, first terminal
+Csw_RQB QREF VSS {csw * 70.35u} ; XRQ, second terminal
 * WIRE LOADS
 Cw_fp FP VSS 10f ; coupling capacitor's bottom plate and the follower route
 Cw_fn FN VSS 10f ; coupling capacitor's bottom plate and the follower route
