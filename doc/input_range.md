@@ -41,8 +41,31 @@ Largest amplitude with every smaller one passing: 270 uA pp; the next amplitude 
 <!-- section mismatch: make overload-mismatch -->
 ## Under mismatch
 
-PRBS7 at 1 Gb/s on transistors at tt, extracted TIA, rest schematic, under 5 fixed-seed mismatch samples
-(samples 1, 2, 3, 4, 5) and in the same run without mismatch (nominal).
+The input range at each corner run: the overload from the PRBS7 sweep at 1 Gb/s under fixed-seed
+mismatch samples and without mismatch (nominal), the sensitivity from the noise bench at the same
+corner, both on transistors, extracted TIA, LA stages, buffer and bias, rest schematic. The overload
+is the largest amplitude at which every sample and the nominal run pass, with every smaller
+amplitude passing in every run. The sensitivity is 2 * 7.03 * irn (a bit-error ratio of 1e-12 with
+Gaussian noise), irn the noise bench's input-referred noise current rms (`noise.irn_ua`), and the
+input range 20*log10(overload / sensitivity), both in uA pp. It must be at least 34 dB at every
+locked corner; 40 dB is the aim at tt. A figure with >= or < is a bound: the sweep does not reach
+the overload there. A verdict 'not shown' is not a pass: the sweep cannot tell.
+
+Noise run: `signoff sim signoff/rxafe.toml noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/overload_mismatch/noise -j 6`
+
+| corner | irn (uA rms) | sensitivity (uA pp) | overload (uA pp) | input range (dB) | what limits it | 34 dB, required | 40 dB, aim at tt |
+|---|---|---|---|---|---|---|---|
+| tt | 0.345 | 4.85 | 350 | 37.2 | 450 uA pp fails: DJ 0.2317 UI over 0.2 UI in the nominal run; DJ 0.2451 UI over 0.2 UI in sample 1; DJ 0.2397 UI over 0.2 UI in sample 2; DJ 0.2539 UI over 0.2 UI in sample 3 | yes | no |
+| ss_hot | 0.335 | 4.71 | 260 | 34.8 | 350 uA pp fails: DJ 0.2183 UI over 0.2 UI in the nominal run; DJ 0.2322 UI over 0.2 UI in sample 1; DJ 0.2282 UI over 0.2 UI in sample 2; DJ 0.2414 UI over 0.2 UI in sample 3 | yes | - |
+| ss_cold | 0.281 | 3.95 | 260 | 36.4 | 350 uA pp fails: DJ 0.2013 UI over 0.2 UI in the nominal run; DJ 0.2139 UI over 0.2 UI in sample 1; DJ 0.2154 UI over 0.2 UI in sample 2; DJ 0.2193 UI over 0.2 UI in sample 3 | yes | - |
+| ff_cold | 0.366 | 5.14 | >= 450 | >= 38.8 | every amplitude of the sweep passes, up to 450 uA pp: the range is at least 38.8 dB | yes | - |
+
+Run at every locked corner.
+
+### tt
+
+PRBS7 at 1 Gb/s on transistors at tt, extracted TIA, LA stages, buffer and bias, rest schematic, under 3 fixed-seed mismatch samples
+(samples 1, 2, 3) and in the same run without mismatch (nominal).
 A zero is 0 uA and a one the amplitude, so the mean photocurrent, half the amplitude, is a
 differential DC current that the offset loop cancels. A point passes with zero bit errors and
 DJ at most 0.2 UI. `icorr` is the offset loop's differential correction current over the
@@ -50,63 +73,151 @@ measured bits, `TIA` and `out` the mean differential levels it leaves at the TIA
 the buffer output.
 An amplitude passes when every run at it passes, the nominal one and each sample.
 
-Run: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 5 --at ilow=0 --at ihigh=20u,200u,240u,250u,260u,270u,280u --out build/overload_mismatch -j 3`
+Run: `signoff sim sweeps/levels.toml eye_levels --corner tt --samples 3 --at ilow=0 --at ihigh=260u,350u,450u --out build/overload_mismatch/tt -j 6`
 
 | amplitude (uA pp) | runs failing | worst DJ (UI), sample | largest icorr (uA), sample | result |
 |---|---|---|---|---|
-| 20 | none | 0.0009, 1 | 22.3, 2 | pass |
-| 200 | none | 0.1646, 4 | 81.0, 1 | pass |
-| 240 | none | 0.1892, 4 | 81.0, 1 | pass |
-| 250 | none | 0.1947, 2 | 81.0, 1 | pass |
-| 260 | 2 | 0.2002, 2 | 81.0, 1 | fail |
-| 270 | 2, 4 | 0.2056, 2 | 81.0, 1 | fail |
-| 280 | nominal, 2, 4, 5 | 0.2110, 2 | 81.0, 1 | fail |
+| 260 | none | 0.0923, 3 | 169.3, 3 | pass |
+| 350 | none | 0.1738, 3 | 169.4, 3 | pass |
+| 450 | nominal, 1, 2, 3 | 0.2539, 3 | 169.4, 3 | fail |
 
 Every run:
 
 | amplitude (uA pp) | sample | errors | opening (%) | opening (mV) | swing (mV) | DJ (UI) | icorr (uA) | TIA (mV) | out (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 20 | nominal | 0 | 100.0 | 812 | 812 | 0.0003 | 17.3 | 0.2 | 3.2 | pass |
-| 20 | 1 | 0 | 100.0 | 835 | 835 | 0.0009 | 7.5 | -3.3 | 1.8 | pass |
-| 20 | 2 | 0 | 100.0 | 794 | 794 | 0.0004 | 22.3 | -1.1 | 1.0 | pass |
-| 20 | 3 | 0 | 100.0 | 783 | 783 | 0.0003 | 11.0 | 1.5 | 8.0 | pass |
-| 20 | 4 | 0 | 100.0 | 779 | 779 | 0.0002 | 22.0 | 0.9 | 3.5 | pass |
-| 20 | 5 | 0 | 100.0 | 814 | 814 | 0.0002 | 17.7 | 4.8 | 5.2 | pass |
-| 200 | nominal | 0 | 100.0 | 812 | 812 | 0.1557 | 79.2 | 123.8 | 35.1 | pass |
-| 200 | 1 | 0 | 99.8 | 833 | 835 | 0.1336 | 81.0 | 105.2 | 29.7 | pass |
-| 200 | 2 | 0 | 99.9 | 793 | 794 | 0.1641 | 79.9 | 127.7 | 33.9 | pass |
-| 200 | 3 | 0 | 100.0 | 783 | 783 | 0.1472 | 76.8 | 119.8 | 37.1 | pass |
-| 200 | 4 | 0 | 99.9 | 778 | 779 | 0.1646 | 79.4 | 131.5 | 35.8 | pass |
-| 200 | 5 | 0 | 100.0 | 814 | 814 | 0.1562 | 78.2 | 129.0 | 37.3 | pass |
-| 240 | nominal | 0 | 100.0 | 812 | 812 | 0.1813 | 79.2 | 166.9 | 40.3 | pass |
-| 240 | 1 | 0 | 99.8 | 833 | 835 | 0.1607 | 81.0 | 149.0 | 35.4 | pass |
-| 240 | 2 | 0 | 99.9 | 793 | 794 | 0.1892 | 79.9 | 170.7 | 38.9 | pass |
-| 240 | 3 | 0 | 100.0 | 783 | 783 | 0.1730 | 76.8 | 163.1 | 42.2 | pass |
-| 240 | 4 | 0 | 99.9 | 778 | 779 | 0.1892 | 79.4 | 175.0 | 40.6 | pass |
-| 240 | 5 | 0 | 100.0 | 814 | 814 | 0.1815 | 78.2 | 171.9 | 42.5 | pass |
-| 250 | nominal | 0 | 100.0 | 812 | 812 | 0.1869 | 79.2 | 177.2 | 41.4 | pass |
-| 250 | 1 | 0 | 99.8 | 833 | 835 | 0.1667 | 81.0 | 159.6 | 36.7 | pass |
-| 250 | 2 | 0 | 99.9 | 793 | 794 | 0.1947 | 79.9 | 181.0 | 40.0 | pass |
-| 250 | 3 | 0 | 100.0 | 783 | 783 | 0.1787 | 76.8 | 173.5 | 43.3 | pass |
-| 250 | 4 | 0 | 99.9 | 778 | 779 | 0.1947 | 79.4 | 185.4 | 41.7 | pass |
-| 250 | 5 | 0 | 100.0 | 814 | 814 | 0.1870 | 78.2 | 182.2 | 43.6 | pass |
-| 260 | nominal | 0 | 100.0 | 812 | 812 | 0.1924 | 79.2 | 187.4 | 42.6 | pass |
-| 260 | 1 | 0 | 99.8 | 833 | 835 | 0.1723 | 81.0 | 170.0 | 37.9 | pass |
-| 260 | 2 | 0 | 99.9 | 793 | 794 | 0.2002 | 79.9 | 191.1 | 41.1 | fail |
-| 260 | 3 | 0 | 100.0 | 783 | 783 | 0.1841 | 76.8 | 183.8 | 44.4 | pass |
-| 260 | 4 | 0 | 99.9 | 778 | 779 | 0.1999 | 79.4 | 195.7 | 42.7 | pass |
-| 260 | 5 | 0 | 100.0 | 814 | 814 | 0.1925 | 78.2 | 192.3 | 44.8 | pass |
-| 270 | nominal | 0 | 100.0 | 812 | 812 | 0.1978 | 79.2 | 197.2 | 43.7 | pass |
-| 270 | 1 | 0 | 99.8 | 833 | 835 | 0.1778 | 81.0 | 180.2 | 39.0 | pass |
-| 270 | 2 | 0 | 99.9 | 793 | 794 | 0.2056 | 79.9 | 200.9 | 42.2 | fail |
-| 270 | 3 | 0 | 100.0 | 783 | 783 | 0.1894 | 76.8 | 193.8 | 45.5 | pass |
-| 270 | 4 | 0 | 99.9 | 778 | 779 | 0.2051 | 79.4 | 205.6 | 43.8 | fail |
-| 270 | 5 | 0 | 100.0 | 814 | 814 | 0.1978 | 78.2 | 202.1 | 45.9 | pass |
-| 280 | nominal | 0 | 100.0 | 812 | 812 | 0.2034 | 79.2 | 206.7 | 44.8 | fail |
-| 280 | 1 | 0 | 99.8 | 833 | 835 | 0.1833 | 81.0 | 190.1 | 40.2 | pass |
-| 280 | 2 | 0 | 99.9 | 793 | 794 | 0.2110 | 79.9 | 210.4 | 43.3 | fail |
-| 280 | 3 | 0 | 100.0 | 783 | 783 | 0.1948 | 76.8 | 203.5 | 46.5 | pass |
-| 280 | 4 | 0 | 99.9 | 778 | 779 | 0.2104 | 79.4 | 215.3 | 44.8 | fail |
-| 280 | 5 | 0 | 100.0 | 814 | 814 | 0.2033 | 78.2 | 211.6 | 47.0 | fail |
+| 260 | nominal | 0 | 100.0 | 811 | 811 | 0.0712 | 167.9 | 67.2 | 17.8 | pass |
+| 260 | 1 | 0 | 100.0 | 798 | 798 | 0.0836 | 168.4 | 78.9 | 23.8 | pass |
+| 260 | 2 | 0 | 100.0 | 812 | 812 | 0.0793 | 163.2 | 72.2 | 21.6 | pass |
+| 260 | 3 | 0 | 99.8 | 796 | 797 | 0.0923 | 169.3 | 84.5 | 25.6 | pass |
+| 350 | nominal | 0 | 100.0 | 811 | 811 | 0.1513 | 167.9 | 141.8 | 34.1 | pass |
+| 350 | 1 | 0 | 100.0 | 798 | 798 | 0.1647 | 168.4 | 152.1 | 40.1 | pass |
+| 350 | 2 | 0 | 100.0 | 811 | 812 | 0.1592 | 163.3 | 145.4 | 37.9 | pass |
+| 350 | 3 | 0 | 99.8 | 795 | 797 | 0.1738 | 169.4 | 156.9 | 41.9 | pass |
+| 450 | nominal | 0 | 100.0 | 811 | 811 | 0.2317 | 168.0 | 208.7 | 50.4 | fail |
+| 450 | 1 | 0 | 100.0 | 798 | 798 | 0.2451 | 168.5 | 218.8 | 56.1 | fail |
+| 450 | 2 | 0 | 100.0 | 811 | 812 | 0.2397 | 163.3 | 211.6 | 54.2 | fail |
+| 450 | 3 | 0 | 99.8 | 795 | 797 | 0.2539 | 169.4 | 223.9 | 57.8 | fail |
 
-Overload under mismatch, the largest amplitude at which every sample passes with every smaller amplitude passing in every sample: 250 uA pp; at the next amplitude run, 260 uA pp, sample 2 fails.
+Overload under mismatch, the largest amplitude at which every sample passes with every smaller amplitude passing in every sample: 350 uA pp; at the next amplitude run, 450 uA pp, the nominal run and samples 1, 2 and 3 fail.
+
+Sensitivity at tt: 2 * 7.03 * 0.3446 uA = 4.85 uA pp. Input range: 20*log10(350 / 4.85) = 37.2 dB.
+
+### ss_hot
+
+PRBS7 at 1 Gb/s on transistors at ss_hot, extracted TIA, LA stages, buffer and bias, rest schematic, under 3 fixed-seed mismatch samples
+(samples 1, 2, 3) and in the same run without mismatch (nominal).
+A zero is 0 uA and a one the amplitude, so the mean photocurrent, half the amplitude, is a
+differential DC current that the offset loop cancels. A point passes with zero bit errors and
+DJ at most 0.2 UI. `icorr` is the offset loop's differential correction current over the
+measured bits, `TIA` and `out` the mean differential levels it leaves at the TIA output and at
+the buffer output.
+An amplitude passes when every run at it passes, the nominal one and each sample.
+
+Run: `signoff sim sweeps/levels.toml eye_levels --corner ss_hot --samples 3 --at ilow=0 --at ihigh=260u,350u,450u --out build/overload_mismatch/ss_hot -j 6`
+
+| amplitude (uA pp) | runs failing | worst DJ (UI), sample | largest icorr (uA), sample | result |
+|---|---|---|---|---|
+| 260 | none | 0.1339, 3 | 163.7, 3 | pass |
+| 350 | nominal, 1, 2, 3 | 0.2414, 3 | 163.7, 3 | fail |
+| 450 | nominal, 1, 2, 3 | 0.3283, 3 | 163.8, 3 | fail |
+
+Every run:
+
+| amplitude (uA pp) | sample | errors | opening (%) | opening (mV) | swing (mV) | DJ (UI) | icorr (uA) | TIA (mV) | out (mV) | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 260 | nominal | 0 | 100.0 | 916 | 916 | 0.1093 | 162.5 | 51.0 | 28.9 | pass |
+| 260 | 1 | 0 | 100.0 | 903 | 903 | 0.1232 | 163.1 | 60.5 | 35.8 | pass |
+| 260 | 2 | 0 | 100.0 | 916 | 917 | 0.1193 | 158.6 | 55.0 | 33.6 | pass |
+| 260 | 3 | 0 | 99.8 | 901 | 902 | 0.1339 | 163.7 | 64.9 | 38.3 | pass |
+| 350 | nominal | 0 | 100.0 | 916 | 916 | 0.2183 | 162.6 | 122.6 | 53.7 | fail |
+| 350 | 1 | 0 | 100.0 | 903 | 903 | 0.2322 | 163.1 | 131.9 | 60.2 | fail |
+| 350 | 2 | 0 | 100.0 | 916 | 917 | 0.2282 | 158.6 | 125.9 | 58.3 | fail |
+| 350 | 3 | 0 | 99.8 | 901 | 902 | 0.2414 | 163.7 | 136.5 | 62.3 | fail |
+| 450 | nominal | 0 | 100.0 | 916 | 916 | 0.3057 | 162.6 | 198.4 | 73.4 | fail |
+| 450 | 1 | 0 | 100.0 | 903 | 903 | 0.3202 | 163.2 | 207.7 | 79.8 | fail |
+| 450 | 2 | 0 | 100.0 | 916 | 917 | 0.3168 | 158.7 | 201.0 | 78.4 | fail |
+| 450 | 3 | 0 | 99.8 | 901 | 902 | 0.3283 | 163.8 | 212.5 | 81.7 | fail |
+
+Overload under mismatch, the largest amplitude at which every sample passes with every smaller amplitude passing in every sample: 260 uA pp; at the next amplitude run, 350 uA pp, the nominal run and samples 1, 2 and 3 fail.
+
+Sensitivity at ss_hot: 2 * 7.03 * 0.3353 uA = 4.71 uA pp. Input range: 20*log10(260 / 4.71) = 34.8 dB.
+
+### ss_cold
+
+PRBS7 at 1 Gb/s on transistors at ss_cold, extracted TIA, LA stages, buffer and bias, rest schematic, under 3 fixed-seed mismatch samples
+(samples 1, 2, 3) and in the same run without mismatch (nominal).
+A zero is 0 uA and a one the amplitude, so the mean photocurrent, half the amplitude, is a
+differential DC current that the offset loop cancels. A point passes with zero bit errors and
+DJ at most 0.2 UI. `icorr` is the offset loop's differential correction current over the
+measured bits, `TIA` and `out` the mean differential levels it leaves at the TIA output and at
+the buffer output.
+An amplitude passes when every run at it passes, the nominal one and each sample.
+
+Run: `signoff sim sweeps/levels.toml eye_levels --corner ss_cold --samples 3 --at ilow=0 --at ihigh=260u,350u,450u --out build/overload_mismatch/ss_cold -j 6`
+
+| amplitude (uA pp) | runs failing | worst DJ (UI), sample | largest icorr (uA), sample | result |
+|---|---|---|---|---|
+| 260 | none | 0.1427, 3 | 162.3, 3 | pass |
+| 350 | nominal, 1, 2, 3 | 0.2193, 3 | 162.4, 3 | fail |
+| 450 | nominal, 1, 2, 3 | 0.2591, 3 | 162.4, 3 | fail |
+
+Every run:
+
+| amplitude (uA pp) | sample | errors | opening (%) | opening (mV) | swing (mV) | DJ (UI) | icorr (uA) | TIA (mV) | out (mV) | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 260 | nominal | 0 | 100.0 | 872 | 872 | 0.1215 | 160.9 | 25.5 | 29.9 | pass |
+| 260 | 1 | 0 | 100.0 | 857 | 857 | 0.1343 | 161.5 | 34.7 | 36.2 | pass |
+| 260 | 2 | 0 | 100.0 | 873 | 873 | 0.1359 | 156.2 | 31.2 | 35.4 | pass |
+| 260 | 3 | 0 | 99.8 | 854 | 856 | 0.1427 | 162.3 | 37.7 | 38.1 | pass |
+| 350 | nominal | 0 | 100.0 | 872 | 872 | 0.2013 | 161.0 | 92.1 | 47.3 | fail |
+| 350 | 1 | 0 | 100.0 | 857 | 857 | 0.2139 | 161.5 | 101.3 | 53.3 | fail |
+| 350 | 2 | 0 | 100.0 | 873 | 873 | 0.2154 | 156.3 | 97.1 | 52.8 | fail |
+| 350 | 3 | 0 | 99.8 | 854 | 856 | 0.2193 | 162.4 | 104.7 | 54.5 | fail |
+| 450 | nominal | 0 | 100.0 | 872 | 872 | 0.2432 | 161.0 | 164.8 | 56.5 | fail |
+| 450 | 1 | 0 | 100.0 | 857 | 857 | 0.2555 | 161.5 | 174.2 | 62.3 | fail |
+| 450 | 2 | 0 | 100.0 | 873 | 873 | 0.2564 | 156.3 | 169.1 | 61.8 | fail |
+| 450 | 3 | 0 | 99.8 | 854 | 856 | 0.2591 | 162.4 | 177.9 | 63.1 | fail |
+
+Overload under mismatch, the largest amplitude at which every sample passes with every smaller amplitude passing in every sample: 260 uA pp; at the next amplitude run, 350 uA pp, the nominal run and samples 1, 2 and 3 fail.
+
+Sensitivity at ss_cold: 2 * 7.03 * 0.2809 uA = 3.95 uA pp. Input range: 20*log10(260 / 3.95) = 36.4 dB.
+
+### ff_cold
+
+PRBS7 at 1 Gb/s on transistors at ff_cold, extracted TIA, LA stages, buffer and bias, rest schematic, under 3 fixed-seed mismatch samples
+(samples 1, 2, 3) and in the same run without mismatch (nominal).
+A zero is 0 uA and a one the amplitude, so the mean photocurrent, half the amplitude, is a
+differential DC current that the offset loop cancels. A point passes with zero bit errors and
+DJ at most 0.2 UI. `icorr` is the offset loop's differential correction current over the
+measured bits, `TIA` and `out` the mean differential levels it leaves at the TIA output and at
+the buffer output.
+An amplitude passes when every run at it passes, the nominal one and each sample.
+
+Run: `signoff sim sweeps/levels.toml eye_levels --corner ff_cold --samples 3 --at ilow=0 --at ihigh=260u,350u,450u --out build/overload_mismatch/ff_cold -j 6`
+
+| amplitude (uA pp) | runs failing | worst DJ (UI), sample | largest icorr (uA), sample | result |
+|---|---|---|---|---|
+| 260 | none | 0.0822, 3 | 174.5, 3 | pass |
+| 350 | none | 0.1295, 3 | 174.6, 3 | pass |
+| 450 | none | 0.1691, 3 | 174.7, 3 | pass |
+
+Every run:
+
+| amplitude (uA pp) | sample | errors | opening (%) | opening (mV) | swing (mV) | DJ (UI) | icorr (uA) | TIA (mV) | out (mV) | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 260 | nominal | 0 | 100.0 | 714 | 714 | 0.0605 | 172.9 | 62.7 | 13.7 | pass |
+| 260 | 1 | 0 | 99.9 | 702 | 703 | 0.0731 | 173.4 | 75.9 | 19.1 | pass |
+| 260 | 2 | 0 | 100.0 | 714 | 714 | 0.0679 | 167.8 | 67.4 | 16.9 | pass |
+| 260 | 3 | 0 | 99.8 | 699 | 701 | 0.0822 | 174.5 | 82.8 | 20.8 | pass |
+| 350 | nominal | 0 | 100.0 | 714 | 714 | 0.1101 | 173.0 | 147.7 | 22.6 | pass |
+| 350 | 1 | 0 | 99.9 | 702 | 703 | 0.1219 | 173.5 | 160.7 | 27.7 | pass |
+| 350 | 2 | 0 | 100.0 | 714 | 714 | 0.1160 | 167.9 | 151.7 | 25.6 | pass |
+| 350 | 3 | 0 | 99.8 | 699 | 701 | 0.1295 | 174.6 | 167.6 | 29.2 | pass |
+| 450 | nominal | 0 | 100.0 | 714 | 714 | 0.1496 | 173.1 | 231.0 | 29.7 | pass |
+| 450 | 1 | 0 | 99.9 | 702 | 703 | 0.1617 | 173.6 | 242.7 | 34.8 | pass |
+| 450 | 2 | 0 | 100.0 | 714 | 714 | 0.1550 | 168.1 | 233.8 | 32.7 | pass |
+| 450 | 3 | 0 | 99.8 | 699 | 701 | 0.1691 | 174.7 | 248.8 | 36.2 | pass |
+
+Overload under mismatch, the largest amplitude at which every sample passes with every smaller amplitude passing in every sample: 450 uA pp; every amplitude of the sweep passes in every sample.
+
+Sensitivity at ff_cold: 2 * 7.03 * 0.3657 uA = 5.14 uA pp. Input range: at least 20*log10(450 / 5.14) = 38.8 dB.
