@@ -8,7 +8,10 @@ had only the specification, the plan and the change (O1–O4). The plan for the 
 TIA and the model was reviewed in a second round by a reviewer who had the specification, the plan,
 the locked limits and the netlists as built (S1–S5). The plan for the rate setting, the
 loss-of-signal detector and the drawing of the remaining blocks was reviewed in a third round by a
-reviewer who had the specification, the plan and the netlists and results as built (E1–E5). Each
+reviewer who had the specification, the plan and the netlists and results as built (E1–E5). The plan
+for drawing the offset loop, the detector and the rate selector was reviewed in a fourth round by a
+reviewer who had the specification, the plan, the new locked rows and the netlists and results as
+built (F1–F5; F2, the planted faults on drawn blocks, comes with their layouts and is not built yet). Each
 finding below is kept with its failing case, its severity, the fix taken and the test or run that
 covers it. Runs are signoff runs of ``signoff/rxafe.toml`` unless named otherwise.
 
@@ -229,3 +232,54 @@ covers it. Runs are signoff runs of ``signoff/rxafe.toml`` unless named otherwis
        at tt).
      - Own row ``rate_ratio`` (``rate_ac.bw_ratio`` at least 1.1 at every locked corner); the
        ``[[fault]]`` ``tests/faults/ratesel_phase.patch`` must fail it.
+   * - F1
+     - R_f is 4,650 µm of 0.35 µm poly a side. The kit's combined ``res_high_po`` model carries its
+       body capacitance by area only and Magic extracts no resistor body, while the kit's discrete
+       model adds 5.04e-11 F/m an edge: about 0.47 pF a side more. With it the offset loop reads
+       66.4° at ss_cold (83.1° without) and the chain peaks by 2.54 dB at ss_cold and 1.26 dB at
+       tt, so ``chain_peaking`` fails, while no bench carried it.
+     - high
+     - Every resistor of width 1.41 µm or less in the schematics carries its sidewall as capacitors
+       at the terminals of each unit, (l + w) · csw at each, csw following the kit's cap-corner
+       factor onto 4.67–5.41e-11 F/m. R_f is halved to 2.32 MΩ (24 units of 96 µm a side, a
+       quarter of the line's RC) and C_f is 34.2 pF a side. The drawn half (the project's own
+       extraction adding the same estimate to Magic's netlist) is not built yet: the drawn TIA's
+       five 1.41 µm bias resistors are on the pending list.
+     - ``ocl_loop``, ``ocl_fast``, ``ac`` and ``rate_ac`` at the four locked corners before and
+       after, in the design notes (Offset loop: sidewall, correction range and drawable sizes):
+       84.5–88.3° and 0.27–0.77 dB of peaking with the sidewall in; every chain row in the
+       signoff run of ``signoff/rxafe.toml`` with the sidewall in the schematics.
+   * - F3
+     - The centring rule (every LOS level 1 dB inside 1.2–5 µA pp on noiseless ramps) breaks the
+       noisy case: the chain's noise, added in power, already takes most of the margin at 1.2 µA pp
+       at ss_cold and at 5 µA pp at ff_cold, and no noiseless transient shows it.
+     - high
+     - The rule is withdrawn and the levels stay where they are. Each level's margin is judged with
+       the chain's noise at N2 added in power: ``bench/noise_n2.sp`` runs ``.noise`` with the
+       output at N2, weights it by the detector's own transfer from N2 to its rectifier and refers
+       it to the input by the power gain of 1 Gb/s NRZ (``rxmeas/noisen2.py``); a level A without
+       noise is reached at 2·√((A/2)² − σ²) with it.
+     - ``make los-thresholds`` prints each level with and without the noise term and the margin at
+       both ends of the window at every locked corner (``doc/los_thresholds.md``, run L2).
+   * - F4
+     - The block bench's ramp lag reads as hysteresis (0.15 dB a level), and cutting the bench's
+       3,380 s of CPU by a faster ramp would add 0.45–0.7 dB, so the 2 dB floor would pass a
+       detector with about 1.5 dB.
+     - medium
+     - The ramp rate is kept (0.005 dB/ns) and the span narrowed: it starts at 41 mV pp scaled with
+       the absolute temperature (the weak-inversion rectifier's levels follow it), rises 6.8 dB,
+       holds 20 ns and falls back, 2.87 µs of simulated time against 6.7 µs.
+     - The ramp four times slower at tt and ss_hot moved every level by at most 0.09 dB (design
+       notes, Loss-of-signal detector); 30 samples at tt all decided, hysteresis 2.89–3.38 dB; the
+       bench's CPU time in the clean-clone CI run (README).
+   * - F5
+     - C_f is 4 × 35 × 35 µm of MIM a side and the kit's generator draws at most 30 × 30 µm, so drawn
+       as planned C_f comes out 26 % low and LVS fails; R_f and the detector's loads are longer
+       than 100 µm and several resistors are 1 µm wide, a width the generator does not draw.
+     - medium
+     - The schematics move to drawable sizes first: every resistor at one of the five widths, every
+       resistor over 100 µm as series units of one length of at most 100 µm, C_f as 19 MIM units of
+       29.85 µm a side, each re-verified at tt.
+     - ``ocl_loop``, ``ac`` and ``rate_ac`` on the resized schematic (design notes), the
+       correction range on ``bench/blocks/ocl_range.sp`` (own row ``offset_correction_budget``),
+       and every chain row in the signoff run of ``signoff/rxafe.toml``.

@@ -94,7 +94,8 @@ in Corners (in `doc/`).
 | P7, P8 | `make plot-rate`, `make plot-los` | 23eb628 | both curves drawn, figures as C1 |
 | L1 | `make los-thresholds`: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 -j 3` (48 min), table in LOS thresholds in the chain (in `doc/`) | 23eb628 | every corner asserts above 1.2 µA pp and deasserts under 5 µA pp |
 | M1 | `make los-mismatch`: `los_assert` and `los_deassert` under three fixed-seed samples at ss_cold and ff_cold (12 min on 6 cores), table in LOS under mismatch in the chain (in `doc/`) | 23eb628 | 12 of 12 samples pass: assert in 0.043–0.046 µs, deassert in 0.022–0.077 µs |
-| N1 | `make light-on`: `signoff sim sweeps/levels.toml los_light_on --corner tt,ss_cold --samples 0 --out build/light_on -j 2` (19–24 min of CPU a corner, two at a time on a shared machine), table in Light returning after dark (in `doc/`); four drawn blocks | caf7334 | LOS falls in 0.023 (tt) and 0.027 µs (ss_cold); every bit right from 0.228 and 0.469 µs through the end of the 2 µs record |
+| N1 | `make light-on`: `signoff sim sweeps/levels.toml los_light_on --corner tt,ss_cold --samples 0 --out build/light_on -j 2` (19–24 min of CPU a corner, two at a time on a shared machine), table in Light returning after dark (in `doc/`); four drawn blocks | 478fab6 | LOS falls in 0.023 (tt) and 0.027 µs (ss_cold); every bit right from 0.255 and 0.486 µs through the end of the 2 µs record |
+| O3 | `make overload-mismatch`: the noise bench and the sweep at 260, 350 and 450 µA pp under three fixed-seed samples and the nominal run at each locked corner, `-j 6` (about 65 min on a shared machine), table in Input range: overload sweep (in `doc/`); four drawn blocks | c1bbfbd (the offset loop as now; the detector's later change to drawable resistors is inside the detector and leaves N2's load as it was) | every corner at least 34.8 dB over its sensitivity |
 | O1 | `make overload` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
 | O2 | `make overload-mismatch`: the same at 20–280 µA pp under five fixed-seed samples at tt (31.5 min on 3 cores), same file | sources of 23eb628 but two later changes inside the detector (its coupling resistor and its ACQ comparator), which leave its input and the data path as they are | 250 µA pp passes in every sample; sample 2 fails at 260 µA pp |
 
@@ -228,16 +229,22 @@ highest and lowest gain to LA2) every sample asserts at 1.2 µA pp within 0.046 
 
 Light returning after dark (N1, outside CI, `doc/light_on.md`): from the dark operating point
 (EN high, the offset loop settled without light), PRBS7 at 20 µA pp about the 10 µA mean comes on
-at once. LOS falls for good in 0.023 µs at tt and 0.027 µs at ss_cold, and every bit is right
-from 0.228 and 0.469 µs on through the end of the 2 µs record (sign of the differential output at
-the eye centre of the record's last two PRBS7 periods). The offset loop's fast acquisition follows
-EN only, so ACQ stays high and the main path through R_f takes the mean photocurrent's offset
-alone: at the TIA outputs it is 23.3 mV at tt and 25.6 mV at ss_cold, about the signal's half
-swing, so the zeros start at the decision threshold and become right once the loop has moved
-0.1–0.5 mV. It falls by only 1.5–1.6 mV/µs and is still 20.3 and 22.8 mV at the end of the record:
-the buffer output's zeros reach −153 and −213 mV against +406 and +437 mV for the ones, so the
-eye stays one-sided for well over the 2 µs simulated. Each corner costs 19–24 min of CPU for 2 µs of
-the chain at the LOS decks' 20 ps step cap.
+at once. **LOS falls for good in 0.023 µs at tt and 0.027 µs at ss_cold, and every bit is right
+from 0.255 µs (tt) and 0.486 µs (ss_cold) on** through the end of the 2 µs record (sign of the
+differential output at the eye centre of the record's last two PRBS7 periods), in this noiseless
+transient. The reason for the second time: the offset loop's fast acquisition follows EN only, so
+ACQ stays high and the main path through R_f takes the mean photocurrent's offset alone. At the
+TIA outputs the offset is 22.8 mV at tt and 25.2 mV at ss_cold, about the signal's half swing, so
+the zeros start at the decision threshold and are right once the loop has moved 0.1–0.5 mV. The
+loop senses the limited buffer output, so it slews rather than settles: the offset falls by
+1.5–1.6 mV/µs and is still 19.9 and 22.4 mV at the end of the record, where the buffer output's
+zeros reach −148 and −206 mV against +406 and +437 mV for the ones. The eye is one-sided for well
+over the 2 µs simulated. With the chain's noise, which the transient does not carry, the zeros'
+margin at the end of the record is 2.8 mV (tt) and 2.6 mV (ss_cold) at the TIA outputs,
+1.2 and 1.0 µA at the input against 0.345 and 0.281 µA rms: a bit-error ratio near 1e-4. At the same slew
+the margin reaches Q = 7.03 about 3.5–4 µs after the light comes on (an estimate from N1's slew
+and O3's noise, not simulated). Each corner costs 19–24 min of CPU for 2 µs of the chain at the
+LOS decks' 20 ps step cap.
 
 Each LOS deck sets a 20 ps step cap of its own and simulates 0.61 µs (deassert) or 0.71 µs (the
 two asserts). In C1 each took 175–253 s at a corner with the other benches beside it on 8 cores,
@@ -419,42 +426,43 @@ bits. It is taken where the noise band is wider than the chain's and is the cons
 
 C2 has the four drawn blocks extracted; the lower noise comes with the lower bandwidth.
 
-The largest photocurrent comes from the overload sweep (O1, Input range: overload sweep, in `doc/`): PRBS7 at
-1 Gb/s on transistors at tt, a zero at 0 µA and a one at the amplitude, judged by zero bit
-errors and DJ at most 0.2 UI.
+The largest photocurrent comes from the overload sweep under mismatch at every locked corner (O3,
+`make overload-mismatch`, Input range: overload sweep, in `doc/`): PRBS7 at 1 Gb/s on transistors
+(the four drawn blocks extracted, the offset loop, detector and selector schematic), a zero at 0 µA
+and a one at 260, 350 or 450 µA pp, three fixed-seed mismatch samples and the nominal run at each
+amplitude, judged by zero bit errors and DJ at most 0.2 UI. The input range is the overload, the
+largest amplitude at which every run passes, over the sensitivity 2 · 7.03 · irn at the same corner,
+irn from the noise bench of the same run.
 
-| amplitude | bit errors | DJ | offset loop |
-|---|---|---|---|
-| 20–90 µA pp | 0 | ≤ 0.0003 UI | cancels the mean, correction 17.3–77.6 µA |
-| 100 µA pp | 0 | 0.022 UI | at the end of its range, 79.2 µA |
-| 200 µA pp | 0 | 0.154 UI | saturated, 124 mV left at the TIA output |
-| 270 µA pp | 0 | 0.197 UI | saturated, 197 mV left at the TIA output |
-| 280 µA pp | 0 | 0.202 UI (fails) | saturated |
-| 1000 µA pp | 0 | 0.408 UI (fails) | saturated |
+| corner | irn (O3) | sensitivity | overload, every sample | input range | what limits it |
+|---|---|---|---|---|---|
+| tt | 0.345 µA | 4.85 µA pp | 350 µA pp | 37.2 dB | 450 µA pp fails on DJ, 0.232–0.254 UI in every run |
+| ss_hot | 0.335 µA | 4.71 µA pp | 260 µA pp | 34.8 dB | 350 µA pp fails on DJ, 0.218–0.241 UI in every run |
+| ss_cold | 0.281 µA | 3.95 µA pp | 260 µA pp | 36.4 dB | 350 µA pp fails on DJ, 0.201–0.219 UI in every run |
+| ff_cold | 0.366 µA | 5.14 µA pp | ≥ 450 µA pp | ≥ 38.8 dB | every amplitude of the sweep passes |
 
-Without mismatch the overload limit is 270 µA pp at tt (O1): every amplitude up to it passes,
-and 280 µA pp fails on jitter. Bit errors never set the limit. Up to 1000 µA pp every bit is
-right and the vertical opening stays 100 % of the 812 mV swing, since the limiting stages switch
-fully at the sampling instant.
+**The input range is at least 34.8 dB at every locked corner**, over the 34 dB required (the 17 dB
+optical of 1000BASE-SX). The 40 dB aimed at tt is not reached: it is 485 µA pp there, and 450 µA pp
+already fails. The grid is coarse, so each overload is a lower bound: at ss_hot the true overload lies
+between 260 and 350 µA pp. Bit errors never set the limit; every run has zero errors and the
+vertical opening stays at least 99.8 % of the swing, since the limiting stages switch fully at the
+sampling instant.
 
 What sets the limit is the offset loop's correction range. The loop must sink 1.73 times the
 mean photocurrent, because the TIA passes about 0.87 of each input current to its output node
-and the floating photodiode drives both halves. Between 90 and 100 µA pp (45–50 µA mean) the
-correction reaches its end at 79.2 µA. Beyond it the rest of the mean stays at the TIA output as
-a differential DC level, which moves the LA's threshold off the middle of the TIA output's edges.
-Rising and falling crossings then move apart (pulse-width distortion), and the DJ grows with that
-level, to 0.154 UI at 200 µA pp, past 0.2 UI between 270 and 280 µA pp, and to 0.36 UI at
-500 µA pp and 0.41 UI at 1000 µA pp.
+and the floating photodiode drives both halves. The correction reaches its end at 163–169 µA at tt
+(the `ocl_range` bench reads 155–171 µA over the corners), at about 195 µA pp. Beyond it the rest of
+the mean stays at the TIA output as a differential DC level (67–85 mV at 260 µA pp, 142–152 mV at
+350 µA pp at tt), which moves the LA's threshold off the middle of the TIA output's edges. Rising and
+falling crossings then move apart (pulse-width distortion), and the DJ grows with that level: at tt
+0.07–0.09 UI at 260 µA pp, 0.15–0.17 UI at 350 µA pp, 0.23–0.25 UI at 450 µA pp. A 40 dB range at tt
+would need about 420 µA of correction. The slow corners lose most: the chain's gain to the TIA
+output and the jitter per millivolt of level are highest there.
 
-A sample's own offset uses part of the correction range, so the sweep was run again around the
-limit under five fixed-seed mismatch samples at tt (O2). Every sample passes up to 250 µA pp; at
-260 µA pp sample 2 fails on jitter, and at 270 µA pp samples 2 and 4 do (DJ 0.205 UI, with the
-correction saturated at 79.4 µA and 205.6 mV left at the TIA output). **The overload is 250 µA pp
-at tt**, the largest amplitude at which every sample passes. With the sensitivity of 5.3 µA pp
-at tt (6.4 µA pp from the model, both C1), the input range at 1 Gb/s spans a ratio of 39–47 (32–33
-dB in photocurrent). The overload sweeps O1 and O2 ran with the TIA alone extracted and were not
-run again on the four drawn blocks; with C2's sensitivity (4.8 µA pp, 5.9 µA pp from the model)
-the same 250 µA pp would span 42–52. The overload at the other corners was not run.
+Before the correction range was widened from 79 to 155–171 µA (design notes, Offset loop: sidewall,
+correction range and drawable sizes), the overload was 270 µA pp at tt without mismatch (O1, its
+table kept in the same file) and 250 µA pp under five samples (O2), with the TIA alone extracted;
+at ss_cold 200 µA pp read 0.22 UI of DJ without mismatch.
 
 ## Model
 

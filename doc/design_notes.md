@@ -442,6 +442,15 @@ old sizes (a scratch copy), "re-sized" on this design.
   degeneration is 2.85 µm, with no sidewall term. The bias legs' 1.3 kΩ series resistors in
   `rxafe.spice` (and the benches that copy them) are 2.85 µm too, at 10.6 µm long. C_f is in MIM
   units of 29.85 µm. The benches' replicas of the correction degeneration follow it.
+- **Light returning after dark leaves the eye one-sided for microseconds.** `make light-on` (N1,
+  478fab6) reads every bit right from 0.255 µs at tt and 0.486 µs at ss_cold, but the mean
+  photocurrent's offset at the TIA outputs (22.8 and 25.2 mV, about the half swing) falls by only
+  1.5–1.6 mV/µs: the loop senses the limited buffer output, whose mean moves with the duty cycle and
+  not with the offset, and the fast acquisition is armed by EN alone. From N1's slew and the noise
+  bench the zeros reach a 1e-12 margin only about 3.5–4 µs after the light comes on (an estimate,
+  not simulated). The remedy, not built: arm the fast acquisition from the detector's raw
+  comparator while it sees no signal, with LOS still gated by the acquisition that follows EN, so
+  that `los_deassert_time` keeps its 0.5 µs.
 - Noise: the offset loop's share of the input-referred noise is 0.053–0.070 µA over the corners,
   and the total is 0.281–0.366 µA (`noise`, re-sized). Offset under 30 mismatch samples at tt and at
   ss_hot (scratch `offset` runs, stopped before the other corners): every sample within ±2.5 mV,

@@ -17,12 +17,12 @@ Run:
 
 | corner | LOS fall (us) | LOS rises | error-free (us) | errors after | clean record (us) | settled lowest one / highest zero (mV) | result |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 0.027 | 0 | 0.469 | 0 | 1.525 | 437 / -213 | pass |
-| tt | 0.023 | 0 | 0.228 | 0 | 1.766 | 406 / -153 | pass |
+| ss_cold | 0.027 | 0 | 0.486 | 0 | 1.508 | 437 / -206 | pass |
+| tt | 0.023 | 0 | 0.255 | 0 | 1.739 | 406 / -148 | pass |
 
 Cause of the error-free time:
 
-- ss_cold: the mean photocurrent put the TIA outputs 25.6 mV apart (mean over a PRBS7 period) against a 25.5 mV signal half swing, so the zeros sat at the decision threshold; ACQ stayed high, so the loop's fast-acquisition path stayed off and its main path through R_f alone took the offset; the zeros were right for good once the loop had taken 0.5 mV (2 %) of it, and it was still 22.8 mV at the end of the record, falling by 1.5 mV/us.
-- tt: the mean photocurrent put the TIA outputs 23.3 mV apart (mean over a PRBS7 period) against a 23.2 mV signal half swing, so the zeros sat at the decision threshold; ACQ stayed high, so the loop's fast-acquisition path stayed off and its main path through R_f alone took the offset; the zeros were right for good once the loop had taken 0.1 mV (1 %) of it, and it was still 20.3 mV at the end of the record, falling by 1.6 mV/us.
+- ss_cold: the mean photocurrent put the TIA outputs 25.2 mV apart (mean over a PRBS7 period) against a 25.0 mV signal half swing, so the zeros sat at the decision threshold; ACQ stayed high, so the loop's fast-acquisition path stayed off and its main path through R_f alone took the offset; the zeros were right for good once the loop had taken 0.5 mV (2 %) of it, and it was still 22.4 mV at the end of the record, falling by 1.5 mV/us.
+- tt: the mean photocurrent put the TIA outputs 22.8 mV apart (mean over a PRBS7 period) against a 22.7 mV signal half swing, so the zeros sat at the decision threshold; ACQ stayed high, so the loop's fast-acquisition path stayed off and its main path through R_f alone took the offset; the zeros were right for good once the loop had taken 0.1 mV (1 %) of it, and it was still 19.9 mV at the end of the record, falling by 1.6 mV/us.
 
 2 of 2 corners pass.
