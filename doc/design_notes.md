@@ -419,7 +419,9 @@ old sizes (a scratch copy), "re-sized" on this design.
   steering: at 52 kΩ its tail node fell to 75 mV at ss_cold and the range to 138 µA. Lengthening
   R_f to 36 units with C_f at 23.6 pF brought the sidewall lag back: 74.9° and 1.73 dB at ss_cold.
   C_f is now 34.2 pF a side (19 MIM units of 29.85 µm, the generator's largest), which puts the
-  crossover back at 59–119 kHz. Its zero resistor keeps the zero near 1 MHz (8.5 kΩ, less the
+  crossover back at 59–119 kHz, and at 55–114 kHz over the five crossed corners with 87.1–87.8° and
+  a fast loop of 81.4–94.4° (`signoff sim corners/crossed.toml ocl_loop` and `ocl_fast`, scratch
+  runs on 478fab6). Its zero resistor keeps the zero near 1 MHz (8.5 kΩ, less the
   pair's 1/gm of about 3.6 kΩ). C_f covers about 17,000 µm² a side, on metal 3 and 4 above the
   block's devices once drawn.
 - **The correction range was 79 µA, 76 µA at ss_cold.** That set the overload at 270 µA pp at tt
