@@ -6,11 +6,30 @@ schematic. The deassert level is read on the rising ramp, the assert level on th
 the detector's lag moves each by about 0.2-0.3 dB, the deassert level up and the assert level
 down. A corner passes when it asserts above 1.2 uA pp and deasserts under 5 uA pp.
 
-Run: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 --out build/los_thresholds -j 3`
+Run: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 --out build/los_thresholds -j 6`
 
 | corner | assert (uA pp) | deassert (uA pp) | hysteresis (dB) | result |
 |---|---|---|---|---|
-| ff_cold | 3.43 | 4.70 | 2.75 | pass |
-| ss_cold | 1.68 | 2.28 | 2.64 | pass |
-| ss_hot | 2.68 | 3.35 | 1.92 | pass |
-| tt | 2.50 | 3.35 | 2.55 | pass |
+| ff_cold | 3.58 | 5.03 | 2.95 | fail |
+| ss_cold | 2.01 | 2.58 | 2.18 | pass |
+| ss_hot | 2.99 | 3.73 | 1.90 | pass |
+| tt | 2.86 | 3.75 | 2.35 | pass |
+
+## With the chain's noise
+
+The transient carries no noise. The chain's noise at LA2's outputs, where the detector senses,
+comes from `.noise` (bench `noise_n2`, rxmeas/noisen2.py): the density at N2 weighted by the
+detector's own transfer to its rectifier, the band it sees, and referred to the input through the
+gain of a 1 Gb/s NRZ signal to the same point (sigma, uA rms). Added in power, a level A found
+without noise is reached with it at 2 sqrt((A/2)^2 - sigma^2); where sigma >= A/2 the noise alone
+reaches it. Margins: the assert level over 1.2 uA pp and 5 uA pp over the deassert level, in dB;
+a margin with noise under 0.5 dB is named in the result.
+
+Run: `signoff sim sweeps/levels.toml noise_n2 --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/los_thresholds_noise -j 6`
+
+| corner | sigma (uA rms) | assert (uA pp) | assert with noise | deassert (uA pp) | deassert with noise | margin at 1.2 uA pp (dB) | with noise | margin at 5 uA pp (dB) | with noise | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0.283 | 3.58 | 3.54 | 5.03 | 5.00 | 9.50 | 9.40 | -0.05 | 0.00 | fail |
+| ss_cold | 0.225 | 2.01 | 1.96 | 2.58 | 2.54 | 4.47 | 4.25 | 5.74 | 5.88 | pass |
+| ss_hot | 0.259 | 2.99 | 2.95 | 3.73 | 3.69 | 7.94 | 7.81 | 2.55 | 2.63 | pass |
+| tt | 0.261 | 2.86 | 2.81 | 3.75 | 3.71 | 7.54 | 7.39 | 2.51 | 2.59 | pass |
