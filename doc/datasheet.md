@@ -92,6 +92,7 @@ in Corners (in `doc/`).
 | R3 | `signoff run signoff/crossed.toml -j 2` and `make crossed` | 1958101 | SIGNOFF PASS both (Corners, in `doc/`) |
 | P1–P6 | `make plots`, the runs named under each curve (16 min on 3 cores) | 1958101 | every curve drawn, figures as R0 |
 | P7, P8 | `make plot-rate`, `make plot-los` | 23eb628 | both curves drawn, figures as C1 |
+| L2 | `make los-thresholds`: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 -j 6` and `noise_n2` at the same corners (about 55 min on a shared machine), table in LOS thresholds in the chain (in `doc/`); four drawn blocks | 6bd9af7 | every corner asserts above 1.2 µA pp; ff_cold deasserts at 5.03 µA pp, 0.05 dB over the window (0.00 dB with noise) |
 | L1 | `make los-thresholds`: `signoff sim sweeps/levels.toml los_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ramp=1,-1 -j 3` (48 min), table in LOS thresholds in the chain (in `doc/`) | 23eb628 | every corner asserts above 1.2 µA pp and deasserts under 5 µA pp |
 | M1 | `make los-mismatch`: `los_assert` and `los_deassert` under three fixed-seed samples at ss_cold and ff_cold (12 min on 6 cores), table in LOS under mismatch in the chain (in `doc/`) | 23eb628 | 12 of 12 samples pass: assert in 0.043–0.046 µs, deassert in 0.022–0.077 µs |
 | N1 | `make light-on`: `signoff sim sweeps/levels.toml los_light_on --corner tt,ss_cold --samples 0 --out build/light_on -j 2` (19–24 min of CPU a corner, two at a time on a shared machine), table in Light returning after dark (in `doc/`); four drawn blocks | 478fab6 | LOS falls in 0.023 (tt) and 0.027 µs (ss_cold); every bit right from 0.255 and 0.486 µs through the end of the 2 µs record |
@@ -197,31 +198,36 @@ the chain decks have the four drawn blocks extracted, and the detector is a sche
 | hysteresis in 30 mismatch samples at tt (`los_hysteresis_mismatch`) | 2–6 dB | 2.96 | | 3.35 | tt sample 23 | schematic |
 | detector power, its bias leg excluded (`los_power`) | ≤ 0.5 mW | 0.261 | 0.283 | 0.307 | ff_cold | schematic |
 
-Thresholds in the chain, input-referred, from slow PRBS7 ramps (L1, on commit 23eb628 with the
-TIA alone extracted; not run again on the drawn blocks; the table is LOS thresholds in the chain,
-in `doc/`). The detector's lag on the 6 dB/µs ramp moves each level by about
-0.2–0.3 dB, the deassert level up and the assert level down, so the hysteresis reads high by
-about twice that. On the block bench's 1010 pattern (C1, and the same in C2) the detector's own levels at its input
-are given beside them.
+Thresholds in the chain, input-referred, from slow PRBS7 ramps (L2, `make los-thresholds`, on the
+four drawn blocks with the re-sized offset loop and the detector at drawable sizes; the table is LOS
+thresholds in the chain, in `doc/`). The detector's lag on the 6 dB/µs ramp moves each level by
+about 0.2–0.3 dB, the deassert level up and the assert level down, so the hysteresis reads high by
+about twice that. The noise term σ is the chain's noise at N2 from `.noise` (bench `noise_n2`),
+weighted by the detector's own band and referred to the input by a 1 Gb/s signal's gain to N2; a
+level A without noise is reached at 2·√((A/2)² − σ²) with it. On the block bench's 1010 pattern the
+detector's own levels at its input are given beside them (the block bench of this design, schematic,
+scratch runs at the four corners).
 
-| corner | assert | deassert | hysteresis | block bench, assert / deassert at its input |
-|---|---|---|---|---|
-| tt | 2.50 µA pp | 3.35 µA pp | 2.55 dB | 48.3 / 69.4 mV pp |
-| ss_hot | 2.68 µA pp | 3.35 µA pp | 1.92 dB | 62.0 / 89.8 mV pp |
-| ss_cold | 1.68 µA pp | 2.28 µA pp | 2.64 dB | 48.0 / 69.2 mV pp |
-| ff_cold | 3.43 µA pp | 4.70 µA pp | 2.75 dB | 44.0 / 62.9 mV pp |
+| corner | assert, without / with noise | deassert, without / with noise | hysteresis | σ | margin at 1.2 µA pp, with noise | margin at 5 µA pp, with noise | block bench, assert / deassert at its input |
+|---|---|---|---|---|---|---|---|
+| tt | 2.86 / 2.81 µA pp | 3.75 / 3.71 µA pp | 2.35 dB | 0.261 µA | 7.39 dB | 2.59 dB | 48.9 / 70.4 mV pp |
+| ss_hot | 2.99 / 2.95 µA pp | 3.73 / 3.69 µA pp | 1.90 dB | 0.259 µA | 7.81 dB | 2.63 dB | 63.3 / 91.9 mV pp |
+| ss_cold | 2.01 / 1.96 µA pp | 2.58 / 2.54 µA pp | 2.18 dB | 0.225 µA | 4.25 dB | 5.88 dB | 49.1 / 71.1 mV pp |
+| ff_cold | 3.58 / 3.54 µA pp | 5.03 / 5.00 µA pp | 2.95 dB | 0.283 µA | 9.40 dB | **0.00 dB** | 43.9 / 62.8 mV pp |
 
-Every corner asserts above 1.2 µA pp and deasserts under 5 µA pp, which is under the sensitivity
-of the 1 Gb/s setting at every corner (4.31–5.69 µA pp in C1, 3.91–5.06 µA pp in C2), so a
-decodable signal is not reported lost. The hysteresis in the chain is smaller than on the block bench: the rectifier works in weak
-inversion, where its reading follows the mean of exp(v/nU_T) rather than of v², and a PRBS
-waveform with the chain's intersymbol interference maps the two replica levels onto amplitudes
-closer together than a square 1010 pattern does. At ss_hot it reads 1.92 dB with the lag
-included, under the 2 dB that the plan asks of the block bench (which holds there at 3.21 dB).
-ngspice's transient carries no noise: with the chain's 0.31–0.41 µA rms (C1) added in power, the
-tightest cases are 1.2 µA pp at ss_cold (about 0.8 dB under the assert level) and 5 µA pp at
-ff_cold (about 0.75 dB over the deassert level), from the detector's own PRBS thresholds (design
-notes, Loss-of-signal detector).
+Every corner asserts above 1.2 µA pp with at least 4.25 dB to spare with noise. **At ff_cold the
+deassert level sits on the 5 µA pp edge of the window**: 5.03 µA pp on the ramp without noise
+(0.05 dB over, the ramp's lag included) and 5.00 µA pp with it, against the 0.5 dB margin asked of
+a level with noise. It is on the pending list (`los_deassert_margin`); the locked row at 5 µA pp,
+`los_deassert_time`, is judged by its own chain deck and holds (table above). Against L1 (the TIA
+alone extracted, 23eb628: 2.50 / 3.35, 2.68 / 3.35, 1.68 / 2.28 and 3.43 / 4.70 µA pp) every level
+rose by 0.4–1.6 dB with the drawn LA stages and the wider correction pair. A tap string 1.7–2.1 dB
+lower was tried on the block bench only (design notes, Loss-of-signal detector). The hysteresis in
+the chain is smaller than on the block bench: the rectifier works in weak inversion, where its
+reading follows the mean of exp(v/nU_T) rather than of v², and a PRBS waveform with the chain's
+intersymbol interference maps the two replica levels onto amplitudes closer together than a square
+1010 pattern does. At ss_hot it reads 1.90 dB with the lag included, under the 2 dB that the plan
+asks of the block bench.
 
 Under mismatch (M1, on commit 23eb628 with the TIA alone extracted, three fixed-seed samples at ss_cold and at ff_cold, the corners of the
 highest and lowest gain to LA2) every sample asserts at 1.2 µA pp within 0.046 µs and deasserts at
@@ -600,9 +606,10 @@ its model runs, takes 2 min 58 s on 3 cores.
   at the crossings by a scratch configuration (Corners, in `doc/`), and every figure held.
 - The curves P1–P6 and the model's tables were not drawn again on 23eb628, nor any curve on the
   four drawn blocks (b857ccd).
-- On the four drawn blocks (C2 and X2), these were not run again: `make los-thresholds` (L1),
-  `make los-mismatch` (M1), `make overload` (O1), `make overload-mismatch` (O2) and the plots. Their
-  figures are from the runs named with them, with the TIA alone extracted.
+- On the four drawn blocks these were not run again: `make los-mismatch` (M1), `make overload`
+  (O1, the nominal sweep at tt before the correction range was widened), `make crossed` with the
+  re-sized offset loop (X2 is on b857ccd's loop; only `ocl_loop` and `ocl_fast` were run at the
+  crossed corners, design notes) and the plots. Their figures are from the runs named with them.
 - The drawn blocks' rows are simulated without mismatch: each block's configuration runs its row
   at the four locked corners; the chain's mismatch rows (offset, function) do run on the
   extractions in C2.

@@ -711,3 +711,22 @@ operating-point deck and an EN and ACQ deck. Figures are from those runs, schema
   corners of the tightest margins, ss_cold at 1.2 µA pp and ff_cold at 5 µA pp (0.54 dB there
   without noise in L1), wait for the four-corner run, `make los-thresholds`, whose table names any
   margin with noise under 0.5 dB; none was judged here.
+- **The deassert level at ff_cold sits on the window's edge (L2).** The four-corner run (`make
+  los-thresholds`, L2 on 6bd9af7: the four drawn blocks extracted, the re-sized offset loop, the
+  detector at drawable sizes) reads the deassert level at ff_cold at 5.03 µA pp without noise and
+  5.00 µA pp with σ = 0.283 µA, margins of −0.05 and 0.00 dB under 5 µA pp: under the 0.5 dB this
+  table asks for, and without noise over the window by 0.05 dB (the ramp's lag, 0.05–0.09 dB a
+  level, is in that figure). The other margins with noise are 2.59–5.88 dB at 5 µA pp and 4.25–9.40 dB
+  at 1.2 µA pp (assert 1.96 µA pp at ss_cold). Against L1 (23eb628, the TIA alone extracted) every
+  level rose by 0.4–1.6 dB, most at ss_cold: the drawn LA stages give about 0.3 dB less gain each
+  (LA stage, buffer and bias layout), the wider correction pair's output resistance takes 0.1–0.3 dB
+  of Z_T, and the detector's own block levels rose by up to 0.2 dB at drawable sizes.
+  The design built is the one of L2. The best design tried, on the detector's block bench only
+  (`signoff sim signoff/rxafe.toml los_block --corner tt,ss_hot,ss_cold,ff_cold --at span_db=9 --at
+  ppl=30m`, scratch): the tap string's XRT1 and XRB1 at 6.2 µm (841 Ω) and XRT2 and XRB2 at 1.6 µm,
+  which lower the block levels by 1.7–2.1 dB (ff_cold deassert 62.8 to 51.8 mV pp, ss_cold assert 49.1
+  to 38.8 mV pp) with 3.32–3.37 dB of hysteresis. Scaled by the same ratios, the chain's levels would
+  give about 1.7 dB at ff_cold's 5 µA pp and 2.1 dB with noise at ss_cold's 1.2 µA pp. It was not
+  taken: it needs the block bench's span moved with it and a new four-corner chain run of 30 min on
+  8 cores, with the chain's LOS decks, before it can replace the design that CI signs off. It stays
+  on the pending list (`los_deassert_margin`).
