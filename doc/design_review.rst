@@ -271,7 +271,8 @@ covers it. Runs are signoff runs of ``signoff/rxafe.toml`` unless named otherwis
        holds 20 ns and falls back, 2.87 µs of simulated time against 6.7 µs.
      - The ramp four times slower at tt and ss_hot moved every level by at most 0.09 dB (design
        notes, Loss-of-signal detector); 30 samples at tt all decided, hysteresis 2.89–3.38 dB; the
-       bench's CPU time in the clean-clone CI run (README).
+       bench's CPU time in the clean-clone CI run C3, 2,345 s over its 38 runs: over the 1,700 s
+       budget, on the pending list (README).
    * - F5
      - C_f is 4 × 35 × 35 µm of MIM a side and the kit's generator draws at most 30 × 30 µm, so drawn
        as planned C_f comes out 26 % low and LVS fails; R_f and the detector's loads are longer

@@ -44,45 +44,46 @@ detector's block bench).
 
 The datasheet (`doc/datasheet.md`) has every figure with its minimum, typical and maximum over
 the corners, the curves, the input range, the detector's thresholds and the model. The table
-below is its summary. Every transistor figure comes from the clean-clone CI run on commit b857ccd
-(the datasheet's run C2, `.ci/run`, which runs `signoff run` on every configuration). In every
+below is its summary. Every transistor figure comes from the clean-clone CI run on commit 8be231d
+(the datasheet's run C3, `.ci/run`, which runs `signoff run` on every configuration). In every
 chain bench of that run the TIA, the four LA stages, the buffer and the bias tree are simulated
 from their layouts (Magic's extraction, capacitance only), and the offset loop, the detector and
-the rate selector are schematics with estimated wire loads, as are the routes between blocks.
+the rate selector are schematics at sizes the kit's generators draw, with estimated wire loads and
+the estimated sidewall of every resistor of 1.41 µm or less, as are the routes between blocks.
 The corners are the four locked ones: tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, R and C high),
 ss_cold (1.71 V, 0 °C, R and C high) and ff_cold (1.89 V, 0 °C, R and C low). signoff's own
 table labels each row of a configuration of kind models "on the schematic", although the
 netlists hold the four extractions. Every locked row is read with RATE low. Rows marked model
 come from the real-number model in Icarus Verilog, with parameters from ngspice runs of the same
-chain at the same corner. The last column gives the run before (C1, commit 23eb628, the TIA
-alone extracted).
+chain at the same corner. The last column gives the run before (C2, commit b857ccd, before the
+offset loop was re-sized and the resistors' sidewall was simulated).
 
-| figure | limit | tt | worst, at | source | C1: tt, worst |
+| figure | limit | tt | worst, at | source | C2: tt, worst |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 1 Gb/s, 20 µA pp | 0 | 0 | 0, every corner | transistors | 0, 0 |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 885 MHz | 764 MHz, ss_hot | transistors | 992, 856 MHz |
-| midband transimpedance | ≥ 80 dBΩ | 103.6 dBΩ | 98.4 dBΩ, ff_cold | transistors | 104.9, 98.8 dBΩ |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.341 µA | 0.360 µA, ff_cold | transistors | 0.380, 0.405 µA |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 885 MHz | 761 MHz, ss_hot | transistors | 885, 764 MHz |
+| midband transimpedance | ≥ 80 dBΩ | 103.4 dBΩ | 98.1 dBΩ, ff_cold | transistors | 103.6, 98.4 dBΩ |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA (stretch 0.45) | 0.345 µA | 0.366 µA, ff_cold | transistors | 0.341, 0.360 µA |
 | vertical eye opening, 1 Gb/s | ≥ 60 % | 100 % | 100 %, every corner | transistors | 100, 100 % |
-| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0005 UI | 0.0009 UI, ss_hot | transistors | 0.0003, 0.0006 UI |
-| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.15 mV (tt only) | | transistors | 2.49 mV |
-| power, running PRBS7 | ≤ 50 mW | 15.4 mW (tt only) | | transistors | 15.4 mW |
-| offset-loop phase margin | ≥ 60° | 88.3° | 83.1°, ss_cold | transistors | 88.0°, 81.7° |
+| deterministic jitter, 1 Gb/s | ≤ 0.2 UI | 0.0004 UI | 0.0009 UI, ss_hot | transistors | 0.0005, 0.0009 UI |
+| residual offset, mean + 3σ of 30 samples | ±10 mV | 3.07 mV (tt only) | | transistors | 3.15 mV |
+| power, running PRBS7 | ≤ 50 mW | 15.5 mW (tt only) | | transistors | 15.4 mW |
+| offset-loop phase margin | ≥ 60° | 87.5° | 84.5°, ss_cold | transistors | 88.3°, 83.1° |
 | TIA loop gain margin, broken at Vx | ≥ 6 dB | 41.6 dB | 38.3 dB, ff_cold | transistors | 41.6, 38.3 dB |
-| bias start-up after EN | ≤ 1 µs | 0.47 µs | 0.65 µs, ss_cold | transistors | 0.46, 0.63 µs |
+| bias start-up after EN | ≤ 1 µs | 0.41 µs | 0.61 µs, ss_cold | transistors | 0.47, 0.65 µs |
 | eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 % | 100 %, every corner | transistors | 100, 100 % |
-| model's PRBS7 eye opening against the transistors' (`model_agreement`) | ≤ 10 % | 3.35 % (tt only) | | model and transistors | 2.85 % |
-| model's PRBS31 eye opening, 100,000 bits with noise (`eye_long_model`) | ≥ 60 % | 98.9 % (tt only) | | model | 99.2 % |
-| model's sensitivity at BER 1e-12 (stretch, no limit) | | 5.93 µA pp | 6.03 µA pp, ff_cold | model | 6.40, 6.52 µA pp |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 95.9° | 84.9°, ss_cold | transistors | 92.8°, 80.6° |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 72.2° | 59.7°, ss_cold | transistors | 72.2°, 59.7° |
-| chain peaking over 1 kHz–20 GHz (own row) | ≤ 1 dB | 0.38 dB | 0.76 dB, ss_cold | transistors | 0.44, 0.91 dB |
-| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | | 3.10 mV, ff_cold | transistors | 2.06 mV |
+| model's PRBS7 eye opening against the transistors' (`model_agreement`) | ≤ 10 % | 3.39 % (tt only) | | model and transistors | 3.35 % |
+| model's PRBS31 eye opening, 100,000 bits with noise (`eye_long_model`) | ≥ 60 % | 98.9 % (tt only) | | model | 98.9 % |
+| model's sensitivity at BER 1e-12 (stretch, no limit) | | 6.00 µA pp | 6.14 µA pp, ff_cold | model | 5.93, 6.03 µA pp |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 91.6° | 80.8°, ss_cold | transistors | 95.9°, 84.9° |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 77.3° | 65.0°, ss_cold | transistors | 72.2°, 59.7° |
+| chain peaking over 1 kHz–20 GHz (own row) | ≤ 1 dB | 0.41 dB | 0.77 dB, ss_cold | transistors | 0.38, 0.76 dB |
+| residual offset, mean + 3σ of 10 samples a corner (own row) | ±10 mV | | 3.03 mV, ff_cold | transistors | 3.10 mV |
 | PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | | 0 | transistors | 0 |
-| model's output noise rms against the `noise` deck's (own row) | ≤ 10 % | 1.58 % (tt only) | | model and transistors | 2.78 % |
-| model's opening at 1 µA pp against the transistors' (own row) | ≤ 10 % | 0.92 % (tt only) | | model and transistors | 1.28 % |
-| model's DJ at 1 µA pp against the transistors' (own row) | ≤ 0.05 UI | 0.0028 UI (tt only) | | model and transistors | 0.0021 UI |
-| supply current with EN low (own row) | ≤ 5 µA | 0.039 µA | 0.064 µA, ss_hot | transistors | 0.035, 0.063 µA |
+| model's output noise rms against the `noise` deck's (own row) | ≤ 10 % | 1.53 % (tt only) | | model and transistors | 1.58 % |
+| model's opening at 1 µA pp against the transistors' (own row) | ≤ 10 % | 0.70 % (tt only) | | model and transistors | 0.92 % |
+| model's DJ at 1 µA pp against the transistors' (own row) | ≤ 0.05 UI | 0.0014 UI (tt only) | | model and transistors | 0.0028 UI |
+| supply current with EN low (own row) | ≤ 5 µA | 0.040 µA | 0.067 µA, ss_hot | transistors | 0.039, 0.064 µA |
 
 The drawn LA stages cost the chain 11 % of its bandwidth (885 against 999 MHz at tt with the
 schematic stage, `signoff sim`): each stage output carries 7.9 fF of wiring and each input 5.3 fF,
@@ -90,56 +91,78 @@ against the 3 fF estimated before (design notes, LA stage, buffer and bias layou
 holds, with 9 % to spare on the bandwidth at ss_hot; the bandwidth budget of 850 MHz is no longer
 met there. The noise falls with the bandwidth.
 
+The offset loop is sized with the sidewall of its poly resistors (0.47 pF a side on the old
+4.6 MΩ R_f, which took its phase margin to 66° and the chain's peaking to 2.5 dB at ss_cold): R_f
+is 2.32 MΩ in 24 units of 96 µm, C_f 34.2 pF in 19 MIM units, and its correction range 155–171 µA
+over the corners (`ocl_range`, own row `offset_correction_budget` ≥ 150 µA), from 79 µA. The
+input range under three mismatch samples (`make overload-mismatch`, O3) is 37.2 dB at tt (350 µA
+pp over 4.85 µA pp), 34.8 dB at ss_hot, 36.4 dB at ss_cold and at least 38.8 dB at ff_cold, over
+the 34 dB required at every corner; the 40 dB aimed at tt is not reached, since the DJ passes
+0.2 UI at 450 µA pp once the correction is saturated (datasheet, Input range; design notes,
+Offset loop: sidewall, correction range and drawable sizes).
+
 ### 1.25 Gb/s setting
 
-RATE high takes the noise-bandwidth capacitor off LA1's outputs. Own rows, C2, every locked
+RATE high takes the noise-bandwidth capacitor off LA1's outputs. Own rows, C3, every locked
 corner, transistors with the four drawn blocks extracted:
 
-| figure | limit | tt | worst, at | C1: tt, worst |
+| figure | limit | tt | worst, at | C2: tt, worst |
 |---|---|---|---|---|
-| chain −3 dB bandwidth | ≥ 875 MHz | 1024 MHz | 926 MHz, ss_cold | 1171, 1059 MHz |
-| bandwidth over the 1 Gb/s setting's | ≥ 1.1 | 1.158 | 1.115, ff_cold | 1.180, 1.120 |
-| chain peaking over 1 kHz–20 GHz | ≤ 1 dB | 0.38 dB | 0.76 dB, ss_cold | 0.44, 0.91 dB |
-| input-referred noise, to 3 GHz | ≤ 0.6 µA | 0.392 µA | 0.397 µA, ff_cold | 0.441, 0.446 µA |
-| PRBS7 at 1.25 Gb/s, 20 µA pp: bit errors, opening, DJ | 0, ≥ 60 %, ≤ 0.2 UI | 0, 100 %, 0.0008 UI | 0, 100 %, 0.0008 UI (tt) | DJ 0.0006, 0.0012 UI |
+| chain −3 dB bandwidth | ≥ 875 MHz | 1026 MHz | 925 MHz, ss_cold | 1024, 926 MHz |
+| bandwidth over the 1 Gb/s setting's | ≥ 1.1 | 1.160 | 1.117, ff_cold | 1.158, 1.115 |
+| chain peaking over 1 kHz–20 GHz | ≤ 1 dB | 0.41 dB | 0.77 dB, ss_cold | 0.38, 0.76 dB |
+| input-referred noise, to 3 GHz | ≤ 0.6 µA | 0.397 µA | 0.404 µA, ff_cold | 0.392, 0.397 µA |
+| PRBS7 at 1.25 Gb/s, 20 µA pp: bit errors, opening, DJ | 0, ≥ 60 %, ≤ 0.2 UI | 0, 100 %, 0.0008 UI | 0, 100 %, 0.0008 UI (tt) | DJ 0.0008, 0.0008 UI |
 | PRBS7 at 1 Gb/s with RATE toggled twice: errors outside 5 UI after each edge (tt, ff_cold) | 0 | 0 | 0 | 0 |
 
-The sensitivity 2 · 7.03 · irn is 4.79 µA pp at tt (3.91–5.06 over the corners) at RATE low and
-5.52 µA pp (4.60–5.59) at RATE high. The rate selector leaves 6.9–9.2 fF a side on LA1's outputs
+The sensitivity 2 · 7.03 · irn is 4.85 µA pp at tt (3.95–5.14 over the corners) at RATE low and
+5.58 µA pp (4.65–5.68) at RATE high. The rate selector leaves 6.9–9.2 fF a side on LA1's outputs
 when off, over the plan's 4 fF; that budget is on the pending list. The RATE-high bandwidth keeps
 6 % over its row at ss_cold, and 878 MHz at the crossed corner ff_cold_rchigh (Corners, in `doc/`).
 
 ### Loss-of-signal detector
 
-Own rows, C2, every locked corner; the hysteresis and power rows are the detector alone on its
+Own rows, C3, every locked corner; the hysteresis and power rows are the detector alone on its
 block bench (schematic), the times come from one chain deck an event (transistors, four drawn
 blocks extracted):
 
 | figure | limit | tt | worst, at |
 |---|---|---|---|
-| deassert time at 5 µA pp, and no rise through a 31-bit run | ≤ 0.5 µs, 0 edges | 0.034 µs, 0 | 0.066 µs, ff_cold |
-| assert time, 20 to 1.2 µA pp | ≤ 0.5 µs | 0.046 µs | 0.051 µs, ss_hot |
-| assert time at light off | ≤ 0.5 µs | 0.162 µs | 0.194 µs, ss_cold |
+| deassert time at 5 µA pp, and no rise through a 31-bit run | ≤ 0.5 µs, 0 edges | 0.037 µs, 0 | 0.088 µs, ff_cold |
+| assert time, 20 to 1.2 µA pp | ≤ 0.5 µs | 0.046 µs | 0.052 µs, ss_hot |
+| assert time at light off | ≤ 0.5 µs | 0.163 µs | 0.195 µs, ss_cold |
 | LOS falling through the start-up at the 10 µA mean | 0 | 0 | 0, every corner |
-| hysteresis, block bench | 2–6 dB | 3.14 dB | 3.10 dB, ff_cold |
-| hysteresis, 30 mismatch samples at tt | 2–6 dB | | 2.96 dB, sample 23 |
-| power | ≤ 0.5 mW | 0.283 mW | 0.307 mW, ff_cold |
+| hysteresis, block bench | 2–6 dB | 3.16 dB | 3.12 dB, ff_cold |
+| hysteresis, 30 mismatch samples at tt | 2–6 dB | | 2.89 dB, sample 19 |
+| power | ≤ 0.5 mW | 0.284 mW | 0.308 mW, ff_cold |
 
-Input-referred thresholds in the chain from slow PRBS7 ramps (`make los-thresholds`, L1, run on
-commit 23eb628 with the TIA alone extracted, not run again on the drawn blocks): assert 2.50 and
-deassert 3.35 µA pp at tt; 2.68/3.35 at ss_hot, 1.68/2.28 at ss_cold and 3.43/4.70 at ff_cold,
-every corner between 1.2 and 5 µA pp; under three mismatch samples at ss_cold and at ff_cold every
-sample asserted at 1.2 µA pp and deasserted at 5 µA pp within 0.08 µs (`make los-mismatch`, same
-commit). The hysteresis there is 1.9–2.8 dB, with the ramp's lag in it; at ss_hot it is under the
-block bench's 2 dB (datasheet, Loss-of-signal detector). The chain's event decks above, on the
-drawn blocks, still assert at 1.2 µA pp and deassert at 5 µA pp at every corner.
+Input-referred thresholds in the chain from slow PRBS7 ramps, with the chain's noise at N2 from
+`.noise` added in power (`make los-thresholds`, L2 on commit 6bd9af7, the four drawn blocks
+extracted): assert 2.86 and deassert 3.75 µA pp at tt without noise (2.81 and 3.71 with it);
+2.99/3.73 at ss_hot, 2.01/2.58 at ss_cold and 3.58/5.03 at ff_cold. Every corner asserts over
+1.2 µA pp with at least 4.25 dB to spare with noise, but **at ff_cold the deassert level sits on the
+5 µA pp edge** (0.05 dB over without noise, 0.00 dB with it, against the 0.5 dB asked of a noisy
+margin): it is on the pending list with a lower tap string tried on the block bench (design notes,
+Loss-of-signal detector). The locked row at 5 µA pp is its own chain deck, which deasserts at every
+corner (table above). The hysteresis in the chain is 1.9–3.0 dB, with the ramp's lag in it; at
+ss_hot it is under the block bench's 2 dB (datasheet, Loss-of-signal detector). Under three mismatch
+samples at ss_cold and at ff_cold every sample asserted at 1.2 µA pp and deasserted at 5 µA pp within
+0.08 µs (`make los-mismatch`, M1 on 23eb628 with the TIA alone extracted, not run again).
+
+Light returning after dark (`make light-on`, N1, outside CI): from the dark operating point, PRBS7
+at 20 µA pp about the 10 µA mean at once. LOS falls in 0.023 µs at tt and 0.027 µs at ss_cold, and
+every bit is right from 0.255 and 0.486 µs on in the noiseless transient. The offset loop's fast
+acquisition follows EN only, so its main path alone takes the mean photocurrent's offset (about the
+signal's half swing at the TIA outputs) at 1.5–1.6 mV/µs: the eye stays one-sided for microseconds,
+and the zeros reach a 1e-12 margin with the chain's noise only about 3.5–4 µs after the light comes
+on (an estimate, datasheet, Loss-of-signal detector).
 
 ### The drawn blocks
 
 Four leaf blocks are drawn, each by a short Magic Tcl script under `layout/` that places the kit's
 device generators and wires them by explicit rectangles, with the geometry they share in
 `layout/geom.tcl`. Each has its own configuration of kind analog with its locked limits, and
-each gives SIGNOFF PASS in CI (C2): zero DRC errors in the kit's KLayout deck and in Magic's
+each gives SIGNOFF PASS in CI (C3): zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match in netgen, and its one row on the extracted block alone at the four
 locked corners. Every cell keeps the TIA's outline: the signal axis at y = 0, VSS straps on
 metal1 at ±40.96 µm and VDD straps on metal2 at ±43.96 µm across the whole width, so that cells
@@ -157,7 +180,7 @@ placed side by side join their supplies, inputs on the left edge and outputs on 
 ![buffer layout](doc/cmlbuf_layout.png)
 ![bias tree layout](doc/bias_layout.png)
 
-The TIA's planted layout fault (the drains of one M4 and one M9 unit crossed) fails LVS in C2.
+The TIA's planted layout fault (the drains of one M4 and one M9 unit crossed) fails LVS in C3.
 Its own table, the extracted TIA alone with the photodiode model into one schematic LA stage:
 
 | figure | limit | tt | worst, at |
@@ -214,18 +237,18 @@ Every make target runs Python from `build/venv`,
 which `make venv` creates and fills from `requirements.txt` (NumPy, pytest, matplotlib).
 `.ci/run` installs make, the venv module and Icarus Verilog where they are missing, then runs
 the main command, `make eye`, as a new user would on a clean clone, and then `make test`.
-On a clean clone of commit b857ccd with an empty HOME and only the system's paths, `.ci/run`
-took 65 min 12 s on 8 cores, alone on the machine, against the 30 min aimed at (34 min 19 s
-before the LA stages, the buffer and the bias tree were drawn): `make eye`, then 379 tests passed,
-and `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (41 of 41 rows met, 4 of 4 planted faults
-caught) and `tia` each gave SIGNOFF PASS, with `signoff/pending` holding the rate selector's
-off-capacitance budget, the three blocks not drawn yet and the three crossed-corner budgets. The
-`rxafe` spec check took 51.5 min of it (29.6 min before): every chain transient is slower on the
-extracted netlists (the model bench timed the transistor eye at 0.22 bits/s, against 0.6–0.7
-before), and the detector's block bench still runs at four corners and 30 mismatch samples.
-A second clean-clone run on commit d1511a7, whose changes since b857ccd are documents and device
-comments only, ended the same way in 69 min 45 s and gave the same value in every row of every
-configuration.
+On a clean clone of commit 8be231d with an empty HOME and only the system's paths, `.ci/run`
+took 66 min 29 s on 8 cores, alone on the machine, against the 30 min aimed at (65 min 12 s on
+b857ccd, 34 min 19 s before the LA stages, the buffer and the bias tree were drawn): `make eye`,
+then 454 tests passed, and `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (42 of 42 rows met,
+4 of 4 planted faults caught) and `tia` each gave SIGNOFF PASS, with `signoff/pending` holding
+only rows with their reasons. The `rxafe` spec check took 50.9 min of it (51.5 min on b857ccd) and
+its faults 6.6 min: every chain transient is slower on the extracted netlists. The detector's
+block bench ran 38 times (four corners, 30 mismatch samples at tt and the planted fault at four
+corners) in 2,345 s of ngspice time, summed from each run's log (one thread each), 61.7 s a run:
+down from about 3,380 s, but over the 1,700 s budget of review F4, and on the pending list
+(`los_block_cpu`). Earlier clean-clone runs on b857ccd (C2) and d1511a7 (C2b) took 65 min 12 s
+and 69 min 45 s.
 
 ## Layout of the project
 

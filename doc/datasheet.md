@@ -13,10 +13,11 @@ its parameters from ngspice runs of the chain at a corner, for the chip's own si
 
 Every figure below names the run that made it and says whether it comes from transistors
 (ngspice) or from the model (Icarus Verilog), and which blocks that run took from their layouts.
-In every chain bench of C2, the run behind the tables, the TIA, the four LA stages, the buffer
+In every chain bench of C3, the run behind the tables, the TIA, the four LA stages, the buffer
 and the bias tree are simulated from their drawn layouts (Magic extraction, capacitance only),
-and the offset loop, the detector and the rate selector are schematics with estimated wire loads,
-as are the routes between blocks ("four drawn blocks" below). Runs before C2 had the TIA alone
+and the offset loop, the detector and the rate selector are schematics at drawable sizes with
+estimated wire loads and the estimated sidewall of every resistor of 1.41 µm or less, as are the
+routes between blocks ("four drawn blocks" below). Runs before C2 had the TIA alone
 extracted ("extracted TIA"). signoff's own table and `values.csv` label such rows "on the
 schematic", because the configuration is of kind models, although the runs' netlists hold the
 extractions.
@@ -36,7 +37,7 @@ extractions.
 
 The offset loop senses the buffer outputs and sinks a differential correction current at the
 TIA outputs. It cancels the offsets of the chain and the mean photocurrent, and sets the chain's
-high-pass corner (60–120 kHz in C2). A 40 fF capacitor across the first LA stage's outputs sets the
+high-pass corner (59–119 kHz in C3). A 40 fF capacitor across the first LA stage's outputs sets the
 chain's noise bandwidth for 1 Gb/s. It is made of two 80 fF MIM capacitors whose inner plates an
 nfet joins while RATE is low (`ratesel`); RATE high opens the switch for 1.25 Gb/s. The
 loss-of-signal detector (`los`) senses the second LA stage's outputs through a small cascoded
@@ -81,6 +82,7 @@ in Corners (in `doc/`).
 
 | run | command | commit | verdict |
 |---|---|---|---|
+| C3 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (66 min 29 s on 8 cores, alone on the machine); four drawn blocks, the offset loop re-sized, the sidewall of every resistor of 1.41 µm or less in the schematics | 8be231d | 454 tests passed; SIGNOFF PASS for `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (42 of 42 rows, 4 of 4 planted faults caught) and `tia` |
 | C2 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (65 min 12 s on 8 cores, alone on the machine); four drawn blocks | b857ccd | 379 tests passed; SIGNOFF PASS for `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (41 of 41 rows, 4 of 4 planted faults caught) and `tia` |
 | C2b | `.ci/run` on a clean clone, as C2 (69 min 45 s on 8 cores) | d1511a7 (documents and device comments changed since b857ccd) | as C2, with the same value in every row of every configuration |
 | X2 | `make crossed` (Corners, in `doc/`); four drawn blocks | 8565539 | three block budgets missed, on the pending list; every chain row met |
@@ -100,8 +102,9 @@ in Corners (in `doc/`).
 | O1 | `make overload` (14.5 min), table in Input range: overload sweep (in `doc/`) | 1958101 | 270 µA pp passes, 280 µA pp fails |
 | O2 | `make overload-mismatch`: the same at 20–280 µA pp under five fixed-seed samples at tt (31.5 min on 3 cores), same file | sources of 23eb628 but two later changes inside the detector (its coupling resistor and its ACQ comparator), which leave its input and the data path as they are | 250 µA pp passes in every sample; sample 2 fails at 260 µA pp |
 
-C2 gives the figures of the tables below and the verdict. C1, the run before the LA stages, the
-buffer and the bias tree were drawn, is kept in the last column of the main tables; R1 ran on 5
+C3 gives the figures of the tables below and the verdict. C2, the run before the offset loop was
+re-sized and the narrow resistors got their sidewall, is kept in the last column of the main
+tables, and C1, the run before the LA stages, the buffer and the bias tree were drawn, in the text; R1 ran on 5
 cores beside L1 on 3, and R1 and R1b gave C1's value in every row. Figures marked R0 were not run again on 23eb628: at RATE low the
 chain differs from R0's by the switch and the split plates of the noise-bandwidth capacitor, the
 detector's 4.4 fF and 3 fF of branch route on each LA2 output and the bias tree's ninth leg, and the
@@ -109,41 +112,43 @@ rows that both runs hold moved by at most 1.5 % (bandwidth 1007 to 992 MHz at tt
 
 ## Electrical characteristics
 
-Min and max are over the four locked corners, typical is tt. Every row comes from C2, with the
-four drawn blocks extracted and RATE low unless the row says otherwise; the last column is C1's
-typical and worst value (extracted TIA). The limits are the specification's, except those of the
+Min and max are over the four locked corners, typical is tt. Every row comes from C3, with the
+four drawn blocks extracted, the offset loop re-sized and every resistor of 1.41 µm or less in the
+schematics carrying its sidewall, and RATE low unless the row says otherwise; the last column is
+C2's typical and worst value (the four drawn blocks, the offset loop before it was re-sized, no
+sidewall). The limits are the specification's, except those of the
 own rows, which the project set.
 
-| figure | limit | min | typ | max | worst at | source | C1: typ, worst |
+| figure | limit | min | typ | max | worst at | source | C2: typ, worst |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors, 1 Gb/s, 20 µA pp (`function_tt`, `function`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks | 0, 0 |
-| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 763.6 | 884.8 | 1039.0 | ss_hot | four drawn blocks | 992.3, 856.3 |
-| midband transimpedance at 10 MHz | ≥ 80 dBΩ | 98.35 | 103.64 | 109.69 | ff_cold | four drawn blocks | 104.90, 98.81 |
-| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.278 | 0.341 | 0.360 | ff_cold | four drawn blocks | 0.380, 0.405 |
+| chain −3 dB bandwidth with the photodiode model | ≥ 700 MHz | 761.1 | 885.0 | 1044.4 | ss_hot | four drawn blocks | 884.8, 763.6 |
+| midband transimpedance at 10 MHz | ≥ 80 dBΩ | 98.08 | 103.44 | 109.53 | ff_cold | four drawn blocks | 103.64, 98.35 |
+| input-referred noise, output noise to 3 GHz over midband Z_T | ≤ 0.6 µA rms | 0.281 | 0.345 | 0.366 | ff_cold | four drawn blocks | 0.341, 0.360 |
 | vertical eye opening, 1 Gb/s, 20 µA pp | ≥ 60 % | 100 | 100 | 100 | every corner | four drawn blocks | 100, 100 |
-| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00047 | 0.00047 | 0.00094 | ss_hot | four drawn blocks | 0.00032, 0.00062 |
-| residual offset, mean ± 3σ of 30 mismatch samples (tt) | ±10 mV | −1.25 | 0.95 (mean) | 3.15 | tt | four drawn blocks | 0.66, 2.49 |
-| power, running PRBS7 (row at tt) | ≤ 50 mW | 13.29 | 15.40 | 18.05 | ff_cold | four drawn blocks | 15.43, 18.04 |
-| offset-loop phase margin | ≥ 60° | 83.1 | 88.3 | 89.2 | ss_cold | four drawn blocks | 88.0, 81.7 |
+| deterministic jitter, 1 Gb/s, 20 µA pp | ≤ 0.2 UI | 0.00043 | 0.00043 | 0.00092 | ss_hot | four drawn blocks | 0.00047, 0.00094 |
+| residual offset, mean ± 3σ of 30 mismatch samples (tt) | ±10 mV | −1.83 | 0.62 (mean) | 3.07 | tt | four drawn blocks | 0.95, 3.15 |
+| power, running PRBS7 (row at tt) | ≤ 50 mW | 13.41 | 15.53 | 18.18 | ff_cold | four drawn blocks | 15.40, 18.05 |
+| offset-loop phase margin | ≥ 60° | 84.5 | 87.5 | 88.3 | ss_cold | four drawn blocks | 88.3, 83.1 |
 | TIA loop gain margin, broken at Vx | ≥ 6 dB | 38.3 | 41.6 | 46.4 | ff_cold | four drawn blocks | 41.6, 38.3 |
-| bias start-up after EN | ≤ 1 µs | 0.392 | 0.468 | 0.652 | ss_cold | four drawn blocks | 0.462, 0.632 |
+| bias start-up after EN | ≤ 1 µs | 0.152 | 0.405 | 0.613 | ss_cold | four drawn blocks | 0.468, 0.652 |
 | eye opening at 1.25 Gb/s, RATE high (stretch) | ≥ 50 % | 100 | 100 | 100 | every corner | four drawn blocks | 100, 100 |
-| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.278 | 0.341 | 0.360 | ff_cold | four drawn blocks | 0.380, 0.405 |
-| model against transistors, PRBS7 eye opening (`model_agreement`, row at tt) | ≤ 10 % | | 3.35 | | tt | model beside four drawn blocks | 2.85 |
-| model, PRBS31 eye opening over 100,000 bits with noise (`eye_long_model`, row at tt) | ≥ 60 % | | 98.9 | | tt | model | 99.2 |
-| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | 4.92 µA | 5.93 µA | 6.03 µA | ff_cold | model | 6.40, 6.52 |
-| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 84.9 | 95.9 | 100.1 | ss_cold | four drawn blocks | 92.8, 80.6 |
-| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 59.7 | 72.2 | 76.9 | ss_cold | four drawn blocks | 72.2, 59.7 |
-| chain peaking over 1 kHz–20 GHz (own row `chain_peaking`) | ≤ 1 dB | 0.23 | 0.38 | 0.76 | ss_cold | four drawn blocks | 0.44, 0.91 |
-| residual offset, mean ± 3σ of 10 samples a corner (own row) | ±10 mV | −0.93 | | 3.10 | ff_cold | four drawn blocks | 2.06 |
+| input-referred noise (stretch) | ≤ 0.45 µA rms | 0.281 | 0.345 | 0.366 | ff_cold | four drawn blocks | 0.341, 0.360 |
+| model against transistors, PRBS7 eye opening (`model_agreement`, row at tt) | ≤ 10 % | | 3.39 | | tt | model beside four drawn blocks | 3.35 |
+| model, PRBS31 eye opening over 100,000 bits with noise (`eye_long_model`, row at tt) | ≥ 60 % | | 98.9 | | tt | model | 98.9 |
+| model, sensitivity at BER 1e-12 (`sensitivity_model`, stretch) | | 4.97 µA | 6.00 µA | 6.14 µA | ff_cold | model | 5.93, 6.03 |
+| offset-loop phase margin, fast-acquisition mode (own row) | ≥ 45° | 80.8 | 91.6 | 91.6 | ss_cold | four drawn blocks | 95.9, 84.9 |
+| offset-loop integrator common-mode phase margin (own row) | ≥ 45° | 65.0 | 77.3 | 81.7 | ss_cold | four drawn blocks | 72.2, 59.7 |
+| chain peaking over 1 kHz–20 GHz (own row `chain_peaking`) | ≤ 1 dB | 0.27 | 0.41 | 0.77 | ss_cold | four drawn blocks | 0.38, 0.76 |
+| residual offset, mean ± 3σ of 10 samples a corner (own row) | ±10 mV | −2.40 | | 3.03 | ff_cold | four drawn blocks | 3.10 |
 | PRBS7 bit errors under mismatch, 10 samples at ff_cold (own row) | 0 | 0 | | 0 | | four drawn blocks | 0 |
-| model's output noise rms against the `noise` deck's (own row `model_noise`, at tt) | ≤ 10 % | | 1.58 | | tt | model beside four drawn blocks | 2.78 |
-| model's opening at 1 µA pp against the transistors' (own row `model_linear`, at tt) | ≤ 10 % | | 0.92 | | tt | model beside four drawn blocks | 1.28 |
-| model's DJ at 1 µA pp against the transistors' (own row `model_linear_dj`, at tt) | ≤ 0.05 UI | | 0.0028 | | tt | model beside four drawn blocks | 0.0021 |
-| supply current with EN low (own row `off_current`) | ≤ 5 µA | 0.032 | 0.039 | 0.064 | ss_hot | four drawn blocks | 0.035, 0.063 |
+| model's output noise rms against the `noise` deck's (own row `model_noise`, at tt) | ≤ 10 % | | 1.53 | | tt | model beside four drawn blocks | 1.58 |
+| model's opening at 1 µA pp against the transistors' (own row `model_linear`, at tt) | ≤ 10 % | | 0.70 | | tt | model beside four drawn blocks | 0.92 |
+| model's DJ at 1 µA pp against the transistors' (own row `model_linear_dj`, at tt) | ≤ 0.05 UI | | 0.0014 | | tt | model beside four drawn blocks | 0.0028 |
+| supply current with EN low (own row `off_current`) | ≤ 5 µA | 0.035 | 0.040 | 0.067 | ss_hot | four drawn blocks | 0.039, 0.064 |
 
 The power row is judged at tt alone; min and max are the eye bench's `power_mw` at ss_cold and
-ff_cold in the same run. The 30 offset samples have a mean of 0.95 mV and σ of 0.73 mV. The
+ff_cold in the same run. The 30 offset samples have a mean of 0.62 mV and σ of 0.82 mV. The
 model rows are judged at tt, and the run has the `model` bench at tt for them; the stretch row of
 the model's sensitivity runs it at every corner. The drawn LA stages take 11 % of the chain's
 bandwidth (885 against 999 MHz at tt with the schematic stage, `signoff sim`), so the bandwidth
@@ -152,27 +157,27 @@ layout).
 
 ### 1.25 Gb/s setting (RATE high)
 
-The own rows of the rate setting, from C2, at the four locked corners.
+The own rows of the rate setting, from C3, at the four locked corners.
 
-| figure | limit | min | typ | max | worst at | source | C1: typ, worst |
+| figure | limit | min | typ | max | worst at | source | C2: typ, worst |
 |---|---|---|---|---|---|---|---|
-| chain −3 dB bandwidth (`rate_bandwidth`) | ≥ 875 MHz | 925.7 | 1024.5 | 1158.8 | ss_cold | four drawn blocks | 1171.2, 1059.3 |
-| bandwidth over that of the 1 Gb/s setting (`rate_ratio`) | ≥ 1.1 | 1.115 | 1.158 | 1.222 | ff_cold | four drawn blocks | 1.180, 1.120 |
-| chain peaking over 1 kHz–20 GHz (`rate_peaking`) | ≤ 1 dB | 0.23 | 0.38 | 0.76 | ss_cold | four drawn blocks | 0.44, 0.91 |
-| input-referred noise to 3 GHz (`rate_noise`) | ≤ 0.6 µA rms | 0.327 | 0.392 | 0.397 | ff_cold | four drawn blocks | 0.441, 0.446 |
+| chain −3 dB bandwidth (`rate_bandwidth`) | ≥ 875 MHz | 924.8 | 1026.4 | 1167.1 | ss_cold | four drawn blocks | 1024.5, 925.7 |
+| bandwidth over that of the 1 Gb/s setting (`rate_ratio`) | ≥ 1.1 | 1.117 | 1.160 | 1.224 | ff_cold | four drawn blocks | 1.158, 1.115 |
+| chain peaking over 1 kHz–20 GHz (`rate_peaking`) | ≤ 1 dB | 0.27 | 0.41 | 0.77 | ss_cold | four drawn blocks | 0.38, 0.76 |
+| input-referred noise to 3 GHz (`rate_noise`) | ≤ 0.6 µA rms | 0.331 | 0.397 | 0.404 | ff_cold | four drawn blocks | 0.392, 0.397 |
 | PRBS7 bit errors, 1.25 Gb/s, 20 µA pp (`rate_function`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks | 0, 0 |
 | vertical eye opening, 1.25 Gb/s (`rate_eye`) | ≥ 60 % | 100 | 100 | 100 | every corner | four drawn blocks | 100, 100 |
-| deterministic jitter, 1.25 Gb/s (`rate_jitter`) | ≤ 0.2 UI | 0.00062 | 0.00081 | 0.00081 | tt | four drawn blocks | 0.00058, 0.00125 |
+| deterministic jitter, 1.25 Gb/s (`rate_jitter`) | ≤ 0.2 UI | 0.00049 | 0.00075 | 0.00075 | tt | four drawn blocks | 0.00081, 0.00081 |
 | PRBS7 bit errors at 1 Gb/s with RATE toggled twice, outside 5 UI after each edge (`rate_toggle`, tt and ff_cold) | 0 | 0 | 0 | 0 | both | four drawn blocks | 0, 0 |
 
 | corner | bandwidth, RATE low / high | ratio | noise, RATE low / high | sensitivity 2 · 7.03 · irn, RATE low / high |
 |---|---|---|---|---|
-| tt | 884.8 / 1024.5 MHz | 1.158 | 0.341 / 0.392 µA | 4.79 / 5.52 µA pp |
-| ss_hot | 763.6 / 933.0 MHz | 1.222 | 0.333 / 0.394 µA | 4.68 / 5.53 µA pp |
-| ss_cold | 771.1 / 925.7 MHz | 1.200 | 0.278 / 0.327 µA | 3.91 / 4.60 µA pp |
-| ff_cold | 1039.0 / 1158.8 MHz | 1.115 | 0.360 / 0.397 µA | 5.06 / 5.59 µA pp |
+| tt | 885.0 / 1026.4 MHz | 1.160 | 0.345 / 0.397 µA | 4.85 / 5.58 µA pp |
+| ss_hot | 761.1 / 931.4 MHz | 1.224 | 0.335 / 0.397 µA | 4.71 / 5.58 µA pp |
+| ss_cold | 769.4 / 924.8 MHz | 1.202 | 0.281 / 0.331 µA | 3.95 / 4.65 µA pp |
+| ff_cold | 1044.4 / 1167.1 MHz | 1.117 | 0.366 / 0.404 µA | 5.14 / 5.68 µA pp |
 
-The midband transimpedance is the same in both settings (103.64 dBΩ at tt). The rate selector
+The midband transimpedance is the same in both settings (103.44 dBΩ at tt). The rate selector
 alone (`bench/blocks/ratesel_ac.sp`, not in CI) has 71–123 Ω on and 73–97 fF a side in the 1 Gb/s
 setting, and leaves 6.9–9.2 fF a side in the 1.25 Gb/s setting, over the plan's 4 fF; that budget
 is on the pending list (design notes, Rate setting). In the mode-change bench the output is fully
@@ -183,20 +188,20 @@ excluded bits).
 ### Loss-of-signal detector
 
 LOS is judged in the chain by one deck an event, each from its own operating point with PRBS7 at
-1 Gb/s about the 10 µA mean, and by the detector alone on its block bench. Every row is from C2;
+1 Gb/s about the 10 µA mean, and by the detector alone on its block bench. Every row is from C3;
 the chain decks have the four drawn blocks extracted, and the detector is a schematic.
 
 | figure | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
-| deassert time, PRBS7 at 5 µA pp from no modulation (`los_deassert_time`) | ≤ 0.5 µs | 0.024 | 0.034 | 0.066 | ff_cold | four drawn blocks |
+| deassert time, PRBS7 at 5 µA pp from no modulation (`los_deassert_time`) | ≤ 0.5 µs | 0.026 | 0.037 | 0.088 | ff_cold | four drawn blocks |
 | LOS rising again through a 31-bit run after it (`los_hold_run`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks |
-| assert time, 20 to 1.2 µA pp (`los_assert_time`) | ≤ 0.5 µs | 0.043 | 0.046 | 0.051 | ss_hot | four drawn blocks |
-| assert time at light off, mean and modulation to zero (`los_light_off_time`) | ≤ 0.5 µs | 0.128 | 0.162 | 0.194 | ss_cold | four drawn blocks |
+| assert time, 20 to 1.2 µA pp (`los_assert_time`) | ≤ 0.5 µs | 0.044 | 0.046 | 0.052 | ss_hot | four drawn blocks |
+| assert time at light off, mean and modulation to zero (`los_light_off_time`) | ≤ 0.5 µs | 0.129 | 0.163 | 0.195 | ss_cold | four drawn blocks |
 | LOS falling after either assert (`los_assert_hold`, `los_light_off_hold`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks |
 | LOS falling from the supply ramp through EN rising at the 10 µA mean (`los_startup`) | 0 | 0 | 0 | 0 | every corner | four drawn blocks |
-| hysteresis on the block bench, 1010 ramp (`los_hysteresis`) | 2–6 dB | 3.10 | 3.14 | 3.21 | ff_cold | schematic |
-| hysteresis in 30 mismatch samples at tt (`los_hysteresis_mismatch`) | 2–6 dB | 2.96 | | 3.35 | tt sample 23 | schematic |
-| detector power, its bias leg excluded (`los_power`) | ≤ 0.5 mW | 0.261 | 0.283 | 0.307 | ff_cold | schematic |
+| hysteresis on the block bench, 1010 ramp (`los_hysteresis`) | 2–6 dB | 3.12 | 3.16 | 3.24 | ff_cold | schematic |
+| hysteresis in 30 mismatch samples at tt (`los_hysteresis_mismatch`) | 2–6 dB | 2.89 | | 3.38 | tt sample 19 | schematic |
+| detector power, its bias leg excluded (`los_power`) | ≤ 0.5 mW | 0.261 | 0.284 | 0.308 | ff_cold | schematic |
 
 Thresholds in the chain, input-referred, from slow PRBS7 ramps (L2, `make los-thresholds`, on the
 four drawn blocks with the re-sized offset loop and the detector at drawable sizes; the table is LOS
@@ -255,39 +260,43 @@ LOS decks' 20 ps step cap.
 Each LOS deck sets a 20 ps step cap of its own and simulates 0.61 µs (deassert) or 0.71 µs (the
 two asserts). In C1 each took 175–253 s at a corner with the other benches beside it on 8 cores,
 and alone at tt, with an earlier cut of the detector, 2 min 20 s to 2 min 34 s, two at a time. The
-four drawn blocks make every chain transient about twice as long, and C2's whole spec check took
-51.5 min against C1's 29.6 min.
+four drawn blocks make every chain transient about twice as long, and C3's whole spec check took
+50.9 min (C2's 51.5 min) against C1's 29.6 min.
 
 LOS is held high while EN is low and after EN rises until the offset loop's fast acquisition is
 over (ACQ above VDD − 0.35 V, 1.30–1.54 V). With EN low the detector draws 0.00006–0.002 µA
-(scratch deck of the detector alone) and the whole chip 0.032–0.064 µA (C2, `off_current`).
+(scratch deck of the detector alone) and the whole chip 0.035–0.067 µA (C3, `off_current`).
 
 ### Further figures of the same run
 
-These are printed by the benches of C2 (four drawn blocks) and judged by no row.
+These are printed by the benches of C3 (four drawn blocks) and judged by no row.
 
 | figure | min | typ | max | at the extreme | budget |
 |---|---|---|---|---|---|
-| settled output swing, differential | 713 mV | 812 mV | 917 mV | ff_cold, ss_hot | 600 mV (300 mV a side) |
-| chain peaking from 10 MHz up | 0.0032 dB | 0.0130 dB | 0.0130 dB | ss_hot, tt | 1 dB |
-| offset-loop crossover, the chain's high-pass corner | 59.9 kHz | 76.1 kHz | 120.3 kHz | ff_cold, ss_cold | 50–150 kHz |
-| offset-loop DC gain | 60.5 dB | 65.9 dB | 73.6 dB | ff_cold, ss_cold | ≥ 54 dB |
-| TIA local loop phase margin | 52.1° | 53.7° | 60.5° | ss_cold, ff_cold | |
-| output within 10 mV of balance after EN | 1.26 µs | 2.32 µs | 6.25 µs | ff_cold, ss_cold | ≤ 20 µs |
-| TIA share of the input-referred noise | 0.260 µA | 0.317 µA | 0.330 µA | ss_cold, ff_cold | ≤ 0.45 µA |
-| LA share (the buffer's is under 0.003 µA) | 0.048 µA | 0.062 µA | 0.072 µA | ss_cold, ff_cold | ≤ 0.15 µA with the buffer |
-| offset-loop share | 0.036 µA | 0.043 µA | 0.047 µA | ss_cold, ff_cold | ≤ 0.1 µA |
-| photodiode series resistance share | 0.077 µA | 0.098 µA | 0.113 µA | ss_cold, ff_cold | |
-| correction range of the offset loop, over the mismatch samples | 72.9 µA | 75.8–82.1 µA | 83.8 µA | ss_cold, ff_cold | ≥ 40 µA |
-| largest share of the correction range used under mismatch | | 38.0 % (tt) | 41.5 % | ff_cold, one of 10 samples | |
-| power, running PRBS7 at 1.25 Gb/s with RATE high | 13.30 mW | 15.40 mW | 18.05 mW | ss_cold, ff_cold | |
+| settled output swing, differential | 712 mV | 811 mV | 916 mV | ff_cold, ss_hot | 600 mV (300 mV a side) |
+| chain peaking from 10 MHz up | 0.0033 dB | 0.0107 dB | 0.0108 dB | ss_hot, ff_cold | 1 dB |
+| offset-loop crossover, the chain's high-pass corner | 58.7 kHz | 75.2 kHz | 119.2 kHz | ff_cold, ss_cold | 50–150 kHz |
+| offset-loop DC gain | 65.1 dB | 70.6 dB | 78.2 dB | ff_cold, ss_cold | ≥ 54 dB |
+| TIA local loop phase margin | 52.2° | 53.7° | 60.4° | ss_cold, ff_cold | |
+| output within 10 mV of balance after EN | 1.25 µs | 1.25 µs | 6.05 µs | tt, ss_cold | ≤ 20 µs |
+| TIA share of the input-referred noise | 0.260 µA | 0.318 µA | 0.332 µA | ss_cold, ff_cold | ≤ 0.45 µA |
+| LA share (the buffer's is under 0.003 µA) | 0.049 µA | 0.064 µA | 0.075 µA | ss_cold, ff_cold | ≤ 0.15 µA with the buffer |
+| offset-loop share | 0.053 µA | 0.063 µA | 0.070 µA | ss_cold, ff_cold | ≤ 0.1 µA |
+| photodiode series resistance share | 0.077 µA | 0.099 µA | 0.114 µA | ss_cold, ff_cold | |
+| correction range of the offset loop, over the mismatch samples | 156.6 µA | 160.8–173.3 µA | 178.6 µA | ss_cold, ff_cold | ≥ 150 µA (own row on `ocl_range`) |
+| largest share of the correction range used under mismatch | | 18.9 % (tt) | 20.5 % | ff_cold, one of 10 samples | |
+| power, running PRBS7 at 1.25 Gb/s with RATE high | 13.42 mW | 15.53 mW | 18.18 mW | ss_cold, ff_cold | |
+
+The offset loop's share of the noise rose from 0.036–0.047 µA (C2) with the wider correction pair,
+inside its 0.1 µA budget; its DC gain rose by 4.6 dB with the pair's transconductance, and C_f
+takes it back at the crossover.
 
 ### The drawn blocks
 
 Four leaf blocks are drawn: the TIA, the LA stage (four instances), the CML buffer and the bias
 tree. Each is a Magic Tcl script under `layout/` that places the kit's device generators, with
 the geometry the scripts share in `layout/geom.tcl`, and each has a configuration of kind analog
-with its locked limits. In C2 each gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck
+with its locked limits. In C3, as in C2, each gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, an LVS match, and its row on the extracted block alone at the four
 locked corners; the TIA's planted layout fault (the drains of one M4 and one M9 unit crossed)
 fails LVS. Every cell keeps the TIA's outline for a later top level: the signal axis at y = 0,
@@ -423,14 +432,14 @@ model's linear signal before the first limiter, with its noise and ISI, from PRB
 bits. It is taken where the noise band is wider than the chain's and is the conservative figure
 (section Model). The model has no RATE pin yet, so its figure is for the 1 Gb/s setting.
 
-| corner | irn, RATE low / high (C2) | sensitivity, 2 · 7.03 · irn, RATE low / high | sensitivity, Q = 7.03 (model, C2) | C1: 2 · 7.03 · irn, model |
+| corner | irn, RATE low / high (C3) | sensitivity, 2 · 7.03 · irn, RATE low / high | sensitivity, Q = 7.03 (model, C3) | C2: 2 · 7.03 · irn, model |
 |---|---|---|---|---|
-| tt | 0.341 / 0.392 µA | 4.79 / 5.52 µA pp | 5.93 µA pp | 5.34, 6.40 µA pp |
-| ss_hot | 0.333 / 0.394 µA | 4.68 / 5.53 µA pp | 5.83 µA pp | 5.16, 6.26 µA pp |
-| ss_cold | 0.278 / 0.327 µA | 3.91 / 4.60 µA pp | 4.92 µA pp | 4.31, 5.27 µA pp |
-| ff_cold | 0.360 / 0.397 µA | 5.06 / 5.59 µA pp | 6.03 µA pp | 5.69, 6.52 µA pp |
+| tt | 0.345 / 0.397 µA | 4.85 / 5.58 µA pp | 6.00 µA pp | 4.79, 5.93 µA pp |
+| ss_hot | 0.335 / 0.397 µA | 4.71 / 5.58 µA pp | 5.88 µA pp | 4.68, 5.83 µA pp |
+| ss_cold | 0.281 / 0.331 µA | 3.95 / 4.65 µA pp | 4.97 µA pp | 3.91, 4.92 µA pp |
+| ff_cold | 0.366 / 0.404 µA | 5.14 / 5.68 µA pp | 6.14 µA pp | 5.06, 6.03 µA pp |
 
-C2 has the four drawn blocks extracted; the lower noise comes with the lower bandwidth.
+C3 and C2 have the four drawn blocks extracted; C3's wider correction pair adds 0.004–0.006 µA of noise.
 
 The largest photocurrent comes from the overload sweep under mismatch at every locked corner (O3,
 `make overload-mismatch`, Input range: overload sweep, in `doc/`): PRBS7 at 1 Gb/s on transistors

@@ -666,6 +666,9 @@ operating-point deck and an EN and ACQ deck. Figures are from those runs, schema
   corners read 131.8 s a run earlier), so only runs started together are compared. CI runs the
   bench 38 times: 4 corners, 30 samples at tt, and the fault's row at 4 corners. Estimate: 3,380 s
   × (34 × 53.0 + 4 × 54.0) / (34 × 119.4 + 4 × 113.3) = 3,380 s × 0.447 = about 1,510 s. The
+  estimate did not hold: in the clean-clone CI run C3 (8be231d) the 38 runs took 2,345 s of ngspice
+  time, from each run log's creation to its ramp file's last write (one thread a run, 8 at once on
+  8 cores), 61.7 s a run: over the 1,700 s budget, and on the pending list (`los_block_cpu`). The
   simulated time fell to 0.43 of the old; each run's fixed cost (loading, operating point, post
   script) of a few seconds makes the rest.
   The 30 samples at tt on the new bench (`signoff sim signoff/rxafe.toml los_block --corner tt
