@@ -598,8 +598,8 @@ its model runs, takes 2 min 58 s on 3 cores.
 
 ## What was not run
 
-- The input range at corners other than tt, and the sensitivity from a transistor transient with
-  noise: ngspice's devices are silent in transient, so the transistors' sensitivity is the
+- The input range on a finer grid than 260, 350 and 450 µA pp, or with more than three mismatch
+  samples a corner (O3), and the sensitivity from a transistor transient with noise: ngspice's devices are silent in transient, so the transistors' sensitivity is the
   `.noise` estimate above and the model's comes from its own injected noise.
 - The model against the transistors at the corners other than tt is printed by the `model`
   bench in R0 and reported above, but judged by no row; C1 runs it at tt for its rows. The
@@ -612,7 +612,8 @@ its model runs, takes 2 min 58 s on 3 cores.
   jitter while it does, were not measured.
 - The chain's peaking over its whole sweep at the crossed corners is not part of `make crossed`,
   which runs block benches and the eye; on the four drawn blocks `ac` and `rate_ac` were run once
-  at the crossings by a scratch configuration (Corners, in `doc/`), and every figure held.
+  at the crossings by a scratch configuration (Corners, in `doc/`) before the offset loop was
+  re-sized, and every figure held; they were not run there again.
 - The curves P1–P6 and the model's tables were not drawn again on 23eb628, nor any curve on the
   four drawn blocks (b857ccd).
 - On the four drawn blocks these were not run again: `make los-mismatch` (M1), `make overload`
@@ -621,4 +622,7 @@ its model runs, takes 2 min 58 s on 3 cores.
   crossed corners, design notes) and the plots. Their figures are from the runs named with them.
 - The drawn blocks' rows are simulated without mismatch: each block's configuration runs its row
   at the four locked corners; the chain's mismatch rows (offset, function) do run on the
-  extractions in C2.
+  extractions in C3.
+- The drawn TIA's five 1.41 µm bias resistors carry no sidewall in any chain bench: Magic's
+  extraction has no resistor body, and the project's own extraction that adds it is not built yet
+  (pending list, `tia_sidewall`).
