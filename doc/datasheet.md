@@ -439,7 +439,7 @@ bits. It is taken where the noise band is wider than the chain's and is the cons
 | ss_cold | 0.281 / 0.331 µA | 3.95 / 4.65 µA pp | 4.97 µA pp | 3.91, 4.92 µA pp |
 | ff_cold | 0.366 / 0.404 µA | 5.14 / 5.68 µA pp | 6.14 µA pp | 5.06, 6.03 µA pp |
 
-C3 and C2 have the four drawn blocks extracted; C3's wider correction pair adds 0.004–0.006 µA of noise.
+C3 and C2 have the four drawn blocks extracted; C3's wider correction pair adds 0.002–0.006 µA of noise.
 
 The largest photocurrent comes from the overload sweep under mismatch at every locked corner (O3,
 `make overload-mismatch`, Input range: overload sweep, in `doc/`): PRBS7 at 1 Gb/s on transistors
