@@ -23,13 +23,13 @@ xdut inp inn top ton ib_tia en vdd 0 tia
 xla1 top ton lap lan ib_la vdd 0 la_stage
 
 * ROUTES AND THE OFFSET LOOP'S DC SHARE, as in the chain
-* the loop's mean correction is a bench sink of 40 uA per side
+* the loop's mean correction is a bench sink of 85 uA per side, half its 170 uA tail
 Cw_top top 0 10f
 Cw_ton ton 0 10f
 Cw_injp top 0 15f
 Cw_injn ton 0 15f
-Iocp top 0 40u
-Iocn ton 0 40u
+Iocp top 0 85u
+Iocn ton 0 85u
 
 .control
 set num_threads=1

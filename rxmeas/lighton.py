@@ -111,12 +111,9 @@ def measured(folder):
     vdd = wavefile.column(columns, "vddl", "lighton.dat")
     outd = wavefile.column(columns, "outd", "lighton.dat")
     try:
-        values = startup.read_values(folder / "event.txt")
+        values = startup.read_required(folder / "event.txt", ("t_event", "t_bit"))
     except startup.StartupError as error:
         raise LightOnError(str(error)) from None
-    for name in ("t_event", "t_bit"):
-        if name not in values:
-            raise LightOnError(f"event.txt has no {name}")
     return measure(time, los, vdd, outd, values["t_event"], values["t_bit"])
 
 

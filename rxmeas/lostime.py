@@ -56,12 +56,9 @@ def figures(folder, kind):
     los = wavefile.column(columns, "los", "los.dat")
     vdd = wavefile.column(columns, "vddl", "los.dat")
     try:
-        values = startup.read_values(folder / "event.txt")
+        values = startup.read_required(folder / "event.txt", ("t_event", "t_window"))
     except startup.StartupError as error:
         raise LosError(str(error)) from None
-    for name in ("t_event", "t_window"):
-        if name not in values:
-            raise LosError(f"event.txt has no {name}")
     time_us, back = event_figures(kind, time, los, vdd, values["t_event"], values["t_window"])
     name = {"deassert": ("deassert_us", "rises"), "assert": ("assert_us", "falls")}[kind]
     return {name[0]: time_us, name[1]: back}

@@ -34,6 +34,15 @@ def read_values(path):
     return values
 
 
+def read_required(path, names):
+    """read_values, and each of `names` must be among them."""
+    values = read_values(path)
+    for name in names:
+        if name not in values:
+            raise StartupError(f"{Path(path).name} has no {name}")
+    return values
+
+
 def settle_time(time, value, start, end, tolerance):
     """Time after `start` of the last sample in [start, end] outside `tolerance` (relative) of the
     value at `end`."""

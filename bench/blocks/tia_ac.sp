@@ -12,8 +12,8 @@ Ipd PDN PDP dc 10u ac 1
 Vsp PINP INP 0
 Vsn PINN INN 0
 XT INP INN OUTP OUTN IB EN VDD 0 tia
-Iop OUTP 0 40u
-Ion OUTN 0 40u
+Iop OUTP 0 85u
+Ion OUTN 0 85u
 Clp OUTP 0 25f
 Cln OUTN 0 25f
 .control

@@ -21,11 +21,11 @@ Vsn pinn inn 0
 
 xdut inp inn outp outn ib en vddt 0 tia
 
-* LOAD: the routes of the top level, the offset loop's correction pair as its 40 uA a side, LA1
+* LOAD: the routes of the top level, the offset loop's correction pair as its 85 uA a side, LA1
 Cw_top outp 0 25f
 Cw_ton outn 0 25f
-Iop outp 0 40u
-Ion outn 0 40u
+Iop outp 0 85u
+Ion outn 0 85u
 Ibla vdd ibla 50u
 xla1 outp outn lap lan ibla vdd 0 la_stage
 Clap lap 0 20f

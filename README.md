@@ -170,7 +170,7 @@ placed side by side join their supplies, inputs on the left edge and outputs on 
 
 | block | size | area | DRC errors (KLayout, Magic) | LVS | matching | locked row (extracted block alone) | limit | tt | worst, at |
 |---|---|---|---|---|---|---|---|---|---|
-| `tia` | 334 × 106.5 µm | 35,577 µm² | 0, 0 | match | every P/N pair a cross-quad with dummies, resistor pairs cross-coupled over two rows | `tia_bandwidth`, with the photodiode model, into one LA stage | ≥ 700 MHz | 1671 MHz | 1585 MHz, ss_hot |
+| `tia` | 334 × 106.5 µm | 35,577 µm² | 0, 0 | match | every P/N pair a cross-quad with dummies, resistor pairs cross-coupled over two rows | `tia_bandwidth`, with the photodiode model, into one LA stage | ≥ 700 MHz | 1669 MHz | 1578 MHz, ss_hot |
 | `la_stage` | 22.2 × 89.9 µm | 1,996 µm² | 0, 0 | match | input pair a cross-quad with dummies, loads mirrored about the axis between dummies, tail units over them, OUTP/OUTN mirrored | `la_stage_bandwidth`, driven by a schematic stage, into one and 7 fF | ≥ 4000 MHz | 5075 MHz | 4153 MHz, ss_hot |
 | `cmlbuf` | 51.0 × 89.9 µm | 4,590 µm² | 0, 0 | match | as `la_stage`, tail units beside the pair | `cmlbuf_swing`, a side, into the CDR input, driven by a switched schematic stage | ≥ 300 mV pp | 413.7 mV | 363.2 mV, ff_cold |
 | `bias` | 123.5 × 90.7 µm | 11,199 µm² | 0, 0 | match | the nine mirror pfets interdigitated in one row with dummies (D A B … I I … B A D), cascodes above them likewise, the NMOS reference and its mirror interleaved | `bias_leg_error`, every leg into its 1.3 kΩ and a block's local diode | ≤ 3 % | 0.29 % | 0.78 %, ss_cold |
@@ -180,12 +180,15 @@ placed side by side join their supplies, inputs on the left edge and outputs on 
 ![buffer layout](doc/cmlbuf_layout.png)
 ![bias tree layout](doc/bias_layout.png)
 
-The TIA's planted layout fault (the drains of one M4 and one M9 unit crossed) fails LVS in C3.
+The TIA's planted layout fault (the drains of one M4 and one M9 unit crossed) fails LVS in C3. The
+TIA's own bench takes the offset loop's mean correction as a sink of 85 µA a side, half the
+re-sized loop's tail (40 µA before); its rows below are from `signoff run signoff/tia.toml` on the
+commit after C3 that made that change (SIGNOFF PASS), and C3 read 1671 and 1585 MHz with 40 µA.
 Its own table, the extracted TIA alone with the photodiode model into one schematic LA stage:
 
 | figure | limit | tt | worst, at |
 |---|---|---|---|
-| −3 dB bandwidth (`tia_bandwidth`) | ≥ 700 MHz | 1671 MHz | 1585 MHz, ss_hot |
+| −3 dB bandwidth (`tia_bandwidth`) | ≥ 700 MHz | 1669 MHz | 1578 MHz, ss_hot |
 | wiring capacitance on INP and INN (own row `tia_cin_match`) | equal within 2 % | 57.95 and 58.34 fF, 0.67 % | |
 
 ### Corners and mismatch outside the locked set
@@ -196,7 +199,8 @@ once by `make crossed`, outside CI, with the four drawn blocks extracted, and re
 (in `doc/`, run X2 on commit 8565539): the eye and the offset loop hold at every crossing, and so
 do the chain's bandwidth in both settings and its peaking (a scratch run of `ac` and `rate_ac`
 there). Three block budgets that the schematics met are missed with the drawn blocks and stand on
-the pending list: the TIA's bandwidth into LA1 (1190 MHz against 1.3 GHz at ff_cold_rchigh), the
+the pending list: the TIA's bandwidth into LA1 (1191 MHz against 1.3 GHz at ff_cold_rchigh with the
+re-sized loop's 85 µA sink, a scratch `signoff sim corners/crossed.toml tia_block`), the
 four LA stages' bandwidth (1184–1386 MHz against 1.4 GHz) and one stage's gain at ss_cold_rclow
 (7.81 against 7.96 dB). The one crossed corner at which the offset loop failed before its mend
 (ff_cold_rchigh) is kept in CI by `signoff/crossed.toml`, which gives SIGNOFF PASS.

@@ -82,6 +82,7 @@ in Corners (in `doc/`).
 
 | run | command | commit | verdict |
 |---|---|---|---|
+| R4 | `signoff run signoff/tia.toml -j 4`, the TIA's bench with the offset loop's mean correction as 85 µA a side (40 µA in C3) | the commit after e8c3a49 | SIGNOFF PASS: zero DRC errors, LVS match, `tia_bandwidth` 1578–1669 MHz, the layout fault caught |
 | C3 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (66 min 29 s on 8 cores, alone on the machine); four drawn blocks, the offset loop re-sized, the sidewall of every resistor of 1.41 µm or less in the schematics | 8be231d | 454 tests passed; SIGNOFF PASS for `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (42 of 42 rows, 4 of 4 planted faults caught) and `tia` |
 | C2 | `.ci/run` on a clean clone with an empty HOME: `make eye`, the tests, `signoff run` on every configuration (65 min 12 s on 8 cores, alone on the machine); four drawn blocks | b857ccd | 379 tests passed; SIGNOFF PASS for `bias`, `cmlbuf`, `crossed`, `la_stage`, `rxafe` (41 of 41 rows, 4 of 4 planted faults caught) and `tia` |
 | C2b | `.ci/run` on a clean clone, as C2 (69 min 45 s on 8 cores) | d1511a7 (documents and device comments changed since b857ccd) | as C2, with the same value in every row of every configuration |
@@ -313,7 +314,7 @@ on the bottom edge and the bias tree's eight legs on its top edge.
 
 | row (extracted block alone) | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
-| TIA −3 dB bandwidth with the photodiode model, into one schematic LA stage (`tia_bandwidth`) | ≥ 700 MHz | 1584.5 | 1671.3 | 1671.3 | ss_hot | extracted TIA, C2 |
+| TIA −3 dB bandwidth with the photodiode model, into one schematic LA stage (`tia_bandwidth`) | ≥ 700 MHz | 1578.3 | 1669.3 | 1669.3 | ss_hot | extracted TIA, R4: `signoff run signoff/tia.toml` with the 85 µA sink (C3 with 40 µA: 1585, 1671) |
 | wiring capacitance mismatch of INP and INN (`tia_cin_match`) | ≤ 2 % | | 0.67 % | | | extracted TIA, C2 |
 | LA stage −3 dB bandwidth, driven by a schematic stage, into one and 7 fF (`la_stage_bandwidth`) | ≥ 4000 MHz | 4152.6 | 5074.8 | 6305.9 | ss_hot | extracted stage, C2 |
 | LA stage gain in the same bench | | 2.51 | 2.75 | 3.12 | ff_cold | extracted stage, C2 |
