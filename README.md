@@ -36,7 +36,7 @@ detector's block bench).
 | INP, INN | in | photodiode anodes; the photocurrent flows into INP and out of INN, with 10 µA mean and 20 µA pp |
 | OUTP, OUTN | out | limited CML data to the CDR input, about 400 mV pp per side, common mode about VDD − 0.2 V |
 | IREF | in | 50 µA pushed into the pin from the chip's reference, pin at about 0.6 V |
-| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD, LOS goes high and the supply current falls below 0.1 µA |
+| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD, LOS goes high and the supply current falls to at most 5 µA (own row `off_current`) |
 | RATE | in | 1.8 V CMOS; low selects the 1 Gb/s setting, high the 1.25 Gb/s setting, which takes the noise-bandwidth capacitor off LA1's outputs |
 | LOS | out | 1.8 V CMOS, loss of signal; high while the input is under the assert level, while EN is low and until the offset loop's fast acquisition after EN is over; low while a signal over the deassert level is present |
 
@@ -136,18 +136,20 @@ blocks extracted):
 | hysteresis, 30 mismatch samples at tt | 2–6 dB | | 2.89 dB, sample 19 |
 | power | ≤ 0.5 mW | 0.284 mW | 0.308 mW, ff_cold |
 
-Input-referred thresholds in the chain from slow PRBS7 ramps, with the chain's noise at N2 from
-`.noise` added in power (`make los-thresholds`, L2 on commit 6bd9af7, the four drawn blocks
-extracted): assert 2.86 and deassert 3.75 µA pp at tt without noise (2.81 and 3.71 with it);
-2.99/3.73 at ss_hot, 2.01/2.58 at ss_cold and 3.58/5.03 at ff_cold. Every corner asserts over
-1.2 µA pp with at least 4.25 dB to spare with noise, but **at ff_cold the deassert level sits on the
-5 µA pp edge** (0.05 dB over without noise, 0.00 dB with it, against the 0.5 dB asked of a noisy
-margin): it is on the pending list with a lower tap string tried on the block bench (design notes,
-Loss-of-signal detector). The locked row at 5 µA pp is its own chain deck, which deasserts at every
-corner (table above). The hysteresis in the chain is 1.9–3.0 dB, with the ramp's lag in it; at
-ss_hot it is under the block bench's 2 dB (datasheet, Loss-of-signal detector). Under three mismatch
-samples at ss_cold and at ff_cold every sample asserted at 1.2 µA pp and deasserted at 5 µA pp within
-0.08 µs (`make los-mismatch`, M1 on 23eb628 with the TIA alone extracted, not run again).
+Input-referred thresholds in the chain from slow PRBS7 ramps at the four locked corners, with the
+chain's noise at N2 from `.noise` added in power (`make los-thresholds`, L2 on commit 6bd9af7, the
+four drawn blocks extracted): assert 2.86 and deassert 3.75 µA pp at tt without noise (2.81 and 3.71
+with it); 2.99/3.73 at ss_hot, 2.01/2.58 at ss_cold and 3.58/5.03 at ff_cold. Every locked corner
+asserts over 1.2 µA pp with at least 4.25 dB to spare with noise, but **at ff_cold the deassert
+level sits on the 5 µA pp edge** (0.05 dB over without noise, 0.00 dB with it, against the 0.5 dB
+asked of a noisy margin): it is on the pending list with a lower tap string tried on the block bench
+(design notes, Loss-of-signal detector). The locked row at 5 µA pp is its own chain deck, which
+deasserts at every locked corner (table above). At 85 °C with fast transistors and low R and C, at
+1.71 V and at 1.89 V, LOS fails to deassert at 5 µA pp: the deassert level there is over the window.
+The hysteresis in the chain is 1.9–3.0 dB, with the ramp's lag in it; at ss_hot it is under the
+block bench's 2 dB (datasheet, Loss-of-signal detector). Under three mismatch samples at ss_cold and
+at ff_cold every sample asserted at 1.2 µA pp and deasserted at 5 µA pp within 0.08 µs
+(`make los-mismatch`, M1 on 23eb628 with the TIA alone extracted, not run again).
 
 Light returning after dark (`make light-on`, N1, outside CI): from the dark operating point, PRBS7
 at 20 µA pp about the 10 µA mean at once. LOS falls in 0.023 µs at tt and 0.027 µs at ss_cold, and

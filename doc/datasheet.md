@@ -57,7 +57,7 @@ settled after EN.
 | INP, INN | in | photodiode anodes; the photocurrent flows into INP and out of INN |
 | OUTP, OUTN | out | limited CML data to the CDR input, 356–458 mV pp a side settled, common mode about VDD − 0.2 V |
 | IREF | in | 50 µA pushed into the pin from the chip's reference, pin at about 0.6 V |
-| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD, LOS goes high and the supply current falls below 0.1 µA |
+| EN | in | 1.8 V CMOS, high is on; low turns every bias off, the outputs go to VDD, LOS goes high and the supply current falls to at most 5 µA (own row `off_current`) |
 | RATE | in | 1.8 V CMOS; low is the 1 Gb/s setting (every locked row is read there), high the 1.25 Gb/s setting |
 | LOS | out | 1.8 V CMOS; high is loss of signal (input under the assert level, EN low, or the offset loop still in its fast acquisition after EN), low is signal present |
 
@@ -189,8 +189,9 @@ excluded bits).
 ### Loss-of-signal detector
 
 LOS is judged in the chain by one deck an event, each from its own operating point with PRBS7 at
-1 Gb/s about the 10 µA mean, and by the detector alone on its block bench. Every row is from C3;
-the chain decks have the four drawn blocks extracted, and the detector is a schematic.
+1 Gb/s about the 10 µA mean, and by the detector alone on its block bench. Every row is from C3,
+at the four locked corners; the chain decks have the four drawn blocks extracted, and the detector
+is a schematic.
 
 | figure | limit | min | typ | max | worst at | source |
 |---|---|---|---|---|---|---|
@@ -204,15 +205,15 @@ the chain decks have the four drawn blocks extracted, and the detector is a sche
 | hysteresis in 30 mismatch samples at tt (`los_hysteresis_mismatch`) | 2–6 dB | 2.89 | | 3.38 | tt sample 19 | schematic |
 | detector power, its bias leg excluded (`los_power`) | ≤ 0.5 mW | 0.261 | 0.284 | 0.308 | ff_cold | schematic |
 
-Thresholds in the chain, input-referred, from slow PRBS7 ramps (L2, `make los-thresholds`, on the
-four drawn blocks with the re-sized offset loop and the detector at drawable sizes; the table is LOS
-thresholds in the chain, in `doc/`). The detector's lag on the 6 dB/µs ramp moves each level by
-about 0.2–0.3 dB, the deassert level up and the assert level down, so the hysteresis reads high by
-about twice that. The noise term σ is the chain's noise at N2 from `.noise` (bench `noise_n2`),
-weighted by the detector's own band and referred to the input by a 1 Gb/s signal's gain to N2; a
-level A without noise is reached at 2·√((A/2)² − σ²) with it. On the block bench's 1010 pattern the
-detector's own levels at its input are given beside them (the block bench of this design, schematic,
-scratch runs at the four corners).
+Thresholds in the chain, input-referred, from slow PRBS7 ramps at the four locked corners (L2,
+`make los-thresholds`, on the four drawn blocks with the re-sized offset loop and the detector at
+drawable sizes; the table is LOS thresholds in the chain, in `doc/`). The detector's lag on the 6 dB/µs ramp
+moves each level by about 0.2–0.3 dB, the deassert level up and the assert level down, so the
+hysteresis reads high by about twice that. The noise term σ is the chain's noise at N2 from `.noise`
+(bench `noise_n2`), weighted by the detector's own band and referred to the input by a 1 Gb/s
+signal's gain to N2; a level A without noise is reached at 2·√((A/2)² − σ²) with it. On the block
+bench's 1010 pattern the detector's own levels at its input are given beside them (the block bench
+of this design, schematic, scratch runs at the four corners).
 
 | corner | assert, without / with noise | deassert, without / with noise | hysteresis | σ | margin at 1.2 µA pp, with noise | margin at 5 µA pp, with noise | block bench, assert / deassert at its input |
 |---|---|---|---|---|---|---|---|
@@ -221,19 +222,22 @@ scratch runs at the four corners).
 | ss_cold | 2.01 / 1.96 µA pp | 2.58 / 2.54 µA pp | 2.18 dB | 0.225 µA | 4.25 dB | 5.88 dB | 49.1 / 71.1 mV pp |
 | ff_cold | 3.58 / 3.54 µA pp | 5.03 / 5.00 µA pp | 2.95 dB | 0.283 µA | 9.40 dB | **0.00 dB** | 43.9 / 62.8 mV pp |
 
-Every corner asserts above 1.2 µA pp with at least 4.25 dB to spare with noise. **At ff_cold the
-deassert level sits on the 5 µA pp edge of the window**: 5.03 µA pp on the ramp without noise
-(0.05 dB over, the ramp's lag included) and 5.00 µA pp with it, against the 0.5 dB margin asked of
-a level with noise. It is on the pending list (`los_deassert_margin`); the locked row at 5 µA pp,
-`los_deassert_time`, is judged by its own chain deck and holds (table above). Against L1 (the TIA
-alone extracted, 23eb628: 2.50 / 3.35, 2.68 / 3.35, 1.68 / 2.28 and 3.43 / 4.70 µA pp) every level
-rose by 0.4–1.6 dB with the drawn LA stages and the wider correction pair. A tap string 1.7–2.1 dB
-lower was tried on the block bench only (design notes, Loss-of-signal detector). The hysteresis in
-the chain is smaller than on the block bench: the rectifier works in weak inversion, where its
-reading follows the mean of exp(v/nU_T) rather than of v², and a PRBS waveform with the chain's
-intersymbol interference maps the two replica levels onto amplitudes closer together than a square
-1010 pattern does. At ss_hot it reads 1.90 dB with the lag included, under the 2 dB that the plan
-asks of the block bench.
+At 85 °C with fast transistors and low R and C, at 1.71 V and at 1.89 V, LOS fails to deassert at
+5 µA pp: the deassert level there is over the window.
+
+Every locked corner asserts above 1.2 µA pp with at least 4.25 dB to spare with noise. **At ff_cold
+the deassert level sits on the 5 µA pp edge of the window**: 5.03 µA pp on the ramp without noise
+(0.05 dB over, the ramp's lag included) and 5.00 µA pp with it, against the 0.5 dB margin asked of a
+level with noise. It is on the pending list (`los_deassert_margin`); the locked row at 5 µA pp,
+`los_deassert_time`, is judged by its own chain deck and holds at every locked corner (table above).
+Against L1 (the TIA alone extracted, 23eb628: 2.50 / 3.35, 2.68 / 3.35, 1.68 / 2.28 and 3.43 /
+4.70 µA pp) every level rose by 0.4–1.6 dB with the drawn LA stages and the wider correction pair.
+A tap string 1.7–2.1 dB lower was tried on the block bench only (design notes, Loss-of-signal detector).
+The hysteresis in the chain is smaller than on the block bench: the rectifier works in weak
+inversion, where its reading follows the mean of exp(v/nU_T) rather than of v², and a PRBS waveform
+with the chain's intersymbol interference maps the two replica levels onto amplitudes closer
+together than a square 1010 pattern does. At ss_hot it reads 1.90 dB with the lag included, under
+the 2 dB that the plan asks of the block bench.
 
 Under mismatch (M1, on commit 23eb628 with the TIA alone extracted, three fixed-seed samples at ss_cold and at ff_cold, the corners of the
 highest and lowest gain to LA2) every sample asserts at 1.2 µA pp within 0.046 µs and deasserts at
@@ -266,7 +270,9 @@ four drawn blocks make every chain transient about twice as long, and C3's whole
 
 LOS is held high while EN is low and after EN rises until the offset loop's fast acquisition is
 over (ACQ above VDD − 0.35 V, 1.30–1.54 V). With EN low the detector draws 0.00006–0.002 µA
-(scratch deck of the detector alone) and the whole chip 0.035–0.067 µA (C3, `off_current`).
+(scratch deck of the detector alone) and the whole chip 0.035–0.067 µA at the four locked corners
+(C3, `off_current`). At 85 °C with typical or fast transistors the EN-low supply current is over
+0.1 µA.
 
 ### Further figures of the same run
 
